@@ -1,0 +1,41 @@
+import re
+import tomllib
+from pathlib import Path
+
+from .primitives import GuardRing, Guarded, Mirror
+from .sky130.devices import MOS
+from .units import parse_length
+from .primitives.ring import KINDS
+
+LENGTH = r"(\d+(?:p\d+)?)"
+MIRROR = re.compile(rf"mirror_([a-z]+)_w{LENGTH}_l{LENGTH}_u(\d+(?:x\d+)+)_f(\d+)_d(\d+)")
+RING = re.compile(rf"ring_([a-z]+)_{LENGTH}x{LENGTH}_w{LENGTH}")
+GUARDED = re.compile(rf"(.+)_ring{LENGTH}")
+
+
+def from_name(name: str):
+    """The primitive whose cell name this is; names are built from parameters, so they parse back."""
+    if match := GUARDED.fullmatch(name):
+        return Guarded(from_name(match[1]), parse_length(match[2]))
+    if match := MIRROR.fullmatch(name):
+        devices = [device for device in MOS if device.split("_")[0] == match[1]]
+        if not devices:
+            raise ValueError(f"{name}: no device {match[1]!r}")
+        units = tuple(int(count) for count in match[4].split("x"))
+        return Mirror(devices[0], parse_length(match[2]), parse_length(match[3]), units, int(match[5]), int(match[6]))
+    if match := RING.fullmatch(name):
+        kinds = [kind for kind, token in KINDS.items() if token == match[1]]
+        if not kinds:
+            raise ValueError(f"{name}: no ring kind {match[1]!r}")
+        return GuardRing(kinds[0], parse_length(match[2]), parse_length(match[3]), parse_length(match[4]))
+    raise ValueError(f"{name}: not a mazlay cell name")
+
+
+def configured_cells(configuration: Path) -> list[str]:
+    """Cell names that a signoff configuration lists with a layout; a cell given layout = "" is not drawn yet."""
+    data = tomllib.loads(Path(configuration).read_text())
+    library = data.get("library", {})
+    layouts = {name: library.get("layout", "") for name in library.get("cells", [])}
+    for cell in data.get("cell", []):
+        layouts[cell["name"]] = cell.get("layout", layouts.get(cell["name"], library.get("layout", "")))
+    return [name for name, layout in layouts.items() if layout]

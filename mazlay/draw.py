@@ -1,0 +1,76 @@
+import klayout.db as kdb
+
+from .sky130 import layers
+from .units import GRID_NM, nm
+
+
+def floor_grid(units: int) -> int:
+    return units // GRID_NM * GRID_NM
+
+
+def ceil_grid(units: int) -> int:
+    return -(-units // GRID_NM) * GRID_NM
+
+
+def least_length(area_um2: float, width: int) -> int:
+    """Shortest grid length that gives a shape of this width the area."""
+    return ceil_grid(-(-round(area_um2 * 1e6) // width))
+
+
+def fit(span: int, size: int, space: int) -> tuple[int, int]:
+    """How many cuts of a size fit in a span, and the grid offset that centres them."""
+    if span < size:
+        return 0, 0
+    count = (span - size) // (size + space) + 1
+    used = count * size + (count - 1) * space
+    return count, floor_grid((span - used) // 2)
+
+
+class Canvas:
+    """Shapes of one cell, in integer nanometres."""
+
+    def __init__(self, layout: kdb.Layout, name: str):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def layer(self, pair: tuple[int, int]) -> int:
+        return self.layout.layer(*pair)
+
+    def box(self, pair, x0: int, y0: int, x1: int, y1: int) -> kdb.Box:
+        shape = kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.cell.shapes(self.layer(pair)).insert(shape)
+        return shape
+
+    def cuts(self, pair, x0: int, y0: int, x1: int, y1: int, size: int, space: int) -> list[kdb.Box]:
+        """An array of square cuts centred in a box; an empty list when none fits."""
+        columns, dx = fit(x1 - x0, size, space)
+        rows, dy = fit(y1 - y0, size, space)
+        placed = []
+        for column in range(columns):
+            for row in range(rows):
+                left = x0 + dx + column * (size + space)
+                bottom = y0 + dy + row * (size + space)
+                placed.append(self.box(pair, left, bottom, left + size, bottom + size))
+        return placed
+
+    def pin(self, metal, text: str, box: kdb.Box) -> None:
+        self.cell.shapes(self.layer(layers.PIN_OF[metal])).insert(box)
+        centre = box.center()
+        self.cell.shapes(self.layer(layers.LABEL_OF[metal])).insert(kdb.Text(text, kdb.Trans(centre.x, centre.y)))
+
+    def place(self, child: kdb.Cell, x: int, y: int) -> None:
+        self.cell.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(x, y)))
+
+    def flatten(self) -> None:
+        self.cell.flatten(-1, True)
+
+    def to_origin(self) -> None:
+        """Move every shape so that the bounding box starts at the origin."""
+        box = self.cell.bbox()
+        self.cell.transform(kdb.Trans(-box.left, -box.bottom))
+
+
+def new_layout() -> kdb.Layout:
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    return layout

@@ -1,0 +1,259 @@
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from ..draw import Canvas, fit, least_length
+from ..sky130 import layers, rules
+from ..sky130.devices import MOS
+from ..units import Micron, ParameterError, check_choice, check_count, check_length, format_length, nm, on_grid
+from .base import Primitive
+
+
+def centred_slots(pairs: tuple[int, ...]) -> list[int]:
+    """Branch of each drain-sharing finger pair along the row, as a palindrome.
+
+    Every branch keeps half of its pairs on each side of the centre, spread
+    evenly, and the one branch with an odd pair count takes the middle slot.
+    """
+    half = []
+    for branch, count in enumerate(pairs):
+        for step in range(count // 2):
+            half.append(((step + 0.5) / (count // 2), branch))
+    left = [branch for _, branch in sorted(half)]
+    middle = [branch for branch, count in enumerate(pairs) if count % 2]
+    return left + middle + left[::-1]
+
+
+@dataclass(frozen=True)
+class Mirror(Primitive):
+    """Current mirror in one row: branch 0 is the diode-connected reference."""
+
+    device: str
+    w: Micron
+    l: Micron
+    units: tuple[int, ...]
+    fingers: int = 2
+    dummies: int = 1
+
+    def __post_init__(self):
+        owner = type(self).__name__
+        check_choice(owner, "device", self.device, MOS)
+        kind = MOS[self.device]
+        check_count(owner, "fingers", self.fingers, 1, 16)
+        check_count(owner, "dummies", self.dummies, 1, 4)
+        if not isinstance(self.units, (tuple, list)) or not 2 <= len(self.units) <= 4:
+            raise ParameterError(owner, "units", self.units, "must list 2 to 4 branch unit counts")
+        object.__setattr__(self, "units", tuple(self.units))
+        for count in self.units:
+            check_count(owner, "units", count, 1, 16)
+        check_length(owner, "l", self.l, kind.length_min, kind.length_max)
+        check_length(owner, "w", self.w, kind.finger_width_min * self.fingers, kind.finger_width_max * self.fingers)
+        if not on_grid(self.w / self.fingers):
+            raise ParameterError(owner, "w", self.w, f"split into {self.fingers} fingers it leaves them off the 5 nm grid")
+        for branch, count in enumerate(self.units):
+            if count * self.fingers % 2:
+                raise ParameterError(
+                    owner, "fingers", self.fingers,
+                    f"branch {branch} has an odd finger count ({count} x {self.fingers}); fingers share drains in pairs",
+                )
+        odd = [branch for branch, pairs in enumerate(self.pairs) if pairs % 2]
+        if len(odd) > 1:
+            raise ParameterError(
+                owner, "units", self.units,
+                f"branches {odd} have odd pair counts with {self.fingers} fingers, so their centroids cannot coincide",
+            )
+
+    @property
+    def pairs(self) -> tuple[int, ...]:
+        return tuple(count * self.fingers // 2 for count in self.units)
+
+    @property
+    def finger_width(self) -> Micron:
+        return Micron(round(self.w / self.fingers, 3))
+
+    @property
+    def name(self) -> str:
+        ratio = "x".join(str(count) for count in self.units)
+        return (
+            f"mirror_{self.device.split('_')[0]}_w{format_length(self.w)}_l{format_length(self.l)}"
+            f"_u{ratio}_f{self.fingers}_d{self.dummies}"
+        )
+
+    @property
+    def branch_ports(self) -> list[str]:
+        if len(self.units) == 2:
+            return ["REF", "OUT"]
+        return ["REF"] + [f"OUT{index}" for index in range(1, len(self.units))]
+
+    @property
+    def ports(self) -> list[str]:
+        return self.branch_ports + ["S", "B"]
+
+    @property
+    def body_kind(self) -> str:
+        return "substrate" if MOS[self.device].polarity == "n" else "nwell"
+
+    def elements(self) -> list[str]:
+        model = MOS[self.device].model
+        lines = []
+        for branch, port in enumerate(self.branch_ports):
+            for finger in range(self.units[branch] * self.fingers):
+                lines.append(f"X{port}_{finger} {port} REF S B {model} W={self.finger_width:g} L={self.l:g}")
+        return lines
+
+    def draw(self, layout: kdb.Layout) -> kdb.Cell:
+        canvas = Canvas(layout, self.name)
+        _draw_row(canvas, self)
+        canvas.to_origin()
+        return canvas.cell
+
+
+def _draw_row(canvas: Canvas, mirror: Mirror) -> None:
+    kind = MOS[mirror.device]
+    n_type = kind.polarity == "n"
+    gate_length = nm(mirror.l)
+    width = nm(mirror.finger_width)
+    licon = nm(rules.LICON_SIZE)
+    mcon = nm(rules.MCON_SIZE)
+    strip = licon + 2 * nm(rules.LICON_SPACE_GATE)
+    pitch = strip + gate_length
+    m1_side = nm(rules.MET1_ENCLOSE_MCON)
+    m1_end = nm(rules.MET1_ENCLOSE_MCON_ONE_WAY)
+    m1_space = nm(rules.MET1_SPACE)
+    li_end = nm(rules.LI_ENCLOSE_LICON_ONE_WAY)
+    assert pitch >= nm(rules.LI_WIDTH) + nm(rules.LI_SPACE)
+    assert pitch >= mcon + 2 * m1_side + m1_space
+
+    # strip roles
+    slots = centred_slots(mirror.pairs)
+    active = 2 * len(slots) + 1
+    dummies = mirror.dummies
+    strips = active + 2 * dummies
+    ports = mirror.branch_ports
+    role = ["S"] * strips
+    for slot, branch in enumerate(slots):
+        role[dummies + 2 * slot + 1] = ports[branch]
+    gates = strips - 1
+    first_active_gate = dummies
+    last_active_gate = dummies + 2 * len(slots) - 1
+
+    def contact_x(index: int) -> int:
+        return index * pitch + (strip - licon) // 2
+
+    def gate_x(index: int) -> int:
+        return index * pitch + strip
+
+    # diffusion and its contacts
+    edge = nm(rules.DIFF_ENCLOSE_LICON_ONE_WAY)
+    diff_left = min(contact_x(0) - edge, gate_x(0) - nm(rules.DIFF_EXTEND_GATE))
+    diff_right = max(contact_x(strips - 1) + licon + edge, gate_x(gates - 1) + gate_length + nm(rules.DIFF_EXTEND_GATE))
+    canvas.box(layers.DIFF, diff_left, 0, diff_right, width)
+    rows, offset = fit(width - 2 * edge, licon, nm(rules.LICON_SPACE))
+    licon_bottom = edge + offset
+    licon_top = licon_bottom + rows * licon + (rows - 1) * nm(rules.LICON_SPACE)
+    cuts, cut_offset = fit(licon_top - licon_bottom, mcon, nm(rules.MCON_SPACE))
+    mcon_bottom = licon_bottom + cut_offset
+    mcon_top = mcon_bottom + cuts * mcon + (cuts - 1) * nm(rules.MCON_SPACE)
+    strip_m1_bottom = mcon_bottom - m1_end
+    strip_m1_width = mcon + 2 * m1_side
+    strip_m1_top = max(mcon_top + m1_end, strip_m1_bottom + least_length(rules.MET1_AREA, strip_m1_width))
+
+    # gate contact row and buses above the row
+    contact_space = nm(rules.POLY_LICON_SPACE_DIFF if n_type else rules.POLY_LICON_SPACE_PDIFF)
+    gate_contact = width + contact_space
+    strap_bottom = gate_contact - nm(rules.POLY_ENCLOSE_LICON_ONE_WAY)
+    strap_top = gate_contact + licon + nm(rules.POLY_ENCLOSE_LICON_ONE_WAY)
+    bus_height = mcon + 2 * m1_side
+    bus_bottom = [gate_contact - m1_side]
+    for _ in ports[1:]:
+        bus_bottom.append(bus_bottom[-1] + bus_height + m1_space)
+    assert bus_bottom[0] - strip_m1_top >= m1_space
+    bus_left = contact_x(dummies) - m1_end
+    bus_right = contact_x(dummies + active - 1) + licon + m1_end
+
+    # source bus and tap strip below the row
+    source_top = strip_m1_bottom - m1_space
+    source_bottom = source_top - bus_height
+    tap_enclose = nm(rules.TAP_ENCLOSE_LICON_ONE_WAY)
+    tap_height = licon + 2 * tap_enclose
+    tap_bottom = min(
+        source_bottom - m1_space - m1_side - licon - tap_enclose,
+        -nm(rules.DIFF_SPACE) - tap_height,
+    )
+    tap_top = tap_bottom + tap_height
+
+    for index in range(strips):
+        x = contact_x(index)
+        for row in range(rows):
+            y = licon_bottom + row * (licon + nm(rules.LICON_SPACE))
+            canvas.box(layers.LICON, x, y, x + licon, y + licon)
+        for cut in range(cuts):
+            y = mcon_bottom + cut * (mcon + nm(rules.MCON_SPACE))
+            canvas.box(layers.MCON, x, y, x + licon, y + mcon)
+        li_top = licon_top + li_end
+        if role[index] != "S":
+            branch = ports.index(role[index])
+            li_top = bus_bottom[branch] + m1_side + mcon
+            canvas.box(layers.MCON, x, li_top - mcon, x + licon, li_top)
+        elif index in (0, strips - 1):
+            li_top = gate_contact + licon
+        canvas.box(layers.LI, x, licon_bottom - li_end, x + licon, li_top)
+        m1_bottom = source_bottom if role[index] == "S" else strip_m1_bottom
+        canvas.box(layers.MET1, x - m1_side, m1_bottom, x + licon + m1_side, strip_m1_top)
+
+    # gates and their straps
+    for index in range(gates):
+        x = gate_x(index)
+        canvas.box(layers.POLY, x, -nm(rules.POLY_ENDCAP), x + gate_length, strap_top)
+    canvas.box(layers.POLY, gate_x(first_active_gate), strap_bottom, gate_x(last_active_gate) + gate_length, strap_top)
+    left_end = contact_x(0) - nm(rules.POLY_ENCLOSE_LICON_ONE_WAY)
+    canvas.box(layers.POLY, left_end, strap_bottom, gate_x(dummies - 1) + gate_length, strap_top)
+    right_end = contact_x(strips - 1) + licon + nm(rules.POLY_ENCLOSE_LICON_ONE_WAY)
+    canvas.box(layers.POLY, gate_x(last_active_gate + 1), strap_bottom, right_end, strap_top)
+
+    # gate contacts: active ones over the inner source strips, dummies over the outer strips
+    gate_contacts = [index for index in range(dummies + 2, dummies + active - 2, 2)]
+    for index in gate_contacts + [0, strips - 1]:
+        x = contact_x(index)
+        canvas.box(layers.LICON, x, gate_contact, x + licon, gate_contact + licon)
+        canvas.box(layers.LI, x - li_end, gate_contact, x + licon + li_end, gate_contact + licon)
+    for index in gate_contacts:
+        x = contact_x(index)
+        canvas.box(layers.MCON, x, gate_contact, x + licon, gate_contact + mcon)
+    npc_enclose = nm(rules.NPC_ENCLOSE_POLY_LICON)
+    canvas.box(
+        layers.NPC, contact_x(0) - npc_enclose, gate_contact - npc_enclose,
+        contact_x(strips - 1) + licon + npc_enclose, gate_contact + licon + npc_enclose,
+    )
+
+    # buses
+    for branch, port in enumerate(ports):
+        bus = canvas.box(layers.MET1, bus_left, bus_bottom[branch], bus_right, bus_bottom[branch] + bus_height)
+        canvas.pin(layers.MET1, port, bus)
+    source = canvas.box(layers.MET1, contact_x(0) - m1_side, source_bottom, contact_x(strips - 1) + licon + m1_side, source_top)
+    canvas.pin(layers.MET1, "S", source)
+
+    # body tap strip
+    canvas.box(layers.TAP, diff_left, tap_bottom, diff_right, tap_top)
+    tap_contact = tap_bottom + tap_enclose
+    columns, column_offset = fit(diff_right - diff_left - 2 * tap_enclose, licon, nm(rules.MCON_SPACE))
+    first = diff_left + tap_enclose + column_offset
+    for column in range(columns):
+        x = first + column * (licon + nm(rules.MCON_SPACE))
+        canvas.box(layers.LICON, x, tap_contact, x + licon, tap_contact + licon)
+        canvas.box(layers.MCON, x, tap_contact, x + licon, tap_contact + mcon)
+    last = first + (columns - 1) * (licon + nm(rules.MCON_SPACE)) + licon
+    canvas.box(layers.LI, first - li_end, tap_contact, last + li_end, tap_contact + licon)
+    body = canvas.box(layers.MET1, first - m1_end, tap_contact - m1_side, last + m1_end, tap_contact + licon + m1_side)
+    canvas.pin(layers.MET1, "B", body)
+
+    # implants and well
+    implant = nm(rules.IMPLANT_ENCLOSE_DIFF)
+    tap_implant_top = tap_top + implant
+    row_implant = layers.NSDM if n_type else layers.PSDM
+    tap_implant = layers.PSDM if n_type else layers.NSDM
+    canvas.box(row_implant, diff_left - implant, tap_implant_top, diff_right + implant, width + implant)
+    canvas.box(tap_implant, diff_left - implant, tap_bottom - implant, diff_right + implant, tap_implant_top)
+    if not n_type:
+        well = nm(rules.NWELL_ENCLOSE_PDIFF)
+        canvas.box(layers.NWELL, diff_left - well, tap_bottom - well, diff_right + well, width + well)

@@ -1,0 +1,51 @@
+# drawing rules in um, named as in the kit's KLayout deck or, for the device
+# rules that only Magic's full style checks, as in the Magic technology file
+
+DIFF_WIDTH = 0.15                  # difftap.1
+DIFF_SPACE = 0.27                  # difftap.3
+NWELL_WIDTH = 0.84                 # nwell.1
+NWELL_SPACE = 1.27                 # nwell.2a
+NWELL_ENCLOSE_PDIFF = 0.18         # diff/tap.8
+NWELL_ENCLOSE_NTAP = 0.18          # diff/tap.10
+NWELL_SPACE_NDIFF = 0.34           # diff/tap.9
+NWELL_SPACE_PTAP = 0.13            # diff/tap.11
+
+POLY_WIDTH = 0.15                  # poly.1a
+POLY_SPACE = 0.21                  # poly.2
+POLY_SPACE_DIFF = 0.075            # poly.4
+DIFF_EXTEND_GATE = 0.25            # poly.7
+POLY_ENDCAP = 0.13                 # poly.8
+
+IMPLANT_WIDTH = 0.38               # nsdm.2, psdm.2
+IMPLANT_SPACE = 0.38               # nsdm.1, psdm.1
+IMPLANT_ENCLOSE_DIFF = 0.125       # nsd.5a, psd.5a
+
+LICON_SIZE = 0.17                  # licon.1
+LICON_SPACE = 0.17                 # licon.2
+LICON_SPACE_NPC = 0.09             # licon.4
+DIFF_ENCLOSE_LICON = 0.04          # licon.5a
+DIFF_ENCLOSE_LICON_ONE_WAY = 0.06  # licon.5c
+TAP_ENCLOSE_LICON_ONE_WAY = 0.12   # licon.7
+POLY_ENCLOSE_LICON = 0.05          # licon.8
+POLY_ENCLOSE_LICON_ONE_WAY = 0.08  # licon.8a
+LICON_SPACE_GATE = 0.055           # licon.11
+POLY_LICON_SPACE_DIFF = 0.19       # licon.14
+POLY_LICON_SPACE_PDIFF = 0.235     # licon.9 with psdm.5a
+NPC_ENCLOSE_POLY_LICON = 0.1       # licon.15
+NPC_WIDTH = 0.27                   # npc.1
+
+LI_WIDTH = 0.17                    # li.1
+LI_SPACE = 0.17                    # li.3
+LI_ENCLOSE_LICON_ONE_WAY = 0.08    # li.5
+LI_AREA = 0.0561                   # li.6
+
+MCON_SIZE = 0.17                   # ct.1
+MCON_SPACE = 0.19                  # ct.2
+
+MET1_WIDTH = 0.14                  # m1.1
+MET1_SPACE = 0.14                  # m1.2
+MET1_ENCLOSE_MCON = 0.03           # 791_m1.4
+MET1_ENCLOSE_MCON_ONE_WAY = 0.06   # m1.5
+MET1_AREA = 0.083                  # m1.6
+
+LATCHUP_TAP_DISTANCE = 15.0        # LU.2, LU.3
