@@ -1,0 +1,51 @@
+# mazlay
+
+mazlay is a Python library of typed SKY130 analog layout primitives and of the blocks built from them. A primitive is a frozen dataclass whose fields are checked when it is made, and one call writes its SPICE subcircuit, its GDS and its LEF abstract. The library draws every device itself with `klayout.db`. The first blocks are the regulated-cascode transimpedance amplifier of the reference thesis and a fully differential OTA.
+
+The primitives built so far are the current mirror (`Mirror`, nfet_01v8 and pfet_01v8) and the guard ring (`GuardRing`, substrate and n-well kinds). The reference manual is in `doc/`.
+
+## Install
+
+mazlay needs Python 3.11 or newer.
+
+```
+python3 -m venv .venv
+.venv/bin/pip install -e ".[test]"
+```
+
+This brings klayout, numpy and pytest from PyPI.
+
+## Use
+
+```python
+from mazlay.primitives import Mirror, Guarded
+
+source = Mirror("nfet_01v8", w=8.0, l=4.0, units=(1, 1), fingers=4)
+source.write("build")            # build/gds, build/spice and build/lef
+Guarded(source).write("build")   # the same mirror inside its substrate ring
+```
+
+| Command | Effect |
+|---|---|
+| `make` | builds every view and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the unit tests |
+| `make views` | writes the views of every cell that the configurations list to `build/` |
+| `make bench` | prints the build time of each cell and of the whole grid |
+| `make clean` | removes `build/` |
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which runs DRC with the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, extraction, and the benches on the extracted netlists over the specification's corners. A configuration is signed off only when the last line of `signoff run signoff/NAME.toml` reads SIGNOFF PASS. Items that are not met or not built yet are listed in `signoff/pending`.
+
+## Tools
+
+| Tool | Used for | Source |
+|---|---|---|
+| signoff | sign-off of every configuration | the machine's installation on PATH |
+| ngspice | benches | the machine's EDA installation on PATH |
+| Magic | DRC, extraction | the machine's EDA installation on PATH |
+| netgen | LVS | the machine's EDA installation on PATH |
+| KLayout | DRC deck, GDS reading and writing | the machine's EDA installation on PATH, and the klayout package from PyPI |
+| sky130A | device models, rule decks, Magic technology | the kit under `$PDK_ROOT` |
+
+`.ci/run` installs the Python environment and any missing Debian package, runs `make test`, and runs `signoff run` on every configuration.
