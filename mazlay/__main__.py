@@ -20,10 +20,17 @@ def build(arguments) -> int:
     if not names:
         print("no cells are listed", file=sys.stderr)
         return 1
-    start = time.perf_counter()
+    items = []
     for name in names:
+        try:
+            items.append(from_name(name))
+        except ValueError as error:
+            print(f"python -m mazlay build: {error}", file=sys.stderr)
+            return 1
+    start = time.perf_counter()
+    for name, item in zip(names, items):
         began = time.perf_counter()
-        write(from_name(name), arguments.output)
+        write(item, arguments.output)
         if arguments.times:
             print(f"{time.perf_counter() - began:8.3f} s  {name}")
     total = time.perf_counter() - start

@@ -15,10 +15,17 @@ GUARDED = re.compile(rf"(.+)_ring{LENGTH}")
 
 def from_name(name: str):
     """The primitive whose cell name this is; names are built from parameters, so they parse back."""
+    item = _parse(name)
+    if item.name != name:
+        raise ValueError(f"{name}: not written as mazlay writes it, which is {item.name}")
+    return item
+
+
+def _parse(name: str):
     if match := GUARDED.fullmatch(name):
-        return Guarded(from_name(match[1]), parse_length(match[2]))
+        return Guarded(_parse(match[1]), parse_length(match[2]))
     if match := MIRROR.fullmatch(name):
-        devices = [device for device in MOS if device.split("_")[0] == match[1]]
+        devices = [device for device, kind in MOS.items() if kind.token == match[1]]
         if not devices:
             raise ValueError(f"{name}: no device {match[1]!r}")
         units = tuple(int(count) for count in match[4].split("x"))

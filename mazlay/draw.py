@@ -55,8 +55,9 @@ class Canvas:
 
     def pin(self, metal, text: str, box: kdb.Box) -> None:
         self.cell.shapes(self.layer(layers.PIN_OF[metal])).insert(box)
-        centre = box.center()
-        self.cell.shapes(self.layer(layers.LABEL_OF[metal])).insert(kdb.Text(text, kdb.Trans(centre.x, centre.y)))
+        x = floor_grid((box.left + box.right) // 2)
+        y = floor_grid((box.bottom + box.top) // 2)
+        self.cell.shapes(self.layer(layers.LABEL_OF[metal])).insert(kdb.Text(text, kdb.Trans(x, y)))
 
     def place(self, child: kdb.Cell, x: int, y: int) -> None:
         self.cell.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(x, y)))

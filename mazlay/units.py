@@ -1,4 +1,5 @@
 import math
+import re
 from typing import NewType
 
 Micron = NewType("Micron", float)
@@ -65,7 +66,7 @@ def check_count(owner: str, field: str, value, low: int, high: int) -> int:
 
 
 def check_choice(owner: str, field: str, value, choices) -> str:
-    if value not in choices:
+    if not isinstance(value, str) or value not in choices:
         listed = ", ".join(str(choice) for choice in choices)
         raise ParameterError(owner, field, value, f"not one of {listed}")
     return value
@@ -78,6 +79,7 @@ def format_length(value: Micron) -> str:
 
 
 def parse_length(token: str) -> Micron:
-    if not token or not all(character.isdigit() or character == "p" for character in token) or token.count("p") > 1:
+    """Inverse of format_length, which accepts only the tokens that format_length writes."""
+    if not re.fullmatch(r"(0|[1-9]\d*)(p\d{0,2}[1-9])?", token):
         raise ValueError(f"not a length token: {token!r}")
     return Micron(float(token.replace("p", ".")))

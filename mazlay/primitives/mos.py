@@ -75,7 +75,7 @@ class Mirror(Primitive):
     def name(self) -> str:
         ratio = "x".join(str(count) for count in self.units)
         return (
-            f"mirror_{self.device.split('_')[0]}_w{format_length(self.w)}_l{format_length(self.l)}"
+            f"mirror_{MOS[self.device].token}_w{format_length(self.w)}_l{format_length(self.l)}"
             f"_u{ratio}_f{self.fingers}_d{self.dummies}"
         )
 

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from ..draw import Canvas, fit
+from ..draw import Canvas, fit, floor_grid
 from ..sky130 import layers, rules
 from ..units import Micron, ParameterError, check_choice, check_length, format_length, nm
 from ..views import port_shapes
@@ -66,7 +66,7 @@ def draw_ring(canvas: Canvas, kind: str, left: int, bottom: int, right: int, top
     cut = nm(rules.LICON_SIZE)
     space = nm(rules.MCON_SPACE)
     implant = nm(rules.IMPLANT_ENCLOSE_DIFF)
-    across = (band - cut) // 2
+    across = floor_grid((band - cut) // 2)
     for pair in (layers.TAP, layers.LI, layers.MET1):
         _frame(canvas, pair, left, bottom, right, top, band)
     _frame(

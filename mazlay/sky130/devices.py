@@ -4,6 +4,7 @@ from dataclasses import dataclass
 @dataclass(frozen=True)
 class MosKind:
     name: str
+    token: str
     model: str
     polarity: str
     finger_width_min: float
@@ -16,6 +17,9 @@ class MosKind:
 # 0.36 um bin; the width maximum keeps a finger's far end within the latch-up
 # distance of the row's tap strip
 MOS = {
-    "nfet_01v8": MosKind("nfet_01v8", "sky130_fd_pr__nfet_01v8", "n", 0.42, 10.0, 0.15, 20.0),
-    "pfet_01v8": MosKind("pfet_01v8", "sky130_fd_pr__pfet_01v8", "p", 0.42, 10.0, 0.15, 20.0),
+    "nfet_01v8": MosKind("nfet_01v8", "nfet", "sky130_fd_pr__nfet_01v8", "n", 0.42, 10.0, 0.15, 20.0),
+    "pfet_01v8": MosKind("pfet_01v8", "pfet", "sky130_fd_pr__pfet_01v8", "p", 0.42, 10.0, 0.15, 20.0),
 }
+
+# cell names carry the token, so no two devices may share one
+assert len({kind.token for kind in MOS.values()}) == len(MOS)
