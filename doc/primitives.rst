@@ -123,9 +123,13 @@ three points of each mirror device, the smallest legal point (1 : 2, one
 TIA's current source (W = 8 µm, L = 4 µm, four fingers) and a 1 : 4 point
 (W = 2 µm, L = 1 µm), each of them also inside its ring, and the smallest
 point inside a ring of the minimum width. Each ring kind is thus signed off
-at two widths. ``signoff``'s LVS refuses a schematic that holds no device,
-so a guard ring on its own is not in the grid. Its single net and its closed
-band are checked by the unit tests instead.
+at two widths. Three more points cover a mirror with two outputs, a pfet row
+of sixteen fingers a unit with four dummies at each end, and an nfet point
+whose finger width, length and ring width are odd multiples of the grid.
+
+``signoff``'s LVS refuses a schematic that holds no device, so a guard ring
+on its own is not in the grid. Its single net and its closed band are
+checked by the unit tests instead.
 
 
 Specification

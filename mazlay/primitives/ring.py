@@ -78,22 +78,26 @@ def draw_ring(canvas: Canvas, kind: str, left: int, bottom: int, right: int, top
         canvas.box(layers.NWELL, left - band - well, bottom - band - well, right + band + well, top + band + well)
 
     # contacts: rows along the full top and bottom, columns between them
+    pitch = cut + space
     row_start = left - band + nm(rules.TAP_ENCLOSE_LICON_ONE_WAY)
     row_end = right + band - nm(rules.TAP_ENCLOSE_LICON_ONE_WAY)
-    count, offset = fit(row_end - row_start, cut, space)
-    for y in (bottom - band + across, top + across):
-        for index in range(count):
-            x = row_start + offset + index * (cut + space)
-            canvas.box(layers.LICON, x, y, x + cut, y + cut)
-            canvas.box(layers.MCON, x, y, x + cut, y + cut)
-    column_start = bottom - band + across + cut + space
+    row_count, row_offset = fit(row_end - row_start, cut, space)
+    column_start = bottom - band + across + pitch
     column_end = top + across - space
-    count, offset = fit(column_end - column_start, cut, space)
-    for x in (left - band + across, right + across):
-        for index in range(count):
-            y = column_start + offset + index * (cut + space)
-            canvas.box(layers.LICON, x, y, x + cut, y + cut)
-            canvas.box(layers.MCON, x, y, x + cut, y + cut)
+    column_count, column_offset = fit(column_end - column_start, cut, space)
+    places = [
+        (row_start + row_offset + index * pitch, y)
+        for y in (bottom - band + across, top + across)
+        for index in range(row_count)
+    ]
+    places += [
+        (x, column_start + column_offset + index * pitch)
+        for x in (left - band + across, right + across)
+        for index in range(column_count)
+    ]
+    for x, y in places:
+        canvas.box(layers.LICON, x, y, x + cut, y + cut)
+        canvas.box(layers.MCON, x, y, x + cut, y + cut)
     return kdb.Box(left - band, bottom - band, right + band, bottom)
 
 

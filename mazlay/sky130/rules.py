@@ -30,8 +30,8 @@ POLY_ENCLOSE_LICON = 0.05          # licon.8
 POLY_ENCLOSE_LICON_ONE_WAY = 0.08  # licon.8a
 LICON_SPACE_GATE = 0.055           # licon.11
 POLY_LICON_SPACE_DIFF = 0.19       # licon.14
-POLY_LICON_SPACE_PDIFF = 0.235     # licon.9 with psdm.5a
-NPC_ENCLOSE_POLY_LICON = 0.1       # licon.15
+POLY_LICON_SPACE_PDIFF = 0.235     # licon.9 + psdm.5a
+NPC_ENCLOSE_POLY_LICON = 0.1       # the npc that Magic writes
 NPC_WIDTH = 0.27                   # npc.1
 
 LI_WIDTH = 0.17                    # li.1
@@ -39,7 +39,7 @@ LI_SPACE = 0.17                    # li.3
 LI_ENCLOSE_LICON_ONE_WAY = 0.08    # li.5
 LI_AREA = 0.0561                   # li.6
 
-MCON_SIZE = 0.17                   # ct.1
+MCON_SIZE = 0.17                   # ct.1_a
 MCON_SPACE = 0.19                  # ct.2
 
 MET1_WIDTH = 0.14                  # m1.1
