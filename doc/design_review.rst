@@ -19,7 +19,7 @@ Findings
      - Finding and failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
      - Status
    * - 1
      - M2's current is the supply less VGS1 and VGS2, divided by R2, so it
