@@ -104,8 +104,10 @@ width         width of the tap band                 0.41 µm to 5 µm
 ============  ====================================  ===================
 
 The tap, li1 and metal1 bands coincide. Contacts run along the full top and
-bottom sides and along the left and right sides between them, at the mcon
-pitch, with licon and mcon stacked. The pin is the bottom side's metal1.
+bottom sides at the mcon pitch, with licon and mcon stacked. The left and
+right sides carry as many contacts between the two rows as the pitch allows,
+spread evenly, so that their steps differ by at most one grid step. The pin
+is the bottom side's metal1.
 
 ``Guarded(inner, width=0.5)`` places a mirror inside the ring of its body,
 a substrate ring for nfet_01v8 and an n-well ring for pfet_01v8. The ring

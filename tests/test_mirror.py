@@ -6,6 +6,7 @@ from mazlay.primitives import Mirror
 from mazlay.primitives.mos import centred_slots
 from mazlay.sky130 import KitError, kit_root
 from mazlay.units import ParameterError
+from refusals import assert_names
 
 NAN = float("nan")
 
@@ -20,15 +21,6 @@ def refusal(**changes) -> ParameterError:
     with pytest.raises(ParameterError) as caught:
         mirror(**changes)
     return caught.value
-
-
-def assert_names(error: ParameterError, field: str, value, bound: str) -> None:
-    assert error.owner == "Mirror"
-    assert error.field == field
-    assert repr(error.value) == repr(value)
-    assert bound in error.bound
-    assert f"Mirror.{field} = {value!r}" in str(error)
-    assert bound in str(error)
 
 
 # limits just past and just inside
@@ -54,7 +46,7 @@ def assert_names(error: ParameterError, field: str, value, bound: str) -> None:
     ],
 )
 def test_past_a_limit(changes, field, value, bound):
-    assert_names(refusal(**changes), field, value, bound)
+    assert_names(refusal(**changes), "Mirror", field, value, bound)
 
 
 @pytest.mark.parametrize(
@@ -106,7 +98,7 @@ def test_inside_the_limits(changes):
     ],
 )
 def test_garbled_value(field, value, bound):
-    assert_names(refusal(**{field: value}), field, value, bound)
+    assert_names(refusal(**{field: value}), "Mirror", field, value, bound)
 
 
 @pytest.mark.parametrize(
@@ -119,11 +111,11 @@ def test_garbled_value(field, value, bound):
     ],
 )
 def test_garbled_units(units, value, bound):
-    assert_names(refusal(units=units), "units", value, bound)
+    assert_names(refusal(units=units), "Mirror", "units", value, bound)
 
 
 def test_unhashable_device():
-    assert_names(refusal(device=["nfet_01v8"]), "device", ["nfet_01v8"], "not one of")
+    assert_names(refusal(device=["nfet_01v8"]), "Mirror", "device", ["nfet_01v8"], "not one of")
 
 
 # centroid refusals
@@ -139,7 +131,7 @@ def test_unhashable_device():
 )
 def test_centroid_refused(units, fingers, field, bound):
     error = refusal(units=units, fingers=fingers, w=round(0.42 * fingers, 3))
-    assert_names(error, field, units if field == "units" else fingers, bound)
+    assert_names(error, "Mirror", field, units if field == "units" else fingers, bound)
 
 
 @pytest.mark.parametrize("units, fingers", [((1, 2), 2), ((1, 1), 4), ((1, 4), 2), ((4, 1), 2), ((2, 4), 1)])

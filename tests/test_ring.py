@@ -3,8 +3,9 @@ import pytest
 
 from mazlay.draw import new_layout
 from mazlay.primitives import GuardRing, Guarded, Mirror
-from mazlay.sky130 import layers
+from mazlay.sky130 import layers, rules
 from mazlay.units import ParameterError
+from refusals import assert_names
 
 NAN = float("nan")
 
@@ -19,14 +20,6 @@ def ring(**changes) -> GuardRing:
 
 def mirror() -> Mirror:
     return Mirror("nfet_01v8", 0.84, 0.15, (1, 2))
-
-
-def assert_names(error: ParameterError, owner: str, field: str, value, bound: str) -> None:
-    assert (error.owner, error.field) == (owner, field)
-    assert repr(error.value) == repr(value)
-    assert bound in error.bound
-    assert f"{owner}.{field} = {value!r}" in str(error)
-    assert bound in str(error)
 
 
 # ring limits
@@ -182,3 +175,27 @@ def test_gapped_ring_is_caught(kind, tmp_path):
     nets, holes = connectivity(gapped)
     assert nets == ["B"]
     assert holes == [0]
+
+
+# contact spacing
+def column_steps(item) -> list[int]:
+    """Steps between the contacts of the left side, bottom row and top row included."""
+    layout = new_layout()
+    cell = item.draw(layout)
+    tap = kdb.Region(cell.begin_shapes_rec(layout.layer(*layers.TAP))).bbox()
+    band = round(item.width * 1000)
+    cuts = kdb.Region(cell.begin_shapes_rec(layout.layer(*layers.LICON)))
+    side = cuts & kdb.Region(kdb.Box(tap.left, tap.bottom, tap.left + band, tap.top))
+    bottoms = sorted(polygon.bbox().bottom for polygon in side.each())
+    return [upper - lower for lower, upper in zip(bottoms, bottoms[1:])]
+
+
+@pytest.mark.parametrize(
+    "item",
+    [ring(width=0.41), ring(inner_height=0.63), ring(kind="nwell", inner_height=7.115, width=0.415), Guarded(mirror(), 0.41)],
+)
+def test_column_contacts_evenly_spread(item):
+    steps = column_steps(item)
+    pitch = round((rules.LICON_SIZE + rules.MCON_SPACE) * 1000)
+    assert min(steps) >= pitch
+    assert max(steps) - min(steps) <= 5

@@ -82,18 +82,16 @@ def draw_ring(canvas: Canvas, kind: str, left: int, bottom: int, right: int, top
     row_start = left - band + nm(rules.TAP_ENCLOSE_LICON_ONE_WAY)
     row_end = right + band - nm(rules.TAP_ENCLOSE_LICON_ONE_WAY)
     row_count, row_offset = fit(row_end - row_start, cut, space)
-    column_start = bottom - band + across + pitch
-    column_end = top + across - space
-    column_count, column_offset = fit(column_end - column_start, cut, space)
-    places = [
-        (row_start + row_offset + index * pitch, y)
-        for y in (bottom - band + across, top + across)
-        for index in range(row_count)
-    ]
+    low, high = bottom - band + across, top + across
+    places = [(row_start + row_offset + index * pitch, y) for y in (low, high) for index in range(row_count)]
+
+    # spread the column's spare length over all its gaps, so that no gap is
+    # much wider than the pitch
+    intervals = (high - low) // pitch
     places += [
-        (x, column_start + column_offset + index * pitch)
+        (x, low + floor_grid(index * (high - low) // intervals))
         for x in (left - band + across, right + across)
-        for index in range(column_count)
+        for index in range(1, intervals)
     ]
     for x, y in places:
         canvas.box(layers.LICON, x, y, x + cut, y + cut)
