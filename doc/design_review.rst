@@ -46,7 +46,13 @@ Findings
        plan, section Budgets.
      - A unit test that holds a lone string with its pair to 4kT/R within
        5 %, and the ``noise_5m`` rows.
-     - Pending.
+     - Partly done. The pair is in ``benches/common/noise_pair.sp``, and
+       ``tests/test_noise_pair.py`` holds R1's string with its pair to
+       4kT/R to within 10⁻⁶. The heads of the card that signoff simulates
+       are plain resistors with their own noise, 12.9 % of the power at R1's
+       point, so the pair's resistor is the string's value divided by the
+       body's share, not the string's value. The TIA's noise bench and its
+       rows are pending.
    * - 3
      - The thesis's noise sum, equations A.32 to A.38, gives 8.45 pA/√Hz
        where ngspice gives 3.35 pA/√Hz for the same sizing. A.36 and A.37
@@ -96,18 +102,21 @@ Findings
        A A B B B B A A. ``__post_init__`` refuses every combination that
        cannot be centred. A dummy has its gate on the supply and its source
        and drain on one net. See the plan, section Primitive contract.
-     - The ``ParameterError`` tests in ``tests/test_mirror.py``, and signoff's
-       lvs and drc on the mirror grid of the primitives configuration. The
-       centroid check on every grid cell and block is to follow.
-     - Partly done. ``mazlay.primitives.Mirror`` splits units into fingers
-       that share drains in pairs, for ``nfet_01v8`` and ``pfet_01v8``. It
-       places the pairs as a palindrome, so that the centroid of every branch
-       lies on the row centre. Its ``__post_init__`` raises ``ParameterError``
-       for a branch with an odd finger count and for two branches with odd
-       pair counts. Each end of the row carries a dummy whose gate, source
-       and drain are on the row's source net S. The differential pair's
-       even-count rule and the centroid check of the layout checker are
-       pending.
+     - The ``ParameterError`` tests of the mirror and the differential pair,
+       signoff's lvs and drc on their grid points in the primitives
+       configuration, and the centroid and dummy checks of ``make
+       check-layout`` on every grid cell.
+     - Done. ``Mirror`` splits units into fingers that share drains in
+       pairs and places the pairs as a palindrome, so that every branch has
+       its centroid on the row centre. ``DiffPair`` takes only even unit
+       counts per side and swaps the sides between its two rows, so both
+       centroids coincide in x and y. Both refuse every count and finger
+       combination they cannot centre. A mirror's dummies have gate, source
+       and drain on S. A pair's dummies stand on their own diffusion with
+       every terminal on B, because signoff's LVS keeps a device whose gate
+       is on B while its source and drain are on S. The layout checker finds
+       the centroids of every matched group within 0.0 nm on all grid cells
+       in the run of ``make check-layout``.
    * - 7
      - The checker did not know what a cell should contain. A clean MIM array
        or resistor string, with no MOS device and no ring, would fail, and
@@ -119,10 +128,17 @@ Findings
        that does not apply says so in words, and any count that differs from
        the table is an error. The checks run under ``make check-layout``. See
        the plan, section Own layout checks.
-     - The ring-gap fault on a single-ring cell and on a two-ring block, and
-       tests with a missing file, a missing cell and an unknown group.
-     - Pending. The layout checker is not built yet and comes with the
-       differential pair and the resistor string.
+     - The ring-gap fault, planted as two ``[[fault]]`` entries on a
+       single-ring mirror and on a grid cell that holds an nfet mirror in its
+       substrate ring beside a pfet mirror in its n-well ring. The tests in
+       ``tests/test_layoutcheck.py`` with a missing GDS, a missing cell, a
+       garbled table entry and a group net that the layout lacks.
+     - Done. ``mazlay.layoutcheck`` reads the contents of every cell from
+       ``tests/cases/layout_contents.toml``, and ``make check-layout`` runs it
+       on every configured cell. A check with nothing to judge says why in
+       words. The planted gap opens only the substrate ring, so in the
+       two-ring cell the n-well ring stays closed and the check still fails
+       on the count of closed substrate rings.
    * - 8
      - The OTA's common-mode loop lies wholly inside the cell. A signoff deck
        can probe inner nets but cannot split them, so the ``cm.pm`` figure
@@ -181,6 +197,32 @@ Findings
      - A power-up transient in unity feedback without nodesets at every
        corner, as a row of the project's own.
      - Pending. The OTA does not exist yet.
+
+Found while building the primitives
+-----------------------------------
+
+Building the primitives showed four statements of the plan to be wrong or
+incomplete. Each is handled where it arises, and none changes a limit.
+
+* signoff's LVS drops a dummy only when its gate, source and drain are all
+  on one net. A dummy with its gate on B and its source and drain on S is
+  kept as a device, so the differential pair's dummies stand on their own
+  diffusion with every terminal on B.
+* signoff simulates the kit's combined library, whose ``res_xhigh_po`` card
+  differs from the older one. Its two heads are plain resistors, with
+  thermal noise and a temperature coefficient of −4.3·10⁻⁴ per kelvin, and
+  only the body lacks both. The noise-only pair therefore restores the
+  body's share alone, and the drift study must leave the heads' drift to
+  ngspice. At the resistor corners the body moves by 15 % and the heads by
+  12.5 %.
+* signoff's LVS compares the merged length of a string, although the plan
+  says it does not compare resistor bodies. In a scratch LVS run, a
+  schematic of nine segments failed against the drawn string of ten. A
+  change within LVS's tolerance still passes, and the resistor bench
+  catches it.
+* In a scratch run of the resistor bench with wire resistance extracted, R1
+  read 6.4 % high, because Magic adds the head contacts that the card
+  already holds. The strings are extracted with capacitance only.
 
 Cases that held
 ---------------

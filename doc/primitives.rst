@@ -86,6 +86,195 @@ the B bus on it. A pfet row sits in an n-well that also covers its n-tap
 strip.
 
 
+Differential pair
+-----------------
+
+``DiffPair(device, w, l, units, fingers=2, dummies=1)`` draws two rows of
+vertical gates. Side 1 has its drains on D1 and its gates on G1, side 2 has
+them on D2 and G2, and both sides share the source S.
+
+==========  ===================================  ===========================
+Field       Meaning                              Bounds
+==========  ===================================  ===========================
+device      ``nfet_01v8`` or ``pfet_01v8``
+w           width of one unit, all its fingers   0.42 µm to 10 µm per finger
+l           gate length                          0.15 µm to 20 µm
+units       unit count of each side              2 to 16, even
+fingers     fingers per unit                     1 to 16
+dummies     dummy gates at each end of a row     1 to 4
+==========  ===================================  ===========================
+
+The finger width ``w / fingers`` must lie on the grid. Each row holds half
+of each side's units, so the unit count is even. Two fingers of one side
+share each drain strip, so half the unit count times the finger count must
+be even as well. Any other combination cannot be centred and is refused.
+
+Ports
+~~~~~
+
+=========  ===========================================================
+Port       Function
+=========  ===========================================================
+D1         drains of side 1
+D2         drains of side 2
+G1         gates of side 1
+G2         gates of side 2
+S          sources of both sides, the tail
+B          body, through the tap strip of each row, and every terminal
+           of the dummies
+=========  ===========================================================
+
+Drawing
+~~~~~~~
+
+Each row is a sequence of drain-sharing finger pairs separated by source
+strips. The lower row holds half of each side's pairs as a palindrome, which
+reads A B B A for two pairs a side. The upper row is the lower one with the
+sides swapped. Each side then fills every position once over the two rows
+and has equal counts in both, so the gate-area centroids of the two sides
+coincide in x and in y. When a row holds an odd pair count of each side, one
+pair of each side takes the middle, as in A B or A B A B B A, and the swap
+still brings the centroids together.
+
+Each end of each row carries the given number of dummy gates on a diffusion
+of their own, with gate, source and drain all on B, so that LVS drops them.
+A dummy on the row's diffusion would have its source and drain on S and its
+gate on B, and signoff's LVS keeps such a device.
+
+The rows face each other across four drain buses, D1, D2, D1 and D2 from
+the bottom. Each drain rises on li1 to the bus of its side, passing under
+the nearer one. The D1 buses are joined at the left end and the D2 buses at
+the right end. Beyond each row lie the gate contacts, the S bus, the two gate
+buses and the tap strip with its B bus. Each finger pair has its own poly
+strap, contacted over its drain strip. Metal1 columns at the sides join the
+two S buses on both sides, the G1 buses on the left and the G2 buses on the
+right. No metal2 is used. Both B buses run the full width of the cell with no
+other metal1 at their height, so that a ring can join them from either side.
+A pfet pair sits in one n-well that covers both tap strips.
+
+
+Resistor string
+---------------
+
+``ResistorString(width, length, segments=1, taps=())`` draws equal
+``sky130_fd_pr__res_xhigh_po`` segments side by side and joins them in
+series. Junction *i* is the node between segment *i* and segment *i* + 1.
+
+==========  =====================================  ================================
+Field       Meaning                                Bounds
+==========  =====================================  ================================
+width       width of every bar                     0.35, 0.69, 1.41, 2.85 or 5.73 µm
+length      body length of one segment             0.51 µm to 100 µm
+segments    segments in series                     1 to 32
+taps        junctions brought out as ports         1 to segments − 1, rising
+==========  =====================================  ================================
+
+The kit models each width as a subcircuit of its own, so the width is one of
+the five. The length is the body between the inner edges of the head
+contacts, which is the extent of the poly resistor marker and the L that
+Magic extracts. Magic counts 0.08 µm at each end of the body as part of the
+head, and the rest must still meet the resistor's minimum width of 0.35 µm,
+so the shortest body is 0.51 µm. ``resistance()`` returns the predicted
+value of the string at the typical corner.
+
+Ports
+~~~~~
+
+=============  ====================================================
+Port           Function
+=============  ====================================================
+T0             free end of the first segment
+T\ *i*         junction *i*, for each tap
+T\ *segments*  free end of the last segment
+B              body, the substrate under the bars, through the tap
+               strip
+=============  ====================================================
+
+Drawing
+~~~~~~~
+
+The bars are vertical, at a pitch of their width plus 0.48 µm. Each end is a
+poly head with 0.19 µm by 2.0 µm contact slots across the bar, ending where
+the body begins. li1 and metal1 cover every head. Neighbouring segments are
+joined at alternate ends, the odd junctions at the top and the even ones at
+the bottom, and the metal1 over a head carries the pin of its port. URPM,
+NPC and PSDM each cover the whole array.
+
+A dummy bar of the same size stands at each side at the same pitch, so that
+every segment has the same neighbours. Magic extracts a dummy as a resistor
+like any other, so both of its heads are tied to B, and the subcircuit lists
+the two dummies as XD0 and XD1 with every terminal on B. Both netlists hold
+them, and signoff's LVS drops the shorted devices on both sides.
+
+A p-tap strip runs below the bars, and its metal1 is the B pin. The pin runs
+the full width of the cell, so that a substrate ring can join it from either
+side.
+
+Resistance prediction
+~~~~~~~~~~~~~~~~~~~~~
+
+``mazlay.sky130.xhigh_po`` predicts a segment from the model card
+``sky130_fd_pr__res_xhigh_po`` of the kit's combined library, which is the
+library that signoff simulates. The card puts a body between two heads. The
+table gives its terms at the typical corner for R1's segment of 1.41 µm by
+0.68 µm.
+
+===============  ================================================  ==========
+Term             Card equation                                     R1 segment
+===============  ================================================  ==========
+effective width  w − 0.056 µm, less 0.0672 (0.69 µm − w) below     1.354 µm
+                 0.69 µm
+head, each       188.2 Ω µm / (effective width + 1.41 µm), with     68.03 Ω
+                 tc1 = −4.3·10⁻⁴ and tc2 = −1.3·10⁻⁵ from 25 °C
+body             2000 Ω × (l − 0.0592 µm) / effective width        916.99 Ω
+segment          two heads and the body                            1053.04 Ω
+===============  ================================================  ==========
+
+The card's process and mismatch terms are zero at the typical corner.
+ngspice applies the heads' temperature coefficients but not the body's,
+because the body's value is a voltage-dependent expression, so the heads are
+taken at 27 °C. The prediction is the small-signal value at zero bias. A
+string is the segment count times a segment, and the metal between segments
+is neglected. R1's string of ten segments is 10530.4 Ω, and its body is
+0.8708 of the whole, which ``body_fraction`` returns.
+
+The kit's older ngspice library loads another card, with one head term of
+232.4 Ω at this width, and its equations give 1196.9 Ω for the same
+segment. mazlay does not use it.
+
+Noise-only pair
+~~~~~~~~~~~~~~~
+
+ngspice gives the body of ``res_xhigh_po`` no thermal noise, while the heads
+keep theirs. ``benches/common/noise_pair.sp`` holds the subcircuit
+``noise_pair plus minus resistance fraction``, a resistor of resistance
+divided by fraction in parallel with a voltage-controlled current source of
+the opposite conductance. It adds the body's missing noise at the string's
+ends and carries no current of its own.
+
+A noise bench includes the file and places one pair across each string by
+the string's net names. It measures the string's value at an operating point
+in the same run, passes it to the pair with ``alterparam`` and ``reset``
+before the noise analysis, and takes the fraction from ``body_fraction``.
+
+``tests/test_noise_pair.py`` runs R1's string alone at the typical corner
+and 27 °C. The figures below come from that deck.
+
+=========================  ======================  ==================
+Case                       Noise current density   Share of √(4kT/R)
+=========================  ======================  ==================
+string with its pair       1.2546 pA/√Hz           1.000
+string alone               0.4510 pA/√Hz           0.359
+=========================  ======================  ==================
+
+The string measured 10530.4 Ω, for which √(4kT/R) is 1.2546 pA/√Hz. The
+string alone carries 12.9 % of the noise power 4kT/R, which is the heads'
+share. The test holds the paired string to 4kT/R within 5 % and the bare
+string below 20 % of that power. A bound of 20 % on the density itself
+fails, because of the heads, and that case stays in the tests as a known
+failure. At 1 V the pair alone carried no current.
+
+
 Guard ring
 ----------
 
@@ -109,12 +298,18 @@ right sides carry as many contacts between the two rows as the pitch allows,
 spread evenly, so that their steps differ by at most one grid step. The pin
 is the bottom side's metal1.
 
-``Guarded(inner, width=0.5)`` places a mirror inside the ring of its body,
-a substrate ring for nfet_01v8 and an n-well ring for pfet_01v8. The ring
-keeps 0.38 µm of implant spacing from everything the mirror draws, and
-metal1 joins it to the mirror's B bus on both sides. The cell has the
-mirror's ports and is drawn flat.
+``Guarded(inner, width=0.5)`` places a mirror, a differential pair or a
+resistor string inside the ring of its body, a substrate ring for nfet_01v8
+and res_xhigh_po and an n-well ring for pfet_01v8. The ring keeps 0.38 µm of
+implant spacing from everything the inner cell draws, and metal1 joins it to
+every B bus of the inner cell on both sides. The cell has the inner cell's
+ports and is drawn flat.
 
+``Beside(left, right, space=2.0)`` places two primitives side by side, the
+given space apart, in one flat cell. Every port, net label and instance of
+the left one gains the suffix ``_L`` and those of the right one ``_R``. The
+space is at least the n-well spacing of 1.27 µm. The grid uses it for a cell
+that holds two rings of different kinds.
 
 Grid
 ----
@@ -129,6 +324,23 @@ at two widths. Three more points cover a mirror with two outputs, a pfet row
 of sixteen fingers a unit with four dummies at each end, and an nfet point
 whose finger width, length and ring width are odd multiples of the grid.
 
+Five differential pairs cover the smallest legal point (two units of two
+0.42 µm fingers at L = 0.15 µm), an nfet point near the OTA's input pair
+(8 µm a side in four units at L = 0.5 µm) alone and inside its ring, and a
+pfet point of 128 µm a side in eight units of four fingers at L = 1 µm with
+two dummies, alone and inside its n-well ring.
+
+Five resistor strings cover the smallest point (one 0.35 µm segment of
+0.51 µm), the TIA's R1 (ten 1.41 µm segments of 0.68 µm, 10.5 kΩ
+predicted), R2 inside its ring (four 1.41 µm segments of 2.505 µm,
+15.0 kΩ), a 5.73 µm string of three segments with both junctions tapped,
+whose length is an odd multiple of the grid, and a 2.85 µm string of two
+segments at the shortest length with its junction tapped.
+
+One cell holds the 1 : 4 nfet mirror in its substrate ring beside the
+1 : 4 pfet mirror in its n-well ring, so that a cell with two rings of
+different kinds is signed off and checked.
+
 ``signoff``'s LVS refuses a schematic that holds no device, so a guard ring
 on its own is not in the grid. Its single net and its closed band are
 checked by the unit tests instead.
@@ -142,19 +354,47 @@ the 1 : 4 nfet point and holds OUT at the voltage of REF, so both drains see
 the same voltage. It prints the error of the output current against four
 times the reference.
 
-=============  ==================================  ===============  ======
-Row            Figure                              Limit            Kind
-=============  ==================================  ===============  ======
-mirror_ratio   ``mirror.ratio_error``              −1 % to +1 %     binding
-=============  ==================================  ===============  ======
+===================  ==========================  ===================  =======
+Row                  Figure                      Limit                Kind
+===================  ==========================  ===================  =======
+mirror_ratio         ``mirror.ratio_error``      −1 % to +1 %         binding
+string_resistance    ``resistor.error``          −0.05 % to +0.05 %   binding
+===================  ==========================  ===================  =======
 
-The row holds at the three corners of the primitives' specification on the
+The mirror row holds at the three corners of the primitives' specification on the
 extracted netlist. The systematic error that ``signoff sim
 signoff/primitives.toml mirror`` printed was below 1e-10 % at all three,
 because equal drain voltages leave only the layout's own asymmetry. The same
 command with ``--samples 20`` printed a mismatch spread of 4.1 % one sigma at
 the typical corner for this small unit of 2 µm². No row limits the mismatch.
 
-The planted fault ``tests/faults/mirror_finger_width.patch`` widens one
-finger of every mirror in the drawing code alone. signoff's LVS must fail on
-it.
+The resistor bench ``benches/primitives/resistor.sp`` feeds 1 µA into T0 of
+R1's string with T10 and B at ground, so that no segment sees more than
+about 1 mV. It prints the resistance between the ends and its error against
+the prediction, which the deck holds as a parameter that a unit test keeps
+equal to ``string_resistance``. The row runs at the typical corner only,
+because the prediction is the card's nominal value. One grid step on one
+segment of R1 moves the string by 0.07 %, so the limit of 0.05 % catches a
+wrong length that LVS would let through. The strings are extracted with
+capacitance only, so the metal adds no resistance to the figure. In the run
+of ``signoff run signoff/primitives.toml`` the error was −0.0003 %.
+
+Extraction with wire resistance would read R1 about 6 % high, because Magic
+then adds the head contacts that the card already holds. A block that
+extracts its strings with resistance must allow for this.
+
+Three planted faults guard the primitives.
+
+=====================================  ==========================================
+Fault                                  Caught by
+=====================================  ==========================================
+``tests/faults/mirror_finger_width``   signoff's LVS
+``tests/faults/ring_gap``              ``make check-layout``, on the 1 : 4 nfet
+                                       mirror in its ring and on the cell with
+                                       two rings
+=====================================  ==========================================
+
+The finger-width fault widens one finger of every mirror in the drawing code
+alone. The ring-gap fault leaves a gap of one grid step in the tap of every
+substrate ring, while the n-well rings stay closed. It is listed twice, once
+for each cell, because each entry names the line that must fail.

@@ -4,6 +4,7 @@ import time
 from pathlib import Path
 
 from .cells import configured_cells, from_name
+from .layoutcheck import LayoutCheckError, check_cell, load_table
 from .views import write
 
 
@@ -38,6 +39,34 @@ def build(arguments) -> int:
     return 0
 
 
+def check(arguments) -> int:
+    names = []
+    for configuration in configurations(arguments.config):
+        names += [name for name in configured_cells(configuration) if name not in names]
+    try:
+        table = load_table(arguments.table)
+        stale = sorted(set(table) - set(names))
+        if stale and not arguments.cells:
+            raise LayoutCheckError(f"{arguments.table} lists cells that no configuration builds: {', '.join(stale)}")
+        chosen = arguments.cells or names
+        if not chosen:
+            raise LayoutCheckError("no cells are listed")
+        missing = [name for name in chosen if name not in table]
+        if missing:
+            raise LayoutCheckError(f"{arguments.table} has no entry for {', '.join(missing)}")
+        results = []
+        for name in chosen:
+            results += check_cell(Path(arguments.gds) / f"{name}.gds", name, table[name])
+    except LayoutCheckError as error:
+        print(f"python -m mazlay check: error: {error}", file=sys.stderr)
+        return 2
+    for result in results:
+        print(result)
+    failed = [result for result in results if result.state == "fail"]
+    print(f"{len(chosen)} cells, {len(results)} checks, {len(failed)} failed")
+    return 1 if failed else 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m mazlay")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -46,6 +75,12 @@ def main(argv=None) -> int:
     command.add_argument("--output", default="build", help="folder for gds/, spice/ and lef/")
     command.add_argument("--times", action="store_true", help="print the time taken by each cell")
     command.set_defaults(run=build)
+    command = commands.add_parser("check", help="prove rings, dummies and centroids on the built GDS of every listed cell")
+    command.add_argument("cells", nargs="*", help="cell names instead of every cell that the configurations list")
+    command.add_argument("--config", action="append", default=[], help="a configuration instead of all of signoff/*.toml")
+    command.add_argument("--gds", default="build/gds", help="folder that holds NAME.gds")
+    command.add_argument("--table", default="tests/cases/layout_contents.toml", help="what each cell must contain")
+    command.set_defaults(run=check)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

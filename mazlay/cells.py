@@ -2,15 +2,18 @@ import re
 import tomllib
 from pathlib import Path
 
-from .primitives import GuardRing, Guarded, Mirror
+from .primitives import Beside, DiffPair, GuardRing, Guarded, Mirror, ResistorString
 from .sky130.devices import MOS
 from .units import parse_length
 from .primitives.ring import KINDS
 
 LENGTH = r"(\d+(?:p\d+)?)"
 MIRROR = re.compile(rf"mirror_([a-z]+)_w{LENGTH}_l{LENGTH}_u(\d+(?:x\d+)+)_f(\d+)_d(\d+)")
+DIFFPAIR = re.compile(rf"diffpair_([a-z]+)_w{LENGTH}_l{LENGTH}_u(\d+)_f(\d+)_d(\d+)")
+RSTRING = re.compile(rf"rstring_w{LENGTH}_l{LENGTH}_s(\d+)(?:_t(\d+(?:x\d+)*))?")
 RING = re.compile(rf"ring_([a-z]+)_{LENGTH}x{LENGTH}_w{LENGTH}")
 GUARDED = re.compile(rf"(.+)_ring{LENGTH}")
+BESIDE = re.compile(r"beside_(.+?)__(.+)")
 
 
 def from_name(name: str):
@@ -22,6 +25,8 @@ def from_name(name: str):
 
 
 def _parse(name: str):
+    if match := BESIDE.fullmatch(name):
+        return Beside(_parse(match[1]), _parse(match[2]))
     if match := GUARDED.fullmatch(name):
         return Guarded(_parse(match[1]), parse_length(match[2]))
     if match := MIRROR.fullmatch(name):
@@ -30,6 +35,14 @@ def _parse(name: str):
             raise ValueError(f"{name}: no device {match[1]!r}")
         units = tuple(int(count) for count in match[4].split("x"))
         return Mirror(devices[0], parse_length(match[2]), parse_length(match[3]), units, int(match[5]), int(match[6]))
+    if match := DIFFPAIR.fullmatch(name):
+        devices = [device for device, kind in MOS.items() if kind.token == match[1]]
+        if not devices:
+            raise ValueError(f"{name}: no device {match[1]!r}")
+        return DiffPair(devices[0], parse_length(match[2]), parse_length(match[3]), int(match[4]), int(match[5]), int(match[6]))
+    if match := RSTRING.fullmatch(name):
+        taps = tuple(int(tap) for tap in match[4].split("x")) if match[4] else ()
+        return ResistorString(parse_length(match[1]), parse_length(match[2]), int(match[3]), taps)
     if match := RING.fullmatch(name):
         kinds = [kind for kind, token in KINDS.items() if token == match[1]]
         if not kinds:

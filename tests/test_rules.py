@@ -43,7 +43,9 @@ def magic_npc_growth(text: str) -> list[float]:
 @pytest.fixture(scope="module")
 def kit_texts():
     root = kit_root()
-    deck = (root / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc").read_text()
+    # a few resistor rules are named only in the kit's second KLayout deck
+    decks = root / "libs.tech" / "klayout" / "drc"
+    deck = (decks / "sky130A_mr.drc").read_text() + (decks / "sky130A.lydrc").read_text()
     magic = (root / "libs.tech" / "magic" / "sky130A.tech").read_text()
     return deck, magic
 

@@ -257,3 +257,303 @@ def _draw_row(canvas: Canvas, mirror: Mirror) -> None:
     if not n_type:
         well = nm(rules.NWELL_ENCLOSE_PDIFF)
         canvas.box(layers.NWELL, diff_left - well, tap_bottom - well, diff_right + well, width + well)
+
+
+def pair_slots(pairs: int) -> list[int]:
+    """Side of each drain-sharing finger pair along the first row; the second row is its swap.
+
+    An even pair count per side gives a palindrome. An odd count cannot, so one
+    pair of each side takes the middle, and the swapped second row still brings
+    the two sides' centroids together.
+    """
+    even = pairs - pairs % 2
+    slots = centred_slots((even, even))
+    middle = len(slots) // 2
+    return slots[:middle] + [0, 1] * (pairs % 2) + slots[middle:]
+
+
+@dataclass(frozen=True)
+class DiffPair(Primitive):
+    """Differential pair in two rows, the upper row the lower one with its sides swapped."""
+
+    device: str
+    w: Micron
+    l: Micron
+    units: int
+    fingers: int = 2
+    dummies: int = 1
+
+    def __post_init__(self):
+        owner = type(self).__name__
+        check_choice(owner, "device", self.device, MOS)
+        kind = MOS[self.device]
+        check_count(owner, "units", self.units, 2, 16)
+        check_count(owner, "fingers", self.fingers, 1, 16)
+        check_count(owner, "dummies", self.dummies, 1, 4)
+        check_length(owner, "l", self.l, kind.length_min, kind.length_max)
+        check_length(owner, "w", self.w, kind.finger_width_min * self.fingers, kind.finger_width_max * self.fingers)
+        if not on_grid(self.w / self.fingers):
+            raise ParameterError(owner, "w", self.w, f"split into {self.fingers} fingers it leaves them off the 5 nm grid")
+        if self.units % 2:
+            raise ParameterError(owner, "units", self.units, "must be even, so that each row holds half of each side")
+        if self.units // 2 * self.fingers % 2:
+            raise ParameterError(
+                owner, "fingers", self.fingers,
+                f"each row holds an odd finger count of each side ({self.units // 2} x {self.fingers}); fingers share drains in pairs",
+            )
+
+    @property
+    def pairs(self) -> int:
+        """Drain-sharing finger pairs of each side in each row."""
+        return self.units * self.fingers // 4
+
+    @property
+    def finger_width(self) -> Micron:
+        return Micron(round(self.w / self.fingers, 3))
+
+    @property
+    def name(self) -> str:
+        return (
+            f"diffpair_{MOS[self.device].token}_w{format_length(self.w)}_l{format_length(self.l)}"
+            f"_u{self.units}_f{self.fingers}_d{self.dummies}"
+        )
+
+    @property
+    def ports(self) -> list[str]:
+        return ["D1", "D2", "G1", "G2", "S", "B"]
+
+    @property
+    def body_kind(self) -> str:
+        return "substrate" if MOS[self.device].polarity == "n" else "nwell"
+
+    def elements(self) -> list[str]:
+        model = MOS[self.device].model
+        lines = []
+        for drain, gate in (("D1", "G1"), ("D2", "G2")):
+            for finger in range(self.units * self.fingers):
+                lines.append(f"X{drain}_{finger} {drain} {gate} S B {model} W={self.finger_width:g} L={self.l:g}")
+        return lines
+
+    def draw(self, layout: kdb.Layout) -> kdb.Cell:
+        canvas = Canvas(layout, self.name)
+        _draw_pair(canvas, self)
+        canvas.to_origin()
+        return canvas.cell
+
+
+class _Flip:
+    """A row's own frame: its diffusion spans y = 0 to its width, and its outer buses lie below y = 0."""
+
+    def __init__(self, canvas: Canvas, base: int, sign: int):
+        self.canvas = canvas
+        self.base = base
+        self.sign = sign
+
+    def y(self, local: int) -> int:
+        return self.base + self.sign * local
+
+    def box(self, pair, x0: int, y0: int, x1: int, y1: int) -> kdb.Box:
+        return self.canvas.box(pair, x0, self.y(y0), x1, self.y(y1))
+
+
+def _draw_pair(canvas: Canvas, pair: DiffPair) -> None:
+    kind = MOS[pair.device]
+    n_type = kind.polarity == "n"
+    gate_length = nm(pair.l)
+    width = nm(pair.finger_width)
+    licon = nm(rules.LICON_SIZE)
+    mcon = nm(rules.MCON_SIZE)
+    strip = licon + 2 * nm(rules.LICON_SPACE_GATE)
+    pitch = strip + gate_length
+    m1_side = nm(rules.MET1_ENCLOSE_MCON)
+    m1_end = nm(rules.MET1_ENCLOSE_MCON_ONE_WAY)
+    m1_space = nm(rules.MET1_SPACE)
+    li_end = nm(rules.LI_ENCLOSE_LICON_ONE_WAY)
+    poly_end = nm(rules.POLY_ENCLOSE_LICON_ONE_WAY)
+    edge = nm(rules.DIFF_ENCLOSE_LICON_ONE_WAY)
+    extend = nm(rules.DIFF_EXTEND_GATE)
+    bus_height = mcon + 2 * m1_side
+    bus_pitch = bus_height + m1_space
+    assert pitch >= mcon + 2 * m1_side + m1_space
+
+    # strips and gates along a row, the same x in both rows
+    slots = pair_slots(pair.pairs)
+    active = 2 * len(slots) + 1
+
+    def contact_x(index: int) -> int:
+        return index * pitch + (strip - licon) // 2
+
+    def gate_x(index: int) -> int:
+        return index * pitch + strip
+
+    active_left = min(contact_x(0) - edge, gate_x(0) - extend)
+    active_right = max(contact_x(active - 1) + licon + edge, gate_x(active - 2) + gate_length + extend)
+
+    # the dummies stand on their own diffusion, every terminal on B, so that LVS drops them
+    island_left = active_right + nm(rules.DIFF_SPACE)
+    island_contacts = [island_left + edge + index * pitch for index in range(pair.dummies + 1)]
+    island_gates = [x + licon + (strip - licon) // 2 for x in island_contacts[:-1]]
+    island_right = max(island_contacts[-1] + licon + edge, island_gates[-1] + gate_length + extend)
+    mirror_sum = active_left + active_right
+
+    def both_ends(left: int, right: int) -> list[tuple[int, int]]:
+        return [(left, right), (mirror_sum - right, mirror_sum - left)]
+
+    # diffusion contacts in the row's own frame
+    rows, offset = fit(width - 2 * edge, licon, nm(rules.LICON_SPACE))
+    licon_bottom = edge + offset
+    licon_top = licon_bottom + rows * licon + (rows - 1) * nm(rules.LICON_SPACE)
+    cuts, cut_offset = fit(licon_top - licon_bottom, mcon, nm(rules.MCON_SPACE))
+    mcon_bottom = licon_bottom + cut_offset
+    mcon_top = mcon_bottom + cuts * mcon + (cuts - 1) * nm(rules.MCON_SPACE)
+    strip_m1_bottom = mcon_bottom - m1_end
+    strip_m1_width = mcon + 2 * m1_side
+    strip_m1_top = max(mcon_top + m1_end, strip_m1_bottom + least_length(rules.MET1_AREA, strip_m1_width))
+
+    # gate contacts and buses outside the row: source, near gate, far gate, body
+    contact_space = nm(rules.POLY_LICON_SPACE_DIFF if n_type else rules.POLY_LICON_SPACE_PDIFF)
+    gate_contact = -contact_space - licon
+    strap_bottom = gate_contact - poly_end
+    strap_top = gate_contact + licon + poly_end
+    source_top = strip_m1_bottom - m1_space
+    source_bottom = source_top - bus_height
+    gate_bus = {"near": source_bottom - bus_pitch, "far": source_bottom - 2 * bus_pitch}
+    tap_enclose = nm(rules.TAP_ENCLOSE_LICON_ONE_WAY)
+    tap_contact = gate_bus["far"] - m1_space - m1_side - licon
+    tap_bottom = tap_contact - tap_enclose
+    tap_top = tap_contact + licon + tap_enclose
+
+    # drain buses between the rows, near and far from each row
+    drain_bus = {"near": strip_m1_top + m1_space, "far": strip_m1_top + m1_space + bus_pitch}
+    upper_base = 2 * (drain_bus["far"] + bus_height) + m1_space
+    lower = _Flip(canvas, 0, 1)
+    upper = _Flip(canvas, upper_base, -1)
+
+    # joins and columns beside the rows
+    drain_left = contact_x(1) - m1_end
+    drain_right = contact_x(active - 2) + licon + m1_end
+    d1_join = (drain_left - m1_space - bus_height, drain_left - m1_space)
+    d2_join = (drain_right + m1_space, drain_right + m1_space + bus_height)
+    left_edge, right_edge = mirror_sum - island_right, island_right
+    source_columns = [(left_edge - bus_height, left_edge), (right_edge, right_edge + bus_height)]
+    g1_column = (source_columns[0][0] - m1_space - bus_height, source_columns[0][0] - m1_space)
+    g2_column = (source_columns[1][1] + m1_space, source_columns[1][1] + m1_space + bus_height)
+    cell_left, cell_right = g1_column[0], g2_column[1]
+
+    def draw_row(frame: _Flip, sides: list[int], drain_level: dict, gate_level: dict) -> None:
+        roles = ["S"] * active
+        for slot, side in enumerate(sides):
+            roles[2 * slot + 1] = side
+
+        # diffusion and its contacts
+        frame.box(layers.DIFF, active_left, 0, active_right, width)
+        for left, right in both_ends(island_left, island_right):
+            frame.box(layers.DIFF, left, 0, right, width)
+        for index in range(active):
+            x = contact_x(index)
+            for row in range(rows):
+                y = licon_bottom + row * (licon + nm(rules.LICON_SPACE))
+                frame.box(layers.LICON, x, y, x + licon, y + licon)
+            for cut in range(cuts):
+                y = mcon_bottom + cut * (mcon + nm(rules.MCON_SPACE))
+                frame.box(layers.MCON, x, y, x + licon, y + mcon)
+            if roles[index] == "S":
+                frame.box(layers.LI, x, licon_bottom - li_end, x + licon, licon_top + li_end)
+                frame.box(layers.MET1, x - m1_side, source_bottom, x + licon + m1_side, strip_m1_top)
+            else:
+                li_top = drain_bus[drain_level[roles[index]]] + m1_side + mcon
+                frame.box(layers.MCON, x, li_top - mcon, x + licon, li_top)
+                frame.box(layers.LI, x, licon_bottom - li_end, x + licon, li_top)
+                frame.box(layers.MET1, x - m1_side, strip_m1_bottom, x + licon + m1_side, strip_m1_top)
+
+        # gates, one poly strap for each pair, contacted over its drain
+        for index in range(active - 1):
+            x = gate_x(index)
+            frame.box(layers.POLY, x, strap_bottom, x + gate_length, width + nm(rules.POLY_ENDCAP))
+        for slot, side in enumerate(sides):
+            frame.box(layers.POLY, gate_x(2 * slot), strap_bottom, gate_x(2 * slot + 1) + gate_length, strap_top)
+            x = contact_x(2 * slot + 1)
+            bus = gate_bus[gate_level[side]]
+            frame.box(layers.LICON, x, gate_contact, x + licon, gate_contact + licon)
+            frame.box(layers.LI, x - li_end, gate_contact, x + licon + li_end, gate_contact + licon)
+            frame.box(layers.LI, x, bus + m1_side, x + licon, gate_contact + licon)
+            frame.box(layers.MCON, x, bus + m1_side, x + licon, bus + m1_side + mcon)
+
+        # dummies: gates strapped and contacted over the outer strip, every strip dropped on li to the tap
+        for x in island_gates:
+            for left, right in both_ends(x, x + gate_length):
+                frame.box(layers.POLY, left, strap_bottom, right, width + nm(rules.POLY_ENDCAP))
+        for left, right in both_ends(island_gates[0], island_contacts[-1] + licon + poly_end):
+            frame.box(layers.POLY, left, strap_bottom, right, strap_top)
+        for left, right in both_ends(island_contacts[-1], island_contacts[-1] + licon):
+            frame.box(layers.LICON, left, gate_contact, right, gate_contact + licon)
+        for x in island_contacts:
+            for left, right in both_ends(x, x + licon):
+                for row in range(rows):
+                    y = licon_bottom + row * (licon + nm(rules.LICON_SPACE))
+                    frame.box(layers.LICON, left, y, right, y + licon)
+                frame.box(layers.LI, left, tap_contact, right, licon_top + li_end)
+
+        npc_enclose = nm(rules.NPC_ENCLOSE_POLY_LICON)
+        npc_right = island_contacts[-1] + licon + npc_enclose
+        frame.box(layers.NPC, mirror_sum - npc_right, gate_contact - npc_enclose, npc_right, gate_contact + licon + npc_enclose)
+
+        # body tap strip and its bus across the whole cell
+        frame.box(layers.TAP, cell_left, tap_bottom, cell_right, tap_top)
+        columns, column_offset = fit(cell_right - cell_left - 2 * tap_enclose, licon, nm(rules.MCON_SPACE))
+        first = cell_left + tap_enclose + column_offset
+        for column in range(columns):
+            x = first + column * (licon + nm(rules.MCON_SPACE))
+            frame.box(layers.LICON, x, tap_contact, x + licon, tap_contact + licon)
+            frame.box(layers.MCON, x, tap_contact, x + licon, tap_contact + mcon)
+        last = first + (columns - 1) * (licon + nm(rules.MCON_SPACE)) + licon
+        frame.box(layers.LI, first - li_end, tap_contact, last + li_end, tap_contact + licon)
+        body = frame.box(layers.MET1, cell_left, tap_contact - m1_side, cell_right, tap_contact + licon + m1_side)
+        canvas.pin(layers.MET1, "B", body)
+
+        # implant of the tap strip
+        implant = nm(rules.IMPLANT_ENCLOSE_DIFF)
+        tap_implant = layers.PSDM if n_type else layers.NSDM
+        frame.box(tap_implant, cell_left - implant, tap_bottom - implant, cell_right + implant, tap_top + implant)
+
+    # rows, the upper one with its sides swapped
+    draw_row(lower, slots, {0: "near", 1: "far"}, {0: "far", 1: "near"})
+    draw_row(upper, [1 - side for side in slots], {0: "far", 1: "near"}, {0: "near", 1: "far"})
+
+    # source buses and the columns that join them
+    source_left, source_right = source_columns[0][0], source_columns[1][1]
+    source = lower.box(layers.MET1, source_left, source_bottom, source_right, source_top)
+    upper.box(layers.MET1, source_left, source_bottom, source_right, source_top)
+    canvas.pin(layers.MET1, "S", source)
+    for left, right in source_columns:
+        canvas.box(layers.MET1, left, lower.y(source_bottom), right, upper.y(source_bottom))
+
+    # gate buses: G1 far below the lower row and near above the upper one, G2 the other way
+    near, far = gate_bus["near"], gate_bus["far"]
+    g1 = lower.box(layers.MET1, cell_left, far, cell_right, far + bus_height)
+    lower.box(layers.MET1, g1_column[1] + m1_space, near, cell_right, near + bus_height)
+    upper.box(layers.MET1, cell_left, near, g2_column[0] - m1_space, near + bus_height)
+    g2 = upper.box(layers.MET1, cell_left, far, cell_right, far + bus_height)
+    canvas.pin(layers.MET1, "G1", g1)
+    canvas.pin(layers.MET1, "G2", g2)
+    canvas.box(layers.MET1, g1_column[0], lower.y(far), g1_column[1], upper.y(near))
+    canvas.box(layers.MET1, g2_column[0], lower.y(near), g2_column[1], upper.y(far))
+
+    # drain buses: D1 near the lower row and far from the upper one, D2 the other way
+    near, far = drain_bus["near"], drain_bus["far"]
+    d1 = lower.box(layers.MET1, d1_join[0], near, drain_right, near + bus_height)
+    lower.box(layers.MET1, drain_left, far, d2_join[1], far + bus_height)
+    upper.box(layers.MET1, d1_join[0], far, drain_right, far + bus_height)
+    d2 = upper.box(layers.MET1, drain_left, near, d2_join[1], near + bus_height)
+    canvas.pin(layers.MET1, "D1", d1)
+    canvas.pin(layers.MET1, "D2", d2)
+    canvas.box(layers.MET1, d1_join[0], lower.y(near), d1_join[1], upper.y(far))
+    canvas.box(layers.MET1, d2_join[0], lower.y(far), d2_join[1], upper.y(near))
+
+    # implant of both rows, and the well
+    implant = nm(rules.IMPLANT_ENCLOSE_DIFF)
+    row_implant = layers.NSDM if n_type else layers.PSDM
+    canvas.box(row_implant, left_edge - implant, lower.y(-implant), right_edge + implant, upper.y(-implant))
+    if not n_type:
+        well = nm(rules.NWELL_ENCLOSE_NTAP)
+        canvas.box(layers.NWELL, cell_left - well, lower.y(tap_bottom - well), cell_right + well, upper.y(tap_bottom - well))

@@ -34,6 +34,17 @@ POLY_LICON_SPACE_PDIFF = 0.235     # licon.9 + psdm.5a
 NPC_ENCLOSE_POLY_LICON = 0.1       # the npc that Magic writes
 NPC_WIDTH = 0.27                   # npc.1
 
+POLY_RESISTOR_SPACE = 0.48         # poly.9
+RESISTOR_WIDTH = 0.35              # P+ poly.1a
+XPC_CONTACT_WIDTH_LI = 0.35        # licon.1b + 2 * li.5
+XPC_CONTACT_LENGTH = 2.0           # licon.1c
+XPC_EXTEND_RESISTOR = 2.16         # licon.1c + li.5
+XPC_CONTACT_SPACE = 0.51           # licon.2c
+URPM_WIDTH = 1.27                  # urpm.1a
+URPM_ENCLOSE_RESISTOR = 0.2        # rpm.3
+PSDM_ENCLOSE_RESISTOR = 0.11       # rpm.4
+NPC_ENCLOSE_RESISTOR = 0.095       # rpm.5
+
 LI_WIDTH = 0.17                    # li.1
 LI_SPACE = 0.17                    # li.3
 LI_ENCLOSE_LICON_ONE_WAY = 0.08    # li.5

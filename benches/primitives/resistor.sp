@@ -1,0 +1,17 @@
+R1's res_xhigh_po string, resistance between its ends at a 1 uA test current
+
+* mazlay's string_resistance(1.41, 0.68, 10) gave the prediction
+.param predicted = 10530.420
+.csparam predicted = {predicted}
+
+ITEST 0 t0 1u
+XDUT t0 0 0 rstring_w1p41_l0p68_s10
+
+.control
+op
+let resistance = v(t0) / 1u
+let error = 100 * (resistance / predicted - 1)
+echo "resistance = $&resistance"
+echo "error = $&error"
+.endc
+.end

@@ -1,0 +1,95 @@
+Layout checks
+=============
+
+DRC, LVS and R+C extraction cannot see whether a guard ring is closed,
+whether every device row ends in dummies, or whether matched devices share a
+centroid. ``mazlay.layoutcheck`` proves these three properties on the GDS of
+each built cell. It reads the drawn layers with ``klayout.db`` and extracts
+the MOS devices and named nets with KLayout's ``LayoutToNetlist``. It never
+reads what the generators know about their own cells.
+
+Running the checks
+------------------
+
+``make check-layout`` builds the views and runs ``python -m mazlay check``
+on every cell that a configuration in ``signoff/`` lists with a layout.
+``make test`` runs it after the unit tests. Single cells can be named on the
+command line.
+
+======================  ================================================
+Option                  Meaning
+======================  ================================================
+``CELL ...``            these cells instead of every configured cell
+``--config FILE``       cells of this configuration only
+``--gds FOLDER``        folder that holds ``CELL.gds``, ``build/gds``
+                        by default
+``--table FILE``        the contents table,
+                        ``tests/cases/layout_contents.toml`` by default
+======================  ================================================
+
+Each cell gives one line for each check, with the state ``pass``, ``fail``
+or ``not applicable`` and the reason in words. The command exits with 0
+when nothing failed, 1 when a check failed, and 2 when a check could not
+run.
+
+Contents table
+--------------
+
+The table states what every cell must contain. It is written from each
+primitive's parameters, one entry per cell.
+
+============  ===========================================================
+Key           Meaning
+============  ===========================================================
+rings         closed rings by kind, for example ``{substrate = 1}``, or
+              ``{}`` for none
+rows          number of MOS device rows
+supplies      nets on which a dummy's gate may sit
+groups        matched groups, each a list of the nets that the members'
+              drains are on
+============  ===========================================================
+
+A missing GDS, a file that is not GDS, a missing cell, a configured cell
+without an entry, an entry for a cell that no configuration builds, an
+entry with a missing, extra or mistyped key, and a group net that the layout
+does not have are errors, never a pass.
+
+Checks
+------
+
+Ring closed
+  The tap of each kind is merged, p-tap outside the n-well for substrate
+  rings and n-tap inside it for n-well rings. A merged polygon with one hole
+  is a closed ring. The number of closed rings of each kind must equal the
+  table's. Every n-channel device must lie in the hole of a substrate ring
+  and every p-channel device in the hole of an n-well ring, when the table
+  lists a ring of that kind. Along each side of a ring, no stretch longer
+  than the contact pitch of 0.36 µm may be without a contact. A ring with a
+  gap is an open shape without a hole, so it shows as a missing closed ring,
+  also where another ring of the cell is closed. A tap shape with more than
+  one hole fails. The contact rule follows rectangular rings only, and any
+  other ring shape fails.
+
+Dummies present
+  Devices of one polarity whose gates overlap in height and lie no more
+  than 2 µm apart form a row. The number of rows must equal the table's.
+  The outermost device at each end of a row must have its gate on one of
+  the table's supplies and its source and drain on one net.
+
+Centroids coincident
+  The members of a group are the devices, dummies aside, that have their
+  source or drain on the member's net. Each member's centroid is the
+  gate-area weighted mean of its gate centres. All members of a group must
+  agree with the first to less than one grid step, 5 nm, in x and in y.
+
+The ring and dummy checks report ``not applicable`` only when the table
+lists no ring or no row and the layout holds none. The centroid check is not
+applicable to a cell whose entry lists no group.
+
+Limits
+------
+
+The checker extracts MOS devices only. Resistor bodies, marked on the
+poly resistor layer, are cut out of the poly so that a resistor's two heads
+stay two nets, and resistors, capacitors and bipolar devices are not
+checked.

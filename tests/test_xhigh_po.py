@@ -1,0 +1,396 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from mazlay.sky130 import KitError, kit_root
+from mazlay.sky130.xhigh_po import (
+    CROWDING_SLOPE,
+    CROWDING_WIDTH,
+    HEAD_NOMINAL_TEMPERATURE,
+    HEAD_NUMERATOR,
+    HEAD_TEMPERATURE_COEFFICIENTS,
+    HEAD_WIDTH_OFFSET,
+    LENGTH_OFFSET,
+    SHEET_RESISTANCE,
+    WIDTH_OFFSET,
+    WIDTHS,
+    body_fraction,
+    body_resistance,
+    card_path,
+    head_resistance,
+    segment_resistance,
+    string_resistance,
+    width_token,
+)
+from mazlay.units import ParameterError, parse_length
+from refusals import assert_names
+
+ROOT = Path(__file__).parents[1]
+BENCH = ROOT / "benches" / "primitives" / "resistor.sp"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PAIR = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}=]+)")
+
+
+def read_card(path: Path) -> str:
+    if not path.is_file():
+        pytest.fail(f"no kit file {path}")
+    return path.read_text()
+
+
+def statements(text: str) -> list[str]:
+    """Card lines without comments, with continuation lines joined."""
+    joined: list[str] = []
+    for line in text.splitlines():
+        line = re.split(r"\s[;$]", line)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def subcircuit(text: str, name: str) -> str:
+    match = re.search(rf"(?ms)^\.subckt\s+{name}\s.*?^\.ends\s+{name}\b", text)
+    if not match:
+        pytest.fail(f"the card file defines no subcircuit {name}")
+    return match[0]
+
+
+def parameters(text: str, card: str = ".param") -> dict[str, str]:
+    found = {}
+    for statement in statements(text):
+        if statement.lower().startswith(card):
+            found.update((name.lower(), value) for name, value in PAIR.findall(statement[len(card) :]))
+    return found
+
+
+def parameter(text: str, name: str, where: str, card: str = ".param") -> str:
+    found = parameters(text, card)
+    if name.lower() not in found:
+        pytest.fail(f"{where} sets no parameter {name}")
+    return found[name.lower()]
+
+
+def numbers(expression: str, form: str) -> tuple[float, ...]:
+    """The numbers that stand where the form has a #, in an expression that is the form otherwise."""
+    pattern = "".join(f"({NUMBER})" if part == "#" else re.escape(part) for part in re.split("(#)", form))
+    match = re.fullmatch(pattern, expression.replace(" ", ""))
+    if not match:
+        pytest.fail(f"{expression} is not of the form {form}")
+    return tuple(float(value) for value in match.groups())
+
+
+def nominal(expression: str) -> float:
+    """A corner parameter {a+corner_factor*b} at corner_factor = 1."""
+    return sum(numbers(expression, "{#+corner_factor*#}"))
+
+
+def run_ngspice(deck: str, folder: Path) -> dict[str, float]:
+    """Run a deck in batch mode in its own folder and return every `name = number` that it prints."""
+    program = shutil.which("ngspice")
+    if program is None:
+        pytest.fail("ngspice is not on PATH")
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run([program, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    errors = re.findall(r"(?im)^(?!\w+ = ).*\berror\b.*$", output)
+    if result.returncode != 0 or errors:
+        pytest.fail(f"ngspice failed in {folder}, exit {result.returncode}: {errors[:3] or output[-400:]}")
+    return {name.lower(): float(value) for name, value in re.findall(rf"(?m)^(\w+) = ({NUMBER})\s*$", output)}
+
+
+def figure(values: dict[str, float], name: str) -> float:
+    if name not in values or not math.isfinite(values[name]):
+        pytest.fail(f"ngspice printed no figure {name}")
+    return values[name]
+
+
+def kit_library() -> Path:
+    """The combined library, which signoff simulates."""
+    return card_path("library")
+
+
+# constants against the kit's card
+@pytest.fixture(scope="module")
+def card() -> str:
+    return subcircuit(read_card(card_path("model")), "sky130_fd_pr__res_xhigh_po")
+
+
+def test_sheet_resistance_is_the_nominal_corners():
+    corner = read_card(card_path("resistor corner"))
+    assert nominal(parameter(corner, "sw_sky130_fd_pr__res_xhigh_po_rs", "the nominal resistor corner")) == SHEET_RESISTANCE
+
+
+def test_effective_length_and_width(card):
+    assert numbers(parameter(card, "leff", "the card"), "{l-#}") == (LENGTH_OFFSET,)
+    assert numbers(parameter(card, "weff", "the card"), "{w-#+2*sw_polycd}") == (WIDTH_OFFSET,)
+
+
+def test_head_is_the_cards(card):
+    form = "{#/(weff-#*max(#-w,0)+#)}"
+    assert numbers(parameter(card, "rhead0", "the card"), form) == (HEAD_NUMERATOR, CROWDING_SLOPE, CROWDING_WIDTH, HEAD_WIDTH_OFFSET)
+
+
+def test_body_is_the_cards(card):
+    form = "{sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-#*max(#-w,0))}"
+    assert numbers(parameter(card, "rbody0", "the card"), form) == (CROWDING_SLOPE, CROWDING_WIDTH)
+
+
+def test_head_temperature_coefficients(card):
+    model = ".model reshead r"
+    first = float(parameter(card, "tc1", "reshead", model))
+    second = float(parameter(card, "tc2", "reshead", model))
+    assert (first, second) == HEAD_TEMPERATURE_COEFFICIENTS
+    assert float(parameter(card, "tnom", "reshead", model)) == HEAD_NOMINAL_TEMPERATURE
+
+
+def test_card_puts_two_heads_around_the_body(card):
+    resistors = [statement.split()[:4] for statement in statements(card) if statement.lower().startswith("r")]
+    assert resistors == [["rend1", "r0", "t1", "reshead"], ["rend2", "t2", "r1", "reshead"], ["rbody", "t1", "t2", "resbody"]]
+    found = parameters(card)
+    assert found["rhead"].replace(" ", "").startswith("{rhead0*sw_poly_head_res*(1+")
+    assert found["rbody"].replace(" ", "").startswith("{rbody0*(1+")
+    assert "MC_MM_SWITCH" in found["rhead"] and "MC_MM_SWITCH" in found["rbody"]
+
+
+def test_typical_corner_leaves_out_process_and_mismatch_terms():
+    library = read_card(kit_library())
+    typical = library[library.index("\n.lib tt\n") : library.index("\n.endl", library.index("\n.lib tt\n"))]
+    for name, value in (("corner_factor", 1), ("mc_mm_switch", 0), ("mc_pr_switch", 0)):
+        assert float(parameter(typical, name, "the typical corner")) == value
+    assert "continuous/parameters_res_nom.spice" in typical
+    assert "continuous/parameters_fet_tt.spice" in typical
+    resistor = read_card(card_path("resistor corner"))
+    assert nominal(parameter(resistor, "sw_poly_head_res", "the nominal resistor corner")) == 1
+    transistor = read_card(card_path("transistor corner"))
+    assert nominal(parameter(transistor, "sw_polycd", "the typical transistor corner")) == 0
+
+
+@pytest.mark.parametrize("width", WIDTHS)
+def test_width_subcircuit(width):
+    name = f"sky130_fd_pr__res_xhigh_po_{width_token(width)}"
+    block = subcircuit(read_card(card_path("widths")), name)
+    calls = [statement for statement in statements(block) if statement.lower().startswith("x")]
+    assert len(calls) == 1 and calls[0].split()[4] == "sky130_fd_pr__res_xhigh_po"
+    assert float(dict(PAIR.findall(calls[0]))["w"]) == width
+    assert "l=l" in calls[0].replace(" ", "")
+
+
+def test_widths_are_the_kits():
+    text = read_card(card_path("widths"))
+    tokens = set(re.findall(r"(?m)^\.subckt\s+sky130_fd_pr__res_xhigh_po_(\w+)\s", text))
+    assert tokens == {width_token(width) for width in WIDTHS}
+
+
+# a missing or garbled card
+def test_missing_card_file(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="no kit file"):
+        read_card(tmp_path / "models_resistors.spice")
+
+
+def test_missing_subcircuit():
+    with pytest.raises(pytest.fail.Exception, match="no subcircuit sky130_fd_pr__res_xhigh_po"):
+        subcircuit(".subckt sky130_fd_pr__res_high_po r0 r1 b\n.ends sky130_fd_pr__res_high_po\n", "sky130_fd_pr__res_xhigh_po")
+
+
+def test_missing_card_parameter():
+    with pytest.raises(pytest.fail.Exception, match="sets no parameter rhead0"):
+        parameter(".param leff = {l-0.0592}\n+ weff = {w-0.056+2*sw_polycd}\n", "rhead0", "the card")
+
+
+def test_parameter_in_a_comment_is_missing():
+    with pytest.raises(pytest.fail.Exception, match="sets no parameter leff"):
+        parameter("* .param leff = {l-0.0592}\n.param w = 1\n", "leff", "the card")
+
+
+def test_parameter_after_an_inline_comment():
+    text = ".param leff = {l-0.0592}\n+ sub1 = 1.2 ;  y-axis offset\n+ weff = {w-0.056+2*sw_polycd}\n"
+    assert parameter(text, "sub1", "the card") == "1.2"
+    assert parameter(text, "weff", "the card") == "{w-0.056+2*sw_polycd}"
+
+
+@pytest.mark.parametrize(
+    "expression, form",
+    [
+        ("{188.2/(weff+1.41)}", "{#/(weff-#*max(#-w,0)+#)}"),
+        ("{188.2/(weff-0.0672*max(0.69-w,0))}", "{#/(weff-#*max(#-w,0)+#)}"),
+        ("{l+0.0592}", "{l-#}"),
+        ("{2000.0+corner_factor*}", "{#+corner_factor*#}"),
+        ("2000.0", "{#+corner_factor*#}"),
+    ],
+)
+def test_garbled_expression(expression, form):
+    with pytest.raises(pytest.fail.Exception, match="not of the form"):
+        numbers(expression, form)
+
+
+def test_expression_with_spaces():
+    assert numbers("{ 188.2 / (weff - 0.0672*max(0.69-w,0) + 1.41) }", "{#/(weff-#*max(#-w,0)+#)}") == (188.2, 0.0672, 0.69, 1.41)
+
+
+# hand calculation at R1's point
+def test_segment_by_hand():
+    effective = 1.41 - 0.056  # 1.354 um, no crowding above 0.69 um
+    head = 188.2 / (effective + 1.41) * (1 - 4.3e-4 * 2 - 1.3e-5 * 2**2)  # 68.028 ohm at 27 C
+    body = 2000.0 * (0.68 - 0.0592) / effective  # 916.99 ohm
+    assert head == pytest.approx(68.028, abs=0.001)
+    assert body == pytest.approx(916.99, abs=0.01)
+    assert head_resistance(1.41) == pytest.approx(68.028, rel=0.01)
+    assert body_resistance(1.41, 0.68) == pytest.approx(916.99, rel=0.01)
+    assert segment_resistance(1.41, 0.68) == pytest.approx(1053.04, rel=0.01)
+    assert string_resistance(1.41, 0.68, 10) == pytest.approx(10530.4, rel=0.01)
+    assert body_fraction(1.41, 0.68) == pytest.approx(916.99 / 1053.04, rel=0.01)
+
+
+def test_crowding_below_0p69():
+    assert body_resistance(0.35, 2.5) == pytest.approx(2000.0 * (2.5 - 0.0592) / (0.35 - 0.056 - 0.0672 * 0.34), rel=1e-12)
+    assert body_resistance(0.69, 2.5) == pytest.approx(2000.0 * (2.5 - 0.0592) / (0.69 - 0.056), rel=1e-12)
+
+
+def test_string_is_segments_in_series():
+    assert string_resistance(0.69, 2.5, 3) == pytest.approx(3 * segment_resistance(0.69, 2.5), rel=1e-12)
+
+
+# ngspice at the typical corner
+POINTS = {"wide": (1.41, 0.575), "narrow": (0.35, 2.5)}
+
+
+def segment_deck(library: Path) -> str:
+    lines = ["one res_xhigh_po segment at two widths", f'.lib "{library}" tt', ".options seed=1", ".temp 27"]
+    for name, (width, length) in POINTS.items():
+        lines += [f"I{name} 0 {name} 1u", f"X{name} {name} 0 0 sky130_fd_pr__res_xhigh_po_{width_token(width)} L={length}"]
+    lines += [".control", "set num_threads=1", "set numdgt=10", "op"]
+    lines += [f"let {name}_ohm = v({name}) / 1u" for name in POINTS]
+    lines += [f"print {name}_ohm" for name in POINTS]
+    return "\n".join([*lines, ".endc", ".end", ""])
+
+
+def test_segment_against_ngspice(tmp_path):
+    values = run_ngspice(segment_deck(kit_library()), tmp_path)
+    for name, (width, length) in POINTS.items():
+        assert figure(values, f"{name}_ohm") == pytest.approx(segment_resistance(width, length), rel=0.005)
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="the legacy library in libs.tech/ngspice loads the libs.ref card, which gives 1048.0 ohm where the combined "
+    "library that signoff simulates gives 897.9 ohm at 1.41 um by 0.575 um",
+)
+def test_segment_against_the_legacy_library(tmp_path):
+    legacy = kit_root() / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    values = run_ngspice(segment_deck(legacy), tmp_path)
+    for name, (width, length) in POINTS.items():
+        assert figure(values, f"{name}_ohm") == pytest.approx(segment_resistance(width, length), rel=0.005)
+
+
+def test_ngspice_run_that_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="ngspice failed"):
+        run_ngspice("garbled\nXR1 a 0 no_such_cell\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+def test_ngspice_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="ngspice is not on PATH"):
+        run_ngspice("title\n.end\n", tmp_path)
+
+
+def test_figure_missing():
+    with pytest.raises(pytest.fail.Exception, match="no figure error"):
+        figure({"resistance": 8979.5}, "error")
+    with pytest.raises(pytest.fail.Exception, match="no figure error"):
+        figure({"error": math.nan}, "error")
+
+
+# the bench's prediction
+def deck_prediction(text: str) -> tuple[float, tuple[float, float, int]]:
+    value = re.search(rf"(?m)^\.param\s+predicted\s*=\s*({NUMBER})\s*$", text)
+    cell = re.search(r"(?m)^XDUT\s.*\srstring_w(\w+?)_l(\w+?)_s(\d+)\s*$", text)
+    if not value or not cell:
+        pytest.fail("the deck holds no .param predicted or no XDUT of a string")
+    return float(value[1]), (parse_length(cell[1]), parse_length(cell[2]), int(cell[3]))
+
+
+def test_bench_holds_the_prediction():
+    predicted, (width, length, segments) = deck_prediction(BENCH.read_text())
+    assert (width, length, segments) == (1.41, 0.68, 10)
+    assert predicted == pytest.approx(string_resistance(width, length, segments), rel=1e-4)
+
+
+def test_bench_prediction_just_past_the_tolerance():
+    predicted = string_resistance(1.41, 0.68, 10)
+    text = f".param predicted = {predicted * 1.00011:.3f}\nXDUT t0 0 0 rstring_w1p41_l0p68_s10\n"
+    value, point = deck_prediction(text)
+    assert value != pytest.approx(string_resistance(*point), rel=1e-4)
+
+
+def test_bench_without_prediction():
+    with pytest.raises(pytest.fail.Exception, match="no .param predicted"):
+        deck_prediction("XDUT t0 0 0 rstring_w1p41_l0p68_s10\n")
+
+
+# refusals
+@pytest.mark.parametrize("width", [1.4, 1.42, 0.7, 5.74, 0, -1.41, math.nan, "1.41", True, None])
+def test_width_not_in_the_kit(width):
+    with pytest.raises(ParameterError) as caught:
+        segment_resistance(width, 0.575)
+    assert_names(caught.value, "segment_resistance", "width", width, "not one of the kit's widths 0.35, 0.69, 1.41, 2.85, 5.73 um")
+
+
+@pytest.mark.parametrize("width", WIDTHS)
+def test_every_kit_width(width):
+    assert segment_resistance(width, 0.06) > 2 * head_resistance(width)
+
+
+@pytest.mark.parametrize(
+    "length, bound",
+    [(0.055, "minimum of 0.06 um"), (0, "minimum of 0.06 um"), (0.5775, "off the 5 nm grid"), (math.nan, "finite"), ("0.575", "length in um")],
+)
+def test_length_refused(length, bound):
+    with pytest.raises(ParameterError) as caught:
+        string_resistance(1.41, length, 10)
+    assert_names(caught.value, "string_resistance", "length", length, bound)
+
+
+@pytest.mark.parametrize("segments, bound", [(0, "minimum of 1"), (-1, "minimum of 1"), (2.0, "whole number"), (True, "whole number")])
+def test_segments_refused(segments, bound):
+    with pytest.raises(ParameterError) as caught:
+        string_resistance(1.41, 0.575, segments)
+    assert_names(caught.value, "string_resistance", "segments", segments, bound)
+
+
+def test_one_segment():
+    assert string_resistance(1.41, 0.575, 1) == segment_resistance(1.41, 0.575)
+
+
+# a missing kit
+def test_card_without_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        card_path()
+
+
+def test_card_under_a_root_with_only_nokit(monkeypatch, tmp_path):
+    (tmp_path / "nokit" / "libs.tech").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match=f"kit 'sky130A' is not installed under {tmp_path}"):
+        card_path("widths")
+
+
+def test_kit_without_the_card(monkeypatch, tmp_path):
+    (tmp_path / "sky130A" / "libs.tech").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="no model file .*combined/continuous/models_resistors.spice"):
+        card_path()
+
+
+def test_unknown_card_part():
+    with pytest.raises(ValueError, match="no card file 'base'"):
+        card_path("base")

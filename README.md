@@ -2,7 +2,7 @@
 
 mazlay is a Python library of typed SKY130 analog layout primitives and of the blocks built from them. A primitive is a frozen dataclass whose fields are checked when it is made, and one call writes its SPICE subcircuit, its GDS and its LEF abstract. The library draws every device itself with `klayout.db`. The first blocks are the regulated-cascode transimpedance amplifier of the reference thesis and a fully differential OTA.
 
-The primitives built so far are the current mirror (`Mirror`, nfet_01v8 and pfet_01v8) and the guard ring (`GuardRing`, substrate and n-well kinds). The reference manual is in `doc/`.
+The primitives built so far are the current mirror (`Mirror`) and the common-centroid differential pair (`DiffPair`), both for nfet_01v8 and pfet_01v8, the res_xhigh_po string (`ResistorString`) and the guard ring (`GuardRing`, substrate and n-well kinds). The project's own layout checker proves what extraction cannot see: closed rings, dummies at every row end and coincident centroids. The reference manual is in `doc/`.
 
 ## Install
 
@@ -18,17 +18,22 @@ This brings klayout, numpy and pytest from PyPI.
 ## Use
 
 ```python
-from mazlay.primitives import Mirror, Guarded
+from mazlay.primitives import DiffPair, Guarded, Mirror, ResistorString
 
 source = Mirror("nfet_01v8", w=8.0, l=4.0, units=(1, 1), fingers=4)
 source.write("build")            # build/gds, build/spice and build/lef
 Guarded(source).write("build")   # the same mirror inside its substrate ring
+
+DiffPair("nfet_01v8", w=2.0, l=0.5, units=4).write("build")
+load = ResistorString(1.41, 0.68, segments=10)
+load.resistance()                # 10530.4 ohm predicted at the typical corner
 ```
 
 | Command | Effect |
 |---|---|
 | `make` | builds every view and runs `signoff run` on every configuration in `signoff/` |
-| `make test` | runs the unit tests |
+| `make test` | runs the unit tests and the layout checks |
+| `make check-layout` | builds the views and checks rings, dummies and centroids on every built cell |
 | `make views` | writes the views of every cell that the configurations list to `build/` |
 | `make bench` | prints the build time of each cell and of the whole grid |
 | `make clean` | removes `build/` |
