@@ -10,7 +10,7 @@ views:
 	$(PYTHON) -m mazlay build
 
 test: views
-	@status=0; $(PYTHON) -m pytest -q tests || status=1; $(PYTHON) -m mazlay check || status=1; exit $$status
+	@status=0; $(PYTHON) -m pytest -q tests || status=1; $(MAKE) --no-print-directory check-layout || status=1; exit $$status
 
 check-layout: views
 	$(PYTHON) -m mazlay check

@@ -14,10 +14,16 @@ def configurations(paths: list[str]) -> list[Path]:
     return sorted(path for path in Path("signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
 
 
-def build(arguments) -> int:
+def listed_cells(paths: list[str]) -> list[str]:
+    """Every cell that the configurations list with a layout, each once, in the order listed."""
     names = []
-    for configuration in configurations(arguments.config):
+    for configuration in configurations(paths):
         names += [name for name in configured_cells(configuration) if name not in names]
+    return names
+
+
+def build(arguments) -> int:
+    names = listed_cells(arguments.config)
     if not names:
         print("no cells are listed", file=sys.stderr)
         return 1
@@ -40,9 +46,7 @@ def build(arguments) -> int:
 
 
 def check(arguments) -> int:
-    names = []
-    for configuration in configurations(arguments.config):
-        names += [name for name in configured_cells(configuration) if name not in names]
+    names = listed_cells(arguments.config)
     try:
         table = load_table(arguments.table)
         stale = sorted(set(table) - set(names))

@@ -24,22 +24,23 @@ def from_name(name: str):
     return item
 
 
+def _device(name: str, token: str) -> str:
+    devices = [device for device, kind in MOS.items() if kind.token == token]
+    if not devices:
+        raise ValueError(f"{name}: no device {token!r}")
+    return devices[0]
+
+
 def _parse(name: str):
     if match := BESIDE.fullmatch(name):
         return Beside(_parse(match[1]), _parse(match[2]))
     if match := GUARDED.fullmatch(name):
         return Guarded(_parse(match[1]), parse_length(match[2]))
     if match := MIRROR.fullmatch(name):
-        devices = [device for device, kind in MOS.items() if kind.token == match[1]]
-        if not devices:
-            raise ValueError(f"{name}: no device {match[1]!r}")
         units = tuple(int(count) for count in match[4].split("x"))
-        return Mirror(devices[0], parse_length(match[2]), parse_length(match[3]), units, int(match[5]), int(match[6]))
+        return Mirror(_device(name, match[1]), parse_length(match[2]), parse_length(match[3]), units, int(match[5]), int(match[6]))
     if match := DIFFPAIR.fullmatch(name):
-        devices = [device for device, kind in MOS.items() if kind.token == match[1]]
-        if not devices:
-            raise ValueError(f"{name}: no device {match[1]!r}")
-        return DiffPair(devices[0], parse_length(match[2]), parse_length(match[3]), int(match[4]), int(match[5]), int(match[6]))
+        return DiffPair(_device(name, match[1]), parse_length(match[2]), parse_length(match[3]), int(match[4]), int(match[5]), int(match[6]))
     if match := RSTRING.fullmatch(name):
         taps = tuple(int(tap) for tap in match[4].split("x")) if match[4] else ()
         return ResistorString(parse_length(match[1]), parse_length(match[2]), int(match[3]), taps)

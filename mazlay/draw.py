@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from .sky130 import layers
+from .sky130 import layers, rules
 from .units import GRID_NM, nm
 
 
@@ -24,6 +24,26 @@ def fit(span: int, size: int, space: int) -> tuple[int, int]:
     count = (span - size) // (size + space) + 1
     used = count * size + (count - 1) * space
     return count, floor_grid((span - used) // 2)
+
+
+def tap_contacts(box, left: int, right: int, bottom: int) -> tuple[int, int]:
+    """Stacked licon and mcon cuts along a tap strip, joined on li1, with the span of the cuts.
+
+    box draws a rectangle, so that a caller may pass a mirrored frame's.
+    """
+    licon = nm(rules.LICON_SIZE)
+    space = nm(rules.MCON_SPACE)
+    enclose = nm(rules.TAP_ENCLOSE_LICON_ONE_WAY)
+    count, offset = fit(right - left - 2 * enclose, licon, space)
+    first = left + enclose + offset
+    for index in range(count):
+        x = first + index * (licon + space)
+        box(layers.LICON, x, bottom, x + licon, bottom + licon)
+        box(layers.MCON, x, bottom, x + licon, bottom + nm(rules.MCON_SIZE))
+    last = first + (count - 1) * (licon + space) + licon
+    li_end = nm(rules.LI_ENCLOSE_LICON_ONE_WAY)
+    box(layers.LI, first - li_end, bottom, last + li_end, bottom + licon)
+    return first, last
 
 
 class Canvas:

@@ -3,10 +3,18 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import views
+from ..draw import Canvas
 
 
 class Primitive:
     """Views that every primitive derives the same way from its name, ports, elements and drawing."""
+
+    def draw(self, layout: kdb.Layout) -> kdb.Cell:
+        """The primitive as a new cell of the layout, its lower left corner at the origin."""
+        canvas = Canvas(layout, self.name)
+        self.paint(canvas)
+        canvas.to_origin()
+        return canvas.cell
 
     def subckt(self) -> str:
         lines = [f".subckt {self.name} {' '.join(self.ports)}", *self.elements(), ".ends"]

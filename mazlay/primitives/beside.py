@@ -47,10 +47,9 @@ class Beside(Primitive):
     def elements(self) -> list[str]:
         return [_rename(line, side) for item, side in zip((self.left, self.right), SIDES) for line in item.elements()]
 
-    def draw(self, layout: kdb.Layout) -> kdb.Cell:
-        canvas = Canvas(layout, self.name)
-        left = self.left.draw(layout)
-        right = self.right.draw(layout)
+    def paint(self, canvas: Canvas) -> None:
+        left = self.left.draw(canvas.layout)
+        right = self.right.draw(canvas.layout)
         offset = left.bbox().width() + nm(self.space)
         middle = left.bbox().width() + nm(self.space) // 2
         canvas.place(left, -left.bbox().left, -left.bbox().bottom)
@@ -61,5 +60,3 @@ class Beside(Primitive):
                 if shape.is_text():
                     side = SIDES[0] if shape.text.x < middle else SIDES[1]
                     shape.text = kdb.Text(f"{shape.text.string}_{side}", shape.text.trans)
-        canvas.to_origin()
-        return canvas.cell

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from ..draw import Canvas, fit, least_length
+from ..draw import Canvas, fit, least_length, tap_contacts
 from ..sky130 import layers, rules
 from ..sky130.devices import MOS
 from ..units import Micron, ParameterError, check_choice, check_count, check_length, format_length, nm, on_grid
@@ -22,6 +22,29 @@ def centred_slots(pairs: tuple[int, ...]) -> list[int]:
     left = [branch for _, branch in sorted(half)]
     middle = [branch for branch, count in enumerate(pairs) if count % 2]
     return left + middle + left[::-1]
+
+
+def _strip_stack(width: int) -> tuple[int, int, int, int, int, int, int]:
+    """Heights in a source or drain strip over a diffusion of this width.
+
+    They are the licon row count, the licon column's bottom and top, the mcon
+    count, the mcon column's bottom, and the bottom and top of the strip's
+    metal1.
+    """
+    edge = nm(rules.DIFF_ENCLOSE_LICON_ONE_WAY)
+    licon = nm(rules.LICON_SIZE)
+    mcon = nm(rules.MCON_SIZE)
+    m1_end = nm(rules.MET1_ENCLOSE_MCON_ONE_WAY)
+    rows, offset = fit(width - 2 * edge, licon, nm(rules.LICON_SPACE))
+    licon_bottom = edge + offset
+    licon_top = licon_bottom + rows * licon + (rows - 1) * nm(rules.LICON_SPACE)
+    cuts, cut_offset = fit(licon_top - licon_bottom, mcon, nm(rules.MCON_SPACE))
+    mcon_bottom = licon_bottom + cut_offset
+    mcon_top = mcon_bottom + cuts * mcon + (cuts - 1) * nm(rules.MCON_SPACE)
+    m1_bottom = mcon_bottom - m1_end
+    m1_width = mcon + 2 * nm(rules.MET1_ENCLOSE_MCON)
+    m1_top = max(mcon_top + m1_end, m1_bottom + least_length(rules.MET1_AREA, m1_width))
+    return rows, licon_bottom, licon_top, cuts, mcon_bottom, m1_bottom, m1_top
 
 
 @dataclass(frozen=True)
@@ -101,11 +124,8 @@ class Mirror(Primitive):
                 lines.append(f"X{port}_{finger} {port} REF S B {model} W={self.finger_width:g} L={self.l:g}")
         return lines
 
-    def draw(self, layout: kdb.Layout) -> kdb.Cell:
-        canvas = Canvas(layout, self.name)
+    def paint(self, canvas: Canvas) -> None:
         _draw_row(canvas, self)
-        canvas.to_origin()
-        return canvas.cell
 
 
 def _draw_row(canvas: Canvas, mirror: Mirror) -> None:
@@ -148,15 +168,7 @@ def _draw_row(canvas: Canvas, mirror: Mirror) -> None:
     diff_left = min(contact_x(0) - edge, gate_x(0) - nm(rules.DIFF_EXTEND_GATE))
     diff_right = max(contact_x(strips - 1) + licon + edge, gate_x(gates - 1) + gate_length + nm(rules.DIFF_EXTEND_GATE))
     canvas.box(layers.DIFF, diff_left, 0, diff_right, width)
-    rows, offset = fit(width - 2 * edge, licon, nm(rules.LICON_SPACE))
-    licon_bottom = edge + offset
-    licon_top = licon_bottom + rows * licon + (rows - 1) * nm(rules.LICON_SPACE)
-    cuts, cut_offset = fit(licon_top - licon_bottom, mcon, nm(rules.MCON_SPACE))
-    mcon_bottom = licon_bottom + cut_offset
-    mcon_top = mcon_bottom + cuts * mcon + (cuts - 1) * nm(rules.MCON_SPACE)
-    strip_m1_bottom = mcon_bottom - m1_end
-    strip_m1_width = mcon + 2 * m1_side
-    strip_m1_top = max(mcon_top + m1_end, strip_m1_bottom + least_length(rules.MET1_AREA, strip_m1_width))
+    rows, licon_bottom, licon_top, cuts, mcon_bottom, strip_m1_bottom, strip_m1_top = _strip_stack(width)
 
     # gate contact row and buses above the row
     contact_space = nm(rules.POLY_LICON_SPACE_DIFF if n_type else rules.POLY_LICON_SPACE_PDIFF)
@@ -236,14 +248,7 @@ def _draw_row(canvas: Canvas, mirror: Mirror) -> None:
     # body tap strip
     canvas.box(layers.TAP, diff_left, tap_bottom, diff_right, tap_top)
     tap_contact = tap_bottom + tap_enclose
-    columns, column_offset = fit(diff_right - diff_left - 2 * tap_enclose, licon, nm(rules.MCON_SPACE))
-    first = diff_left + tap_enclose + column_offset
-    for column in range(columns):
-        x = first + column * (licon + nm(rules.MCON_SPACE))
-        canvas.box(layers.LICON, x, tap_contact, x + licon, tap_contact + licon)
-        canvas.box(layers.MCON, x, tap_contact, x + licon, tap_contact + mcon)
-    last = first + (columns - 1) * (licon + nm(rules.MCON_SPACE)) + licon
-    canvas.box(layers.LI, first - li_end, tap_contact, last + li_end, tap_contact + licon)
+    first, last = tap_contacts(canvas.box, diff_left, diff_right, tap_contact)
     body = canvas.box(layers.MET1, first - m1_end, tap_contact - m1_side, last + m1_end, tap_contact + licon + m1_side)
     canvas.pin(layers.MET1, "B", body)
 
@@ -334,11 +339,8 @@ class DiffPair(Primitive):
                 lines.append(f"X{drain}_{finger} {drain} {gate} S B {model} W={self.finger_width:g} L={self.l:g}")
         return lines
 
-    def draw(self, layout: kdb.Layout) -> kdb.Cell:
-        canvas = Canvas(layout, self.name)
+    def paint(self, canvas: Canvas) -> None:
         _draw_pair(canvas, self)
-        canvas.to_origin()
-        return canvas.cell
 
 
 class _Flip:
@@ -400,15 +402,7 @@ def _draw_pair(canvas: Canvas, pair: DiffPair) -> None:
         return [(left, right), (mirror_sum - right, mirror_sum - left)]
 
     # diffusion contacts in the row's own frame
-    rows, offset = fit(width - 2 * edge, licon, nm(rules.LICON_SPACE))
-    licon_bottom = edge + offset
-    licon_top = licon_bottom + rows * licon + (rows - 1) * nm(rules.LICON_SPACE)
-    cuts, cut_offset = fit(licon_top - licon_bottom, mcon, nm(rules.MCON_SPACE))
-    mcon_bottom = licon_bottom + cut_offset
-    mcon_top = mcon_bottom + cuts * mcon + (cuts - 1) * nm(rules.MCON_SPACE)
-    strip_m1_bottom = mcon_bottom - m1_end
-    strip_m1_width = mcon + 2 * m1_side
-    strip_m1_top = max(mcon_top + m1_end, strip_m1_bottom + least_length(rules.MET1_AREA, strip_m1_width))
+    rows, licon_bottom, licon_top, cuts, mcon_bottom, strip_m1_bottom, strip_m1_top = _strip_stack(width)
 
     # gate contacts and buses outside the row: source, near gate, far gate, body
     contact_space = nm(rules.POLY_LICON_SPACE_DIFF if n_type else rules.POLY_LICON_SPACE_PDIFF)
@@ -500,14 +494,7 @@ def _draw_pair(canvas: Canvas, pair: DiffPair) -> None:
 
         # body tap strip and its bus across the whole cell
         frame.box(layers.TAP, cell_left, tap_bottom, cell_right, tap_top)
-        columns, column_offset = fit(cell_right - cell_left - 2 * tap_enclose, licon, nm(rules.MCON_SPACE))
-        first = cell_left + tap_enclose + column_offset
-        for column in range(columns):
-            x = first + column * (licon + nm(rules.MCON_SPACE))
-            frame.box(layers.LICON, x, tap_contact, x + licon, tap_contact + licon)
-            frame.box(layers.MCON, x, tap_contact, x + licon, tap_contact + mcon)
-        last = first + (columns - 1) * (licon + nm(rules.MCON_SPACE)) + licon
-        frame.box(layers.LI, first - li_end, tap_contact, last + li_end, tap_contact + licon)
+        tap_contacts(frame.box, cell_left, cell_right, tap_contact)
         body = frame.box(layers.MET1, cell_left, tap_contact - m1_side, cell_right, tap_contact + licon + m1_side)
         canvas.pin(layers.MET1, "B", body)
 

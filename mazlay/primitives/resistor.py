@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from ..draw import Canvas, fit
+from ..draw import Canvas, fit, tap_contacts
 from ..sky130 import layers, rules
 from ..sky130.xhigh_po import check_width, string_resistance, width_token
 from ..units import Micron, Ohm, ParameterError, check_count, check_length, format_length, nm
@@ -69,11 +69,8 @@ class ResistorString(Primitive):
         lines += [f"XD{side} B B B {self.model} L={self.length:g}" for side in (0, 1)]
         return lines
 
-    def draw(self, layout: kdb.Layout) -> kdb.Cell:
-        canvas = Canvas(layout, self.name)
+    def paint(self, canvas: Canvas) -> None:
         _draw_string(canvas, self)
-        canvas.to_origin()
-        return canvas.cell
 
 
 def _draw_string(canvas: Canvas, string: ResistorString) -> None:
@@ -141,14 +138,7 @@ def _draw_string(canvas: Canvas, string: ResistorString) -> None:
     strip_left, strip_right = left(0), left(bars - 1) + width
     canvas.box(layers.TAP, strip_left, tap_bottom, strip_right, tap_top)
     tap_contact = tap_bottom + tap_enclose
-    count, start = fit(strip_right - strip_left - 2 * tap_enclose, licon, nm(rules.MCON_SPACE))
-    first = strip_left + tap_enclose + start
-    for index in range(count):
-        x = first + index * (licon + nm(rules.MCON_SPACE))
-        canvas.box(layers.LICON, x, tap_contact, x + licon, tap_contact + licon)
-        canvas.box(layers.MCON, x, tap_contact, x + licon, tap_contact + mcon)
-    end = first + (count - 1) * (licon + nm(rules.MCON_SPACE)) + licon
-    canvas.box(layers.LI, first - li_end, tap_contact, end + li_end, tap_contact + licon)
+    tap_contacts(canvas.box, strip_left, strip_right, tap_contact)
     strip_bottom, strip_top = tap_contact - m1_side, tap_contact + licon + m1_side
 
     # dummy bars, both heads on metal1 down to the strip

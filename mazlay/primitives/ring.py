@@ -46,12 +46,9 @@ class GuardRing(Primitive):
     def elements(self) -> list[str]:
         return []
 
-    def draw(self, layout: kdb.Layout) -> kdb.Cell:
-        canvas = Canvas(layout, self.name)
+    def paint(self, canvas: Canvas) -> None:
         side = draw_ring(canvas, self.kind, 0, 0, nm(self.inner_width), nm(self.inner_height), nm(self.width))
         canvas.pin(layers.MET1, "B", side)
-        canvas.to_origin()
-        return canvas.cell
 
 
 def _frame(canvas: Canvas, pair, left: int, bottom: int, right: int, top: int, band: int) -> None:
@@ -123,9 +120,8 @@ class Guarded(Primitive):
     def elements(self) -> list[str]:
         return self.inner.elements()
 
-    def draw(self, layout: kdb.Layout) -> kdb.Cell:
-        canvas = Canvas(layout, self.name)
-        child = self.inner.draw(layout)
+    def paint(self, canvas: Canvas) -> None:
+        child = self.inner.draw(canvas.layout)
         box = child.bbox()
         canvas.place(child, 0, 0)
         clearance = nm(rules.IMPLANT_SPACE) + nm(rules.IMPLANT_ENCLOSE_DIFF)
@@ -137,5 +133,3 @@ class Guarded(Primitive):
             canvas.box(layers.MET1, left, body.bottom, body.left, body.top)
             canvas.box(layers.MET1, body.right, body.bottom, right, body.top)
         canvas.flatten()
-        canvas.to_origin()
-        return canvas.cell
