@@ -1,12 +1,24 @@
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-export PYTHONPATH := $(CURDIR)
+RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all views test check-layout signoff bench clean
+# the editable install points at the checkout it was made in, and signoff
+# plants its faults in a copy, so the copy's own sources must come first
+export PYTHONPATH := $(CURDIR)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all views test check-layout signoff $(RUNS) bench clean
 
 all: views signoff
 
-views:
+$(INSTALLED): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	touch $@
+
+views: $(INSTALLED)
 	$(PYTHON) -m mazlay build
 
 test: views
@@ -15,10 +27,12 @@ test: views
 check-layout: views
 	$(PYTHON) -m mazlay check
 
-signoff: views
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+signoff: $(RUNS)
 
-bench:
+$(RUNS): signoff-%: views
+	signoff run signoff/$*.toml
+
+bench: $(INSTALLED)
 	$(PYTHON) -m mazlay build --times --output build/bench
 
 clean:

@@ -349,24 +349,115 @@ checked by the unit tests instead.
 Specification
 -------------
 
-The mirror bench ``benches/primitives/mirror.sp`` feeds 10 µA into REF of
-the 1 : 4 nfet point and holds OUT at the voltage of REF, so both drains see
-the same voltage. It prints the error of the output current against four
-times the reference.
+Two benches characterise the mirror at the grid points that designers use
+most. ``benches/primitives/mirror.sp`` drives the 1 : 4 nfet point (W = 2 µm,
+L = 1 µm) and ``benches/primitives/source.sp`` the 1 : 1 long point
+(W = 8 µm, L = 4 µm), which is the TIA's current source. Each feeds 10 µA
+from VDD into REF. It first holds OUT at the voltage of REF and then at
+0.9 V, and it prints the following figures.
+
+===============  ============================================================
+Figure           Meaning
+===============  ============================================================
+``ratio_equal``  output current against the unit ratio times 10 µA, both
+                 drains at the voltage of REF, in %
+``vgs``          voltage of REF
+``gm_id``        gm/ID of the reference branch, read from the impedance of
+                 REF at 1 Hz with equal drains, in V⁻¹
+``ratio_error``  the same error as ``ratio_equal`` with OUT at 0.9 V, in %
+``rout``         small-signal resistance seen into OUT at 0.9 V, in MΩ
+===============  ============================================================
+
+The equal-drain figure shows only the layout's own asymmetry, and it is kept
+as the row that has held since the mirror was first signed off. The other
+rows give what a designer sizing from the grid needs. A mismatch row takes
+20 samples at the typical corner and judges the mean plus and minus three
+standard deviations.
 
 ===================  ==========================  ===================  =======
 Row                  Figure                      Limit                Kind
 ===================  ==========================  ===================  =======
-mirror_ratio         ``mirror.ratio_error``      −1 % to +1 %         binding
+mirror_ratio         ``mirror.ratio_equal``      −1 % to +1 %         binding
+mirror_ratio_0v9     ``mirror.ratio_error``      −2 % to +2 %         binding
+mirror_rout          ``mirror.rout``             at least 0.2 MΩ      binding
+mirror_mismatch      ``mirror.ratio_error``      −15 % to +15 %       binding
+source_ratio_0v9     ``source.ratio_error``      −1 % to +1 %         binding
+source_rout          ``source.rout``             at least 2 MΩ        binding
+source_mismatch      ``source.ratio_error``      −4 % to +4 %         binding
 string_resistance    ``resistor.error``          −0.05 % to +0.05 %   binding
 ===================  ==========================  ===================  =======
 
-The mirror row holds at the three corners of the primitives' specification on the
-extracted netlist. The systematic error that ``signoff sim
-signoff/primitives.toml mirror`` printed was below 1e-10 % at all three,
-because equal drain voltages leave only the layout's own asymmetry. The same
-command with ``--samples 20`` printed a mismatch spread of 4.1 % one sigma at
-the typical corner for this small unit of 2 µm². No row limits the mismatch.
+The ratio and output-resistance limits are round figures beyond the worst
+corner of the first run, with 23 % to 55 % of margin. The mismatch limits are 1.5 times the three
+standard deviations that the Pelgrom calculation below gives, rounded up to
+a whole percent.
+
+The table gives the figures of ``signoff run signoff/primitives.toml`` on
+the extracted netlists, run on 2026-12-22 in the change that added these
+rows. The equal-drain error stayed below 1e-10 % at every corner.
+
+==========================  ========  =========  =============
+Figure                      tt        ss_cold    ff_hot_high
+==========================  ========  =========  =============
+1 : 4, ``vgs`` (V)          0.795     0.847      0.734
+1 : 4, ``gm_id`` (V⁻¹)      9.15      10.60      7.89
+1 : 4, ``ratio_error`` (%)  0.93      0.50       1.42
+1 : 4, ``rout`` (MΩ)        0.294     0.272      0.314
+1 : 1, ``vgs`` (V)          0.752     0.794      0.704
+1 : 1, ``gm_id`` (V⁻¹)      9.46      10.91      8.06
+1 : 1, ``ratio_error`` (%)  0.54      0.44       0.64
+1 : 1, ``rout`` (MΩ)        2.85      2.47       3.26
+==========================  ========  =========  =============
+
+The two output-resistance figures agree with the change of current between
+the equal-drain point and 0.9 V. At the typical corner the 1 : 4 output
+gains 0.37 µA over 0.105 V, which is 0.28 MΩ, and the 1 : 1 output gains
+54 nA over 0.148 V, which is 2.76 MΩ.
+
+The mismatch rows read as follows in the same run.
+
+=================  ===========  ============  ==========================
+Row                Mean (%)     3σ (%)        Mean − 3σ to mean + 3σ (%)
+=================  ===========  ============  ==========================
+mirror_mismatch    1.53         12.19         −10.66 to 13.72
+source_mismatch    0.41         2.89          −2.48 to 3.31
+=================  ===========  ============  ==========================
+
+Pelgrom estimate
+~~~~~~~~~~~~~~~~
+
+The kit's nfet_01v8 card varies only the threshold voltage between devices.
+Every instance, here every finger, draws its own shift. Its standard
+deviation is 3.356 mV·µm divided by √(W·L) and multiplied by the card's
+size factor (0.064/L + 0.992)·(0.245/W + 0.965)·(0.056/(W·L) + 0.999),
+with W and L of the finger in µm. The reference sets VGS from the mean shift of its fingers,
+so the ratio error has the standard deviation gm/ID · σVT · √(1/nref +
+1/nout), where nref and nout are the finger counts of the two branches. The
+current factor does not vary in the card, so no β term enters.
+
+=================================  ===========  ===========
+Quantity                           1 : 4        1 : 1 long
+=================================  ===========  ===========
+finger W × L                       1 × 1 µm     2 × 4 µm
+fingers, reference and output      2 and 8      4 and 4
+size factor of the card            1.348        1.103
+σVT of one finger                  4.52 mV      1.31 mV
+σ of the branch difference         3.58 mV      0.925 mV
+gm/ID from the bench at tt         9.15 V⁻¹     9.46 V⁻¹
+σ of the error, hand               3.27 %       0.875 %
+σ of the error, 20 samples         4.06 %       0.965 %
+simulated over hand                1.24         1.10
+=================================  ===========  ===========
+
+Both agree within the factor of 1.5 that the project allows. The 20 samples
+are themselves uncertain by about 16 % in σ. With 200 samples, ``signoff sim
+signoff/primitives.toml mirror --corner tt --samples 200`` gave 3.49 % and
+the same command on ``source`` gave 0.934 %, 1.07 times the hand figure in
+both cases. Those two runs were made once while writing this section and
+are not part of the sign-off.
+
+String resistance
+~~~~~~~~~~~~~~~~~
 
 The resistor bench ``benches/primitives/resistor.sp`` feeds 1 µA into T0 of
 R1's string with T10 and B at ground, so that no segment sees more than
@@ -382,6 +473,9 @@ of ``signoff run signoff/primitives.toml`` the error was −0.0003 %.
 Extraction with wire resistance would read R1 about 6 % high, because Magic
 then adds the head contacts that the card already holds. A block that
 extracts its strings with resistance must allow for this.
+
+Planted faults
+~~~~~~~~~~~~~~
 
 Three planted faults guard the primitives.
 

@@ -28,6 +28,8 @@ def _device(name: str, token: str) -> str:
     devices = [device for device, kind in MOS.items() if kind.token == token]
     if not devices:
         raise ValueError(f"{name}: no device {token!r}")
+    if len(devices) > 1:
+        raise ValueError(f"{name}: the devices {', '.join(devices)} share the token {token!r}")
     return devices[0]
 
 

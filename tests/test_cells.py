@@ -1,12 +1,14 @@
 import os
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from mazlay.cells import configured_cells, from_name
 from mazlay.primitives import GuardRing, Guarded, Mirror
+from mazlay.sky130.devices import MOS
 from mazlay.units import ParameterError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -110,6 +112,17 @@ def test_garbled_name(name):
 def test_unknown_device_token():
     with pytest.raises(ValueError, match="no device 'nokit'"):
         from_name("mirror_nokit_w2_l1_u1x4_f2_d1")
+
+
+def test_device_tokens_are_unique():
+    tokens = [kind.token for kind in MOS.values()]
+    assert len(set(tokens)) == len(tokens)
+
+
+def test_shared_device_token(monkeypatch):
+    monkeypatch.setitem(MOS, "nfet_01v8_copy", replace(MOS["nfet_01v8"], name="nfet_01v8_copy"))
+    with pytest.raises(ValueError, match="nfet_01v8, nfet_01v8_copy share the token 'nfet'"):
+        from_name("mirror_nfet_w2_l1_u1x4_f2_d1")
 
 
 def test_unknown_ring_kind():

@@ -20,6 +20,3 @@ MOS = {
     "nfet_01v8": MosKind("nfet_01v8", "nfet", "sky130_fd_pr__nfet_01v8", "n", 0.42, 10.0, 0.15, 20.0),
     "pfet_01v8": MosKind("pfet_01v8", "pfet", "sky130_fd_pr__pfet_01v8", "p", 0.42, 10.0, 0.15, 20.0),
 }
-
-# cell names carry the token, so no two devices may share one
-assert len({kind.token for kind in MOS.values()}) == len(MOS)

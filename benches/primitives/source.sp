@@ -1,0 +1,40 @@
+1:1 long nfet mirror at 10 uA, output at the reference's drain voltage and at 0.9 V
+
+.param equal = 1
+.param vout = 0
+.param iac = 1
+.param vac = 0
+
+VDD vdd 0 {vdd}
+IREF vdd ref 10u ac {iac}
+XDUT ref out 0 0 mirror_nfet_w8_l4_u1x1_f4_d1
+EOUT force set ref 0 {equal}
+VSET set 0 {vout} ac {vac}
+VSENSE force out 0
+
+.control
+op
+let ratio_equal = 100 * (i(vsense) / 10u - 1)
+let vgs = v(ref)
+echo "ratio_equal = $&ratio_equal"
+echo "vgs = $&vgs"
+
+* the reference diode's impedance is 1/gm under a 1 A test current
+ac lin 1 1 1
+let gm_id = 1 / (real(v(ref)) * 10u)
+echo "gm_id = $&gm_id"
+
+alterparam equal = 0
+alterparam vout = 0.9
+alterparam iac = 0
+alterparam vac = 1
+reset
+op
+let ratio_error = 100 * (i(vsense) / 10u - 1)
+echo "ratio_error = $&ratio_error"
+
+ac lin 1 1 1
+let rout = 1e-6 / real(i(vsense))
+echo "rout = $&rout"
+.endc
+.end

@@ -4,16 +4,23 @@ mazlay is a Python library of typed SKY130 analog layout primitives and of the b
 
 The primitives built so far are the current mirror (`Mirror`) and the common-centroid differential pair (`DiffPair`), both for nfet_01v8 and pfet_01v8, the res_xhigh_po string (`ResistorString`) and the guard ring (`GuardRing`, substrate and n-well kinds). The project's own layout checker proves what extraction cannot see: closed rings, dummies at every row end and coincident centroids. The reference manual is in `doc/`.
 
-## Install
+## Getting started
 
-mazlay needs Python 3.11 or newer.
+mazlay needs Python 3.11 or newer, and the tools and kit listed under Tools.
+
+```
+make
+make test
+```
+
+The first command creates `.venv`, installs mazlay into it with klayout, numpy and pytest from PyPI, builds every view and runs `signoff run` on every configuration. The second runs the unit tests and the layout checks. Every target uses `.venv`, and make rebuilds it when `pyproject.toml` changes.
+
+To install by hand instead, for use from another project:
 
 ```
 python3 -m venv .venv
 .venv/bin/pip install -e ".[test]"
 ```
-
-This brings klayout, numpy and pytest from PyPI.
 
 ## Use
 
@@ -31,8 +38,9 @@ load.resistance()                # 10530.4 ohm predicted at the typical corner
 
 | Command | Effect |
 |---|---|
-| `make` | builds every view and runs `signoff run` on every configuration in `signoff/` |
+| `make` | creates `.venv` when needed, builds every view and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | runs the unit tests and the layout checks |
+| `make signoff` | runs `signoff run` on every configuration, and `make signoff-NAME` on `signoff/NAME.toml` alone |
 | `make check-layout` | builds the views and checks rings, dummies and centroids on every built cell |
 | `make views` | writes the views of every cell that the configurations list to `build/` |
 | `make bench` | prints the build time of each cell and of the whole grid |
@@ -53,4 +61,4 @@ The project needs the sign-off command `signoff`, which runs DRC with the kit's 
 | KLayout | DRC deck, GDS reading and writing | the machine's EDA installation on PATH, and the klayout package from PyPI |
 | sky130A | device models, rule decks, Magic technology | the kit under `$PDK_ROOT` |
 
-`.ci/run` installs the Python environment and any missing Debian package, runs `make test`, and runs `signoff run` on every configuration.
+`.ci/run` installs any missing Debian package, runs `make test` as above, and then `make signoff` with one job for each configuration.
