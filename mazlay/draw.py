@@ -3,6 +3,14 @@ import klayout.db as kdb
 from .sky130 import layers, rules
 from .units import GRID_NM, nm
 
+# contact stack, in nm
+LICON = nm(rules.LICON_SIZE)
+MCON = nm(rules.MCON_SIZE)
+MET1_SIDE = nm(rules.MET1_ENCLOSE_MCON)
+MET1_END = nm(rules.MET1_ENCLOSE_MCON_ONE_WAY)
+MET1_SPACE = nm(rules.MET1_SPACE)
+LI_END = nm(rules.LI_ENCLOSE_LICON_ONE_WAY)
+
 
 def floor_grid(units: int) -> int:
     return units // GRID_NM * GRID_NM
@@ -31,18 +39,16 @@ def tap_contacts(box, left: int, right: int, bottom: int) -> tuple[int, int]:
 
     box draws a rectangle, so that a caller may pass a mirrored frame's.
     """
-    licon = nm(rules.LICON_SIZE)
     space = nm(rules.MCON_SPACE)
     enclose = nm(rules.TAP_ENCLOSE_LICON_ONE_WAY)
-    count, offset = fit(right - left - 2 * enclose, licon, space)
+    count, offset = fit(right - left - 2 * enclose, LICON, space)
     first = left + enclose + offset
     for index in range(count):
-        x = first + index * (licon + space)
-        box(layers.LICON, x, bottom, x + licon, bottom + licon)
-        box(layers.MCON, x, bottom, x + licon, bottom + nm(rules.MCON_SIZE))
-    last = first + (count - 1) * (licon + space) + licon
-    li_end = nm(rules.LI_ENCLOSE_LICON_ONE_WAY)
-    box(layers.LI, first - li_end, bottom, last + li_end, bottom + licon)
+        x = first + index * (LICON + space)
+        box(layers.LICON, x, bottom, x + LICON, bottom + LICON)
+        box(layers.MCON, x, bottom, x + LICON, bottom + MCON)
+    last = first + (count - 1) * (LICON + space) + LICON
+    box(layers.LI, first - LI_END, bottom, last + LI_END, bottom + LICON)
     return first, last
 
 

@@ -279,8 +279,8 @@ def check_rings(name: str, contents: Contents, found: Extraction) -> Result:
         ]
         if outside:
             problems.append(f"{len(outside)} {polarity}-channel devices lie outside every {kind} ring, the first with {outside[0].describe()}")
-        for ring in rings:
-            gap, trouble = _contact_gap(ring, found.contacts)
+        for ring, hole in zip(rings, holes):
+            gap, trouble = _contact_gap(ring, hole, found.contacts)
             widest = max(widest, gap)
             problems += trouble
 
@@ -290,10 +290,9 @@ def check_rings(name: str, contents: Contents, found: Extraction) -> Result:
     return Result(name, check, "pass", f"{listed} closed, widest bare stretch between contacts {um(widest)} um")
 
 
-def _contact_gap(ring: kdb.Polygon, contacts: list[kdb.Box]) -> tuple[int, list[str]]:
+def _contact_gap(ring: kdb.Polygon, hole: kdb.Polygon, contacts: list[kdb.Box]) -> tuple[int, list[str]]:
     """Widest stretch along any side of a rectangular ring that no contact covers."""
     outer = ring.bbox()
-    hole = kdb.Polygon(list(ring.each_point_hole(0)))
     inner = hole.bbox()
     if ring.num_points_hull() != 4 or hole.num_points() != 4:
         return 0, [f"the ring at {outer} is not a rectangular frame, which this check cannot follow"]

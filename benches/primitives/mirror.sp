@@ -19,7 +19,7 @@ let vgs = v(ref)
 echo "ratio_equal = $&ratio_equal"
 echo "vgs = $&vgs"
 
-* the reference diode's impedance is 1/gm under a 1 A test current
+* under a 1 A test current the reference diode shows 1/(gm + gds), about 1/gm
 ac lin 1 1 1
 let gm_id = 1 / (real(v(ref)) * 10u)
 echo "gm_id = $&gm_id"

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from ..draw import Canvas, fit, least_length, tap_contacts
+from ..draw import LI_END, LICON, MCON, MET1_END, MET1_SIDE, MET1_SPACE, Canvas, fit, least_length, tap_contacts
 from ..sky130 import layers, rules
 from ..sky130.devices import MOS
 from ..units import Micron, ParameterError, check_choice, check_count, check_length, format_length, nm, on_grid
@@ -24,6 +24,24 @@ def centred_slots(pairs: tuple[int, ...]) -> list[int]:
     return left + middle + left[::-1]
 
 
+@dataclass(frozen=True)
+class _Columns:
+    """x of the strips and gates along a row of vertical gates, in nm, strip 0 at x = 0."""
+
+    gate_length: int
+    strip: int = LICON + 2 * nm(rules.LICON_SPACE_GATE)
+
+    @property
+    def pitch(self) -> int:
+        return self.strip + self.gate_length
+
+    def contact_x(self, index: int) -> int:
+        return index * self.pitch + (self.strip - LICON) // 2
+
+    def gate_x(self, index: int) -> int:
+        return index * self.pitch + self.strip
+
+
 def _strip_stack(width: int) -> tuple[int, int, int, int, int, int, int]:
     """Heights in a source or drain strip over a diffusion of this width.
 
@@ -32,18 +50,15 @@ def _strip_stack(width: int) -> tuple[int, int, int, int, int, int, int]:
     metal1.
     """
     edge = nm(rules.DIFF_ENCLOSE_LICON_ONE_WAY)
-    licon = nm(rules.LICON_SIZE)
-    mcon = nm(rules.MCON_SIZE)
-    m1_end = nm(rules.MET1_ENCLOSE_MCON_ONE_WAY)
-    rows, offset = fit(width - 2 * edge, licon, nm(rules.LICON_SPACE))
+    rows, offset = fit(width - 2 * edge, LICON, nm(rules.LICON_SPACE))
     licon_bottom = edge + offset
-    licon_top = licon_bottom + rows * licon + (rows - 1) * nm(rules.LICON_SPACE)
-    cuts, cut_offset = fit(licon_top - licon_bottom, mcon, nm(rules.MCON_SPACE))
+    licon_top = licon_bottom + rows * LICON + (rows - 1) * nm(rules.LICON_SPACE)
+    cuts, cut_offset = fit(licon_top - licon_bottom, MCON, nm(rules.MCON_SPACE))
     mcon_bottom = licon_bottom + cut_offset
-    mcon_top = mcon_bottom + cuts * mcon + (cuts - 1) * nm(rules.MCON_SPACE)
-    m1_bottom = mcon_bottom - m1_end
-    m1_width = mcon + 2 * nm(rules.MET1_ENCLOSE_MCON)
-    m1_top = max(mcon_top + m1_end, m1_bottom + least_length(rules.MET1_AREA, m1_width))
+    mcon_top = mcon_bottom + cuts * MCON + (cuts - 1) * nm(rules.MCON_SPACE)
+    m1_bottom = mcon_bottom - MET1_END
+    m1_width = MCON + 2 * MET1_SIDE
+    m1_top = max(mcon_top + MET1_END, m1_bottom + least_length(rules.MET1_AREA, m1_width))
     return rows, licon_bottom, licon_top, cuts, mcon_bottom, m1_bottom, m1_top
 
 
@@ -133,16 +148,11 @@ def _draw_row(canvas: Canvas, mirror: Mirror) -> None:
     n_type = kind.polarity == "n"
     gate_length = nm(mirror.l)
     width = nm(mirror.finger_width)
-    licon = nm(rules.LICON_SIZE)
-    mcon = nm(rules.MCON_SIZE)
-    strip = licon + 2 * nm(rules.LICON_SPACE_GATE)
-    pitch = strip + gate_length
-    m1_side = nm(rules.MET1_ENCLOSE_MCON)
-    m1_end = nm(rules.MET1_ENCLOSE_MCON_ONE_WAY)
-    m1_space = nm(rules.MET1_SPACE)
-    li_end = nm(rules.LI_ENCLOSE_LICON_ONE_WAY)
+    columns = _Columns(gate_length)
+    strip, pitch = columns.strip, columns.pitch
+    contact_x, gate_x = columns.contact_x, columns.gate_x
     assert pitch >= nm(rules.LI_WIDTH) + nm(rules.LI_SPACE)
-    assert pitch >= mcon + 2 * m1_side + m1_space
+    assert pitch >= MCON + 2 * MET1_SIDE + MET1_SPACE
 
     # strip roles
     slots = centred_slots(mirror.pairs)
@@ -157,16 +167,10 @@ def _draw_row(canvas: Canvas, mirror: Mirror) -> None:
     first_active_gate = dummies
     last_active_gate = dummies + 2 * len(slots) - 1
 
-    def contact_x(index: int) -> int:
-        return index * pitch + (strip - licon) // 2
-
-    def gate_x(index: int) -> int:
-        return index * pitch + strip
-
     # diffusion and its contacts
     edge = nm(rules.DIFF_ENCLOSE_LICON_ONE_WAY)
     diff_left = min(contact_x(0) - edge, gate_x(0) - nm(rules.DIFF_EXTEND_GATE))
-    diff_right = max(contact_x(strips - 1) + licon + edge, gate_x(gates - 1) + gate_length + nm(rules.DIFF_EXTEND_GATE))
+    diff_right = max(contact_x(strips - 1) + LICON + edge, gate_x(gates - 1) + gate_length + nm(rules.DIFF_EXTEND_GATE))
     canvas.box(layers.DIFF, diff_left, 0, diff_right, width)
     rows, licon_bottom, licon_top, cuts, mcon_bottom, strip_m1_bottom, strip_m1_top = _strip_stack(width)
 
@@ -174,22 +178,22 @@ def _draw_row(canvas: Canvas, mirror: Mirror) -> None:
     contact_space = nm(rules.POLY_LICON_SPACE_DIFF if n_type else rules.POLY_LICON_SPACE_PDIFF)
     gate_contact = width + contact_space
     strap_bottom = gate_contact - nm(rules.POLY_ENCLOSE_LICON_ONE_WAY)
-    strap_top = gate_contact + licon + nm(rules.POLY_ENCLOSE_LICON_ONE_WAY)
-    bus_height = mcon + 2 * m1_side
-    bus_bottom = [gate_contact - m1_side]
+    strap_top = gate_contact + LICON + nm(rules.POLY_ENCLOSE_LICON_ONE_WAY)
+    bus_height = MCON + 2 * MET1_SIDE
+    bus_bottom = [gate_contact - MET1_SIDE]
     for _ in ports[1:]:
-        bus_bottom.append(bus_bottom[-1] + bus_height + m1_space)
-    assert bus_bottom[0] - strip_m1_top >= m1_space
-    bus_left = contact_x(dummies) - m1_end
-    bus_right = contact_x(dummies + active - 1) + licon + m1_end
+        bus_bottom.append(bus_bottom[-1] + bus_height + MET1_SPACE)
+    assert bus_bottom[0] - strip_m1_top >= MET1_SPACE
+    bus_left = contact_x(dummies) - MET1_END
+    bus_right = contact_x(dummies + active - 1) + LICON + MET1_END
 
     # source bus and tap strip below the row
-    source_top = strip_m1_bottom - m1_space
+    source_top = strip_m1_bottom - MET1_SPACE
     source_bottom = source_top - bus_height
     tap_enclose = nm(rules.TAP_ENCLOSE_LICON_ONE_WAY)
-    tap_height = licon + 2 * tap_enclose
+    tap_height = LICON + 2 * tap_enclose
     tap_bottom = min(
-        source_bottom - m1_space - m1_side - licon - tap_enclose,
+        source_bottom - MET1_SPACE - MET1_SIDE - LICON - tap_enclose,
         -nm(rules.DIFF_SPACE) - tap_height,
     )
     tap_top = tap_bottom + tap_height
@@ -197,21 +201,21 @@ def _draw_row(canvas: Canvas, mirror: Mirror) -> None:
     for index in range(strips):
         x = contact_x(index)
         for row in range(rows):
-            y = licon_bottom + row * (licon + nm(rules.LICON_SPACE))
-            canvas.box(layers.LICON, x, y, x + licon, y + licon)
+            y = licon_bottom + row * (LICON + nm(rules.LICON_SPACE))
+            canvas.box(layers.LICON, x, y, x + LICON, y + LICON)
         for cut in range(cuts):
-            y = mcon_bottom + cut * (mcon + nm(rules.MCON_SPACE))
-            canvas.box(layers.MCON, x, y, x + licon, y + mcon)
-        li_top = licon_top + li_end
+            y = mcon_bottom + cut * (MCON + nm(rules.MCON_SPACE))
+            canvas.box(layers.MCON, x, y, x + LICON, y + MCON)
+        li_top = licon_top + LI_END
         if role[index] != "S":
             branch = ports.index(role[index])
-            li_top = bus_bottom[branch] + m1_side + mcon
-            canvas.box(layers.MCON, x, li_top - mcon, x + licon, li_top)
+            li_top = bus_bottom[branch] + MET1_SIDE + MCON
+            canvas.box(layers.MCON, x, li_top - MCON, x + LICON, li_top)
         elif index in (0, strips - 1):
-            li_top = gate_contact + licon
-        canvas.box(layers.LI, x, licon_bottom - li_end, x + licon, li_top)
+            li_top = gate_contact + LICON
+        canvas.box(layers.LI, x, licon_bottom - LI_END, x + LICON, li_top)
         m1_bottom = source_bottom if role[index] == "S" else strip_m1_bottom
-        canvas.box(layers.MET1, x - m1_side, m1_bottom, x + licon + m1_side, strip_m1_top)
+        canvas.box(layers.MET1, x - MET1_SIDE, m1_bottom, x + LICON + MET1_SIDE, strip_m1_top)
 
     # gates and their straps
     for index in range(gates):
@@ -220,36 +224,36 @@ def _draw_row(canvas: Canvas, mirror: Mirror) -> None:
     canvas.box(layers.POLY, gate_x(first_active_gate), strap_bottom, gate_x(last_active_gate) + gate_length, strap_top)
     left_end = contact_x(0) - nm(rules.POLY_ENCLOSE_LICON_ONE_WAY)
     canvas.box(layers.POLY, left_end, strap_bottom, gate_x(dummies - 1) + gate_length, strap_top)
-    right_end = contact_x(strips - 1) + licon + nm(rules.POLY_ENCLOSE_LICON_ONE_WAY)
+    right_end = contact_x(strips - 1) + LICON + nm(rules.POLY_ENCLOSE_LICON_ONE_WAY)
     canvas.box(layers.POLY, gate_x(last_active_gate + 1), strap_bottom, right_end, strap_top)
 
     # gate contacts: active ones over the inner source strips, dummies over the outer strips
     gate_contacts = [index for index in range(dummies + 2, dummies + active - 2, 2)]
     for index in gate_contacts + [0, strips - 1]:
         x = contact_x(index)
-        canvas.box(layers.LICON, x, gate_contact, x + licon, gate_contact + licon)
-        canvas.box(layers.LI, x - li_end, gate_contact, x + licon + li_end, gate_contact + licon)
+        canvas.box(layers.LICON, x, gate_contact, x + LICON, gate_contact + LICON)
+        canvas.box(layers.LI, x - LI_END, gate_contact, x + LICON + LI_END, gate_contact + LICON)
     for index in gate_contacts:
         x = contact_x(index)
-        canvas.box(layers.MCON, x, gate_contact, x + licon, gate_contact + mcon)
+        canvas.box(layers.MCON, x, gate_contact, x + LICON, gate_contact + MCON)
     npc_enclose = nm(rules.NPC_ENCLOSE_POLY_LICON)
     canvas.box(
         layers.NPC, contact_x(0) - npc_enclose, gate_contact - npc_enclose,
-        contact_x(strips - 1) + licon + npc_enclose, gate_contact + licon + npc_enclose,
+        contact_x(strips - 1) + LICON + npc_enclose, gate_contact + LICON + npc_enclose,
     )
 
     # buses
     for branch, port in enumerate(ports):
         bus = canvas.box(layers.MET1, bus_left, bus_bottom[branch], bus_right, bus_bottom[branch] + bus_height)
         canvas.pin(layers.MET1, port, bus)
-    source = canvas.box(layers.MET1, contact_x(0) - m1_side, source_bottom, contact_x(strips - 1) + licon + m1_side, source_top)
+    source = canvas.box(layers.MET1, contact_x(0) - MET1_SIDE, source_bottom, contact_x(strips - 1) + LICON + MET1_SIDE, source_top)
     canvas.pin(layers.MET1, "S", source)
 
     # body tap strip
     canvas.box(layers.TAP, diff_left, tap_bottom, diff_right, tap_top)
     tap_contact = tap_bottom + tap_enclose
     first, last = tap_contacts(canvas.box, diff_left, diff_right, tap_contact)
-    body = canvas.box(layers.MET1, first - m1_end, tap_contact - m1_side, last + m1_end, tap_contact + licon + m1_side)
+    body = canvas.box(layers.MET1, first - MET1_END, tap_contact - MET1_SIDE, last + MET1_END, tap_contact + LICON + MET1_SIDE)
     canvas.pin(layers.MET1, "B", body)
 
     # implants and well
@@ -363,39 +367,28 @@ def _draw_pair(canvas: Canvas, pair: DiffPair) -> None:
     n_type = kind.polarity == "n"
     gate_length = nm(pair.l)
     width = nm(pair.finger_width)
-    licon = nm(rules.LICON_SIZE)
-    mcon = nm(rules.MCON_SIZE)
-    strip = licon + 2 * nm(rules.LICON_SPACE_GATE)
-    pitch = strip + gate_length
-    m1_side = nm(rules.MET1_ENCLOSE_MCON)
-    m1_end = nm(rules.MET1_ENCLOSE_MCON_ONE_WAY)
-    m1_space = nm(rules.MET1_SPACE)
-    li_end = nm(rules.LI_ENCLOSE_LICON_ONE_WAY)
+    columns = _Columns(gate_length)
+    strip, pitch = columns.strip, columns.pitch
+    contact_x, gate_x = columns.contact_x, columns.gate_x
     poly_end = nm(rules.POLY_ENCLOSE_LICON_ONE_WAY)
     edge = nm(rules.DIFF_ENCLOSE_LICON_ONE_WAY)
     extend = nm(rules.DIFF_EXTEND_GATE)
-    bus_height = mcon + 2 * m1_side
-    bus_pitch = bus_height + m1_space
-    assert pitch >= mcon + 2 * m1_side + m1_space
+    bus_height = MCON + 2 * MET1_SIDE
+    bus_pitch = bus_height + MET1_SPACE
+    assert pitch >= MCON + 2 * MET1_SIDE + MET1_SPACE
 
     # strips and gates along a row, the same x in both rows
     slots = pair_slots(pair.pairs)
     active = 2 * len(slots) + 1
 
-    def contact_x(index: int) -> int:
-        return index * pitch + (strip - licon) // 2
-
-    def gate_x(index: int) -> int:
-        return index * pitch + strip
-
     active_left = min(contact_x(0) - edge, gate_x(0) - extend)
-    active_right = max(contact_x(active - 1) + licon + edge, gate_x(active - 2) + gate_length + extend)
+    active_right = max(contact_x(active - 1) + LICON + edge, gate_x(active - 2) + gate_length + extend)
 
     # the dummies stand on their own diffusion, every terminal on B, so that LVS drops them
     island_left = active_right + nm(rules.DIFF_SPACE)
     island_contacts = [island_left + edge + index * pitch for index in range(pair.dummies + 1)]
-    island_gates = [x + licon + (strip - licon) // 2 for x in island_contacts[:-1]]
-    island_right = max(island_contacts[-1] + licon + edge, island_gates[-1] + gate_length + extend)
+    island_gates = [x + LICON + (strip - LICON) // 2 for x in island_contacts[:-1]]
+    island_right = max(island_contacts[-1] + LICON + edge, island_gates[-1] + gate_length + extend)
     mirror_sum = active_left + active_right
 
     def both_ends(left: int, right: int) -> list[tuple[int, int]]:
@@ -406,32 +399,32 @@ def _draw_pair(canvas: Canvas, pair: DiffPair) -> None:
 
     # gate contacts and buses outside the row: source, near gate, far gate, body
     contact_space = nm(rules.POLY_LICON_SPACE_DIFF if n_type else rules.POLY_LICON_SPACE_PDIFF)
-    gate_contact = -contact_space - licon
+    gate_contact = -contact_space - LICON
     strap_bottom = gate_contact - poly_end
-    strap_top = gate_contact + licon + poly_end
-    source_top = strip_m1_bottom - m1_space
+    strap_top = gate_contact + LICON + poly_end
+    source_top = strip_m1_bottom - MET1_SPACE
     source_bottom = source_top - bus_height
     gate_bus = {"near": source_bottom - bus_pitch, "far": source_bottom - 2 * bus_pitch}
     tap_enclose = nm(rules.TAP_ENCLOSE_LICON_ONE_WAY)
-    tap_contact = gate_bus["far"] - m1_space - m1_side - licon
+    tap_contact = gate_bus["far"] - MET1_SPACE - MET1_SIDE - LICON
     tap_bottom = tap_contact - tap_enclose
-    tap_top = tap_contact + licon + tap_enclose
+    tap_top = tap_contact + LICON + tap_enclose
 
     # drain buses between the rows, near and far from each row
-    drain_bus = {"near": strip_m1_top + m1_space, "far": strip_m1_top + m1_space + bus_pitch}
-    upper_base = 2 * (drain_bus["far"] + bus_height) + m1_space
+    drain_bus = {"near": strip_m1_top + MET1_SPACE, "far": strip_m1_top + MET1_SPACE + bus_pitch}
+    upper_base = 2 * (drain_bus["far"] + bus_height) + MET1_SPACE
     lower = _Flip(canvas, 0, 1)
     upper = _Flip(canvas, upper_base, -1)
 
     # joins and columns beside the rows
-    drain_left = contact_x(1) - m1_end
-    drain_right = contact_x(active - 2) + licon + m1_end
-    d1_join = (drain_left - m1_space - bus_height, drain_left - m1_space)
-    d2_join = (drain_right + m1_space, drain_right + m1_space + bus_height)
+    drain_left = contact_x(1) - MET1_END
+    drain_right = contact_x(active - 2) + LICON + MET1_END
+    d1_join = (drain_left - MET1_SPACE - bus_height, drain_left - MET1_SPACE)
+    d2_join = (drain_right + MET1_SPACE, drain_right + MET1_SPACE + bus_height)
     left_edge, right_edge = mirror_sum - island_right, island_right
     source_columns = [(left_edge - bus_height, left_edge), (right_edge, right_edge + bus_height)]
-    g1_column = (source_columns[0][0] - m1_space - bus_height, source_columns[0][0] - m1_space)
-    g2_column = (source_columns[1][1] + m1_space, source_columns[1][1] + m1_space + bus_height)
+    g1_column = (source_columns[0][0] - MET1_SPACE - bus_height, source_columns[0][0] - MET1_SPACE)
+    g2_column = (source_columns[1][1] + MET1_SPACE, source_columns[1][1] + MET1_SPACE + bus_height)
     cell_left, cell_right = g1_column[0], g2_column[1]
 
     def draw_row(frame: _Flip, sides: list[int], drain_level: dict, gate_level: dict) -> None:
@@ -446,19 +439,19 @@ def _draw_pair(canvas: Canvas, pair: DiffPair) -> None:
         for index in range(active):
             x = contact_x(index)
             for row in range(rows):
-                y = licon_bottom + row * (licon + nm(rules.LICON_SPACE))
-                frame.box(layers.LICON, x, y, x + licon, y + licon)
+                y = licon_bottom + row * (LICON + nm(rules.LICON_SPACE))
+                frame.box(layers.LICON, x, y, x + LICON, y + LICON)
             for cut in range(cuts):
-                y = mcon_bottom + cut * (mcon + nm(rules.MCON_SPACE))
-                frame.box(layers.MCON, x, y, x + licon, y + mcon)
+                y = mcon_bottom + cut * (MCON + nm(rules.MCON_SPACE))
+                frame.box(layers.MCON, x, y, x + LICON, y + MCON)
             if roles[index] == "S":
-                frame.box(layers.LI, x, licon_bottom - li_end, x + licon, licon_top + li_end)
-                frame.box(layers.MET1, x - m1_side, source_bottom, x + licon + m1_side, strip_m1_top)
+                frame.box(layers.LI, x, licon_bottom - LI_END, x + LICON, licon_top + LI_END)
+                frame.box(layers.MET1, x - MET1_SIDE, source_bottom, x + LICON + MET1_SIDE, strip_m1_top)
             else:
-                li_top = drain_bus[drain_level[roles[index]]] + m1_side + mcon
-                frame.box(layers.MCON, x, li_top - mcon, x + licon, li_top)
-                frame.box(layers.LI, x, licon_bottom - li_end, x + licon, li_top)
-                frame.box(layers.MET1, x - m1_side, strip_m1_bottom, x + licon + m1_side, strip_m1_top)
+                li_top = drain_bus[drain_level[roles[index]]] + MET1_SIDE + MCON
+                frame.box(layers.MCON, x, li_top - MCON, x + LICON, li_top)
+                frame.box(layers.LI, x, licon_bottom - LI_END, x + LICON, li_top)
+                frame.box(layers.MET1, x - MET1_SIDE, strip_m1_bottom, x + LICON + MET1_SIDE, strip_m1_top)
 
         # gates, one poly strap for each pair, contacted over its drain
         for index in range(active - 1):
@@ -468,34 +461,34 @@ def _draw_pair(canvas: Canvas, pair: DiffPair) -> None:
             frame.box(layers.POLY, gate_x(2 * slot), strap_bottom, gate_x(2 * slot + 1) + gate_length, strap_top)
             x = contact_x(2 * slot + 1)
             bus = gate_bus[gate_level[side]]
-            frame.box(layers.LICON, x, gate_contact, x + licon, gate_contact + licon)
-            frame.box(layers.LI, x - li_end, gate_contact, x + licon + li_end, gate_contact + licon)
-            frame.box(layers.LI, x, bus + m1_side, x + licon, gate_contact + licon)
-            frame.box(layers.MCON, x, bus + m1_side, x + licon, bus + m1_side + mcon)
+            frame.box(layers.LICON, x, gate_contact, x + LICON, gate_contact + LICON)
+            frame.box(layers.LI, x - LI_END, gate_contact, x + LICON + LI_END, gate_contact + LICON)
+            frame.box(layers.LI, x, bus + MET1_SIDE, x + LICON, gate_contact + LICON)
+            frame.box(layers.MCON, x, bus + MET1_SIDE, x + LICON, bus + MET1_SIDE + MCON)
 
         # dummies: gates strapped and contacted over the outer strip, every strip dropped on li to the tap
         for x in island_gates:
             for left, right in both_ends(x, x + gate_length):
                 frame.box(layers.POLY, left, strap_bottom, right, width + nm(rules.POLY_ENDCAP))
-        for left, right in both_ends(island_gates[0], island_contacts[-1] + licon + poly_end):
+        for left, right in both_ends(island_gates[0], island_contacts[-1] + LICON + poly_end):
             frame.box(layers.POLY, left, strap_bottom, right, strap_top)
-        for left, right in both_ends(island_contacts[-1], island_contacts[-1] + licon):
-            frame.box(layers.LICON, left, gate_contact, right, gate_contact + licon)
+        for left, right in both_ends(island_contacts[-1], island_contacts[-1] + LICON):
+            frame.box(layers.LICON, left, gate_contact, right, gate_contact + LICON)
         for x in island_contacts:
-            for left, right in both_ends(x, x + licon):
+            for left, right in both_ends(x, x + LICON):
                 for row in range(rows):
-                    y = licon_bottom + row * (licon + nm(rules.LICON_SPACE))
-                    frame.box(layers.LICON, left, y, right, y + licon)
-                frame.box(layers.LI, left, tap_contact, right, licon_top + li_end)
+                    y = licon_bottom + row * (LICON + nm(rules.LICON_SPACE))
+                    frame.box(layers.LICON, left, y, right, y + LICON)
+                frame.box(layers.LI, left, tap_contact, right, licon_top + LI_END)
 
         npc_enclose = nm(rules.NPC_ENCLOSE_POLY_LICON)
-        npc_right = island_contacts[-1] + licon + npc_enclose
-        frame.box(layers.NPC, mirror_sum - npc_right, gate_contact - npc_enclose, npc_right, gate_contact + licon + npc_enclose)
+        npc_right = island_contacts[-1] + LICON + npc_enclose
+        frame.box(layers.NPC, mirror_sum - npc_right, gate_contact - npc_enclose, npc_right, gate_contact + LICON + npc_enclose)
 
         # body tap strip and its bus across the whole cell
         frame.box(layers.TAP, cell_left, tap_bottom, cell_right, tap_top)
         tap_contacts(frame.box, cell_left, cell_right, tap_contact)
-        body = frame.box(layers.MET1, cell_left, tap_contact - m1_side, cell_right, tap_contact + licon + m1_side)
+        body = frame.box(layers.MET1, cell_left, tap_contact - MET1_SIDE, cell_right, tap_contact + LICON + MET1_SIDE)
         canvas.pin(layers.MET1, "B", body)
 
         # implant of the tap strip
@@ -518,8 +511,8 @@ def _draw_pair(canvas: Canvas, pair: DiffPair) -> None:
     # gate buses: G1 far below the lower row and near above the upper one, G2 the other way
     near, far = gate_bus["near"], gate_bus["far"]
     g1 = lower.box(layers.MET1, cell_left, far, cell_right, far + bus_height)
-    lower.box(layers.MET1, g1_column[1] + m1_space, near, cell_right, near + bus_height)
-    upper.box(layers.MET1, cell_left, near, g2_column[0] - m1_space, near + bus_height)
+    lower.box(layers.MET1, g1_column[1] + MET1_SPACE, near, cell_right, near + bus_height)
+    upper.box(layers.MET1, cell_left, near, g2_column[0] - MET1_SPACE, near + bus_height)
     g2 = upper.box(layers.MET1, cell_left, far, cell_right, far + bus_height)
     canvas.pin(layers.MET1, "G1", g1)
     canvas.pin(layers.MET1, "G2", g2)

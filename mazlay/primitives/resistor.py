@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from ..draw import Canvas, fit, tap_contacts
+from ..draw import LI_END, LICON, MCON, MET1_END, MET1_SIDE, Canvas, fit, tap_contacts
 from ..sky130 import layers, rules
 from ..sky130.xhigh_po import check_width, string_resistance, width_token
 from ..units import Micron, Ohm, ParameterError, check_count, check_length, format_length, nm
@@ -79,15 +79,10 @@ def _draw_string(canvas: Canvas, string: ResistorString) -> None:
     gap = nm(rules.POLY_RESISTOR_SPACE)
     pitch = width + gap
     bars = string.segments + 2
-    cut = nm(rules.XPC_CONTACT_WIDTH_LI) - 2 * nm(rules.LI_ENCLOSE_LICON_ONE_WAY)
+    cut = nm(rules.XPC_CONTACT_WIDTH_LI) - 2 * LI_END
     cut_length = nm(rules.XPC_CONTACT_LENGTH)
     border = nm(rules.POLY_ENCLOSE_LICON_ONE_WAY)
     head = cut_length + border
-    licon = nm(rules.LICON_SIZE)
-    mcon = nm(rules.MCON_SIZE)
-    m1_side = nm(rules.MET1_ENCLOSE_MCON)
-    m1_end = nm(rules.MET1_ENCLOSE_MCON_ONE_WAY)
-    li_end = nm(rules.LI_ENCLOSE_LICON_ONE_WAY)
 
     cut_space = nm(rules.XPC_CONTACT_SPACE)
     columns, offset = fit(width - 2 * border, cut, cut_space)
@@ -110,15 +105,15 @@ def _draw_string(canvas: Canvas, string: ResistorString) -> None:
             canvas.box(layers.LICON, cut_left, body, cut_left + cut, body + cut_length)
 
     # heads on li and metal1, each end's neighbours joined in turn
-    bottom_head = (-head, li_end)
-    top_head = (body - li_end, body + head)
+    bottom_head = (-head, LI_END)
+    top_head = (body - LI_END, body + head)
 
     def head_metal(first: int, last: int, span: tuple[int, int]) -> kdb.Box:
         low, high = span
         right = left(last) + width
         canvas.box(layers.LI, left(first), low, right, high)
         canvas.cuts(
-            layers.MCON, left(first) + m1_end, low + m1_end, right - m1_end, high - m1_end, mcon, nm(rules.MCON_SPACE),
+            layers.MCON, left(first) + MET1_END, low + MET1_END, right - MET1_END, high - MET1_END, MCON, nm(rules.MCON_SPACE),
         )
         return canvas.box(layers.MET1, left(first), low, right, high)
 
@@ -134,12 +129,12 @@ def _draw_string(canvas: Canvas, string: ResistorString) -> None:
     # body tap strip below the bars
     tap_enclose = nm(rules.TAP_ENCLOSE_LICON_ONE_WAY)
     tap_top = -head - nm(rules.POLY_RESISTOR_SPACE)
-    tap_bottom = tap_top - licon - 2 * tap_enclose
+    tap_bottom = tap_top - LICON - 2 * tap_enclose
     strip_left, strip_right = left(0), left(bars - 1) + width
     canvas.box(layers.TAP, strip_left, tap_bottom, strip_right, tap_top)
     tap_contact = tap_bottom + tap_enclose
     tap_contacts(canvas.box, strip_left, strip_right, tap_contact)
-    strip_bottom, strip_top = tap_contact - m1_side, tap_contact + licon + m1_side
+    strip_bottom, strip_top = tap_contact - MET1_SIDE, tap_contact + LICON + MET1_SIDE
 
     # dummy bars, both heads on metal1 down to the strip
     for bar in (0, bars - 1):
