@@ -9,7 +9,7 @@ RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all views test check-layout signoff $(RUNS) bench clean
+.PHONY: all views test check-layout signoff $(RUNS) gmid size bench clean
 
 all: views signoff
 
@@ -21,7 +21,7 @@ $(INSTALLED): pyproject.toml
 views: $(INSTALLED)
 	$(PYTHON) -m mazlay build
 
-test: views
+test: views build/gmid/stamp
 	@status=0; $(PYTHON) -m pytest -q tests || status=1; $(MAKE) --no-print-directory check-layout || status=1; exit $$status
 
 check-layout: views
@@ -32,8 +32,19 @@ signoff: $(RUNS)
 $(RUNS): signoff-%: views
 	signoff run signoff/$*.toml
 
-bench: $(INSTALLED)
+gmid: build/gmid/stamp
+
+# JOBS=2 on the command line caps the ngspice runs at a time
+build/gmid/stamp: mazlay/sizing/gmid.py Makefile | $(INSTALLED)
+	$(PYTHON) -m mazlay gmid --corners tt:27 ss:-40 ss:125 ff:125 ff:-40 --output build/gmid $(if $(JOBS),--jobs $(JOBS))
+	touch $@
+
+size: build/gmid/stamp
+	$(PYTHON) -m mazlay size --write --compare
+
+bench: $(INSTALLED) build/gmid/stamp
 	$(PYTHON) -m mazlay build --times --output build/bench
+	$(PYTHON) -m mazlay gmid --bench --output build/gmid
 
 clean:
 	rm -rf build

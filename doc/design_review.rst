@@ -33,7 +33,12 @@ Findings
        alternative. See the plan, section Budgets.
      - The ``idd`` and ``idd_mismatch`` rows at all six corners. The sizing
        report prints the predicted supply current at 1.98 V for each corner.
-     - Pending.
+     - Partly done. ``python -m mazlay size`` sets M2's current at the corner
+       where it is largest, which is ``ff_hot_high``, and gives 29.5 µA at the
+       typical corner. It predicts the supply current at 1.98 V at every
+       corner, 77.4 µA at ``ff_hot_high`` as simulated and 90.0 µA with the
+       drift of R1 and R2. See the sizing document, section Result. The
+       ``idd`` rows wait for the TIA's supply bench.
    * - 2
      - ngspice gives the body of ``res_xhigh_po`` no thermal noise, because the
        body is a voltage-dependent expression. The noise row would leave out
@@ -68,7 +73,12 @@ Findings
      - The term-by-term comparison of both models with ngspice ``.ac`` and
        ``.noise`` at the typical corner, with its result recorded in the sizing
        document.
-     - Pending.
+     - Done. On the committed sizing, ngspice gives 3.73 pA/√Hz at 5 MHz, the
+       sizing model 3.76 pA/√Hz and the thesis's sum 9.53 pA/√Hz, 2.55 times
+       high. Every term of the sizing model lies within 9 % of ngspice's.
+       ``tests/test_sizing.py`` holds the sizing model to 15 % and lists the
+       thesis's sum as a miss. See the sizing document, section Comparison
+       with ngspice.
    * - 4
      - The gm/ID tables had no VSB axis, while M1 runs with VSB near 0.63 V.
        VGS1 is then 0.69 V rather than 0.57 V, so a sizing made at VSB = 0
@@ -78,7 +88,11 @@ Findings
        VSB = V(IN), and its gmb enters Gm. See the plan, section Sizing.
      - A test that compares one table lookup at VSB = 0.6 V with a direct
        ngspice operating point.
-     - Pending.
+     - Done. The tables are swept over VSB from 0 V to 0.9 V, and the sizing
+       looks M1 up at VSB = V(IN), 0.631 V at the typical corner, with gmb1
+       in Gm. ``tests/test_gmid.py`` holds a lookup at VSB = 0.6 V to a direct
+       operating point within 2 %. The solved bias agrees with ngspice's
+       operating point of the whole TIA to 0.1 mV at IN.
    * - 5
      - With the temperature coefficient of the model card, which ngspice
        drops, no value of R1 meets both rows. The gain needs R1 of at least
@@ -90,7 +104,11 @@ Findings
        study bench applies the drift at ``ss_cold`` and ``ss_hot``, records the
        result and lists any miss. See the plan, section Budgets.
      - The drift study run and its listed result.
-     - Pending.
+     - Partly done. The sizing report gives R1's window as simulated, 8.50 kΩ
+       to 12.84 kΩ, and with the card's drift, 10.38 kΩ to 11.14 kΩ, and
+       R1 is 10.46 kΩ. The input pole at ``ss_cold`` is 18.0 MHz, short of the
+       30 MHz target, which stays in ``signoff/pending``. The drift study
+       bench is pending.
    * - 6
      - The layout checks rejected legal cells. Both branches of a 1 : 1
        mirror in one row cannot share a centroid, because odd counts sum to a

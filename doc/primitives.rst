@@ -153,6 +153,38 @@ other metal1 at their height, so that a ring can join them from either side.
 A pfet pair sits in one n-well that covers both tap strips.
 
 
+Device row
+----------
+
+``Row(device, w, l, fingers=2, dummies=1)`` draws one transistor as a row of
+vertical gates with its gate on a bus of its own. The TIA's M1 and M2 are
+rows.
+
+==========  ===================================  ===========================
+Field       Meaning                              Bounds
+==========  ===================================  ===========================
+device      ``nfet_01v8`` or ``pfet_01v8``
+w           width of all fingers together        0.42 µm to 10 µm per finger
+l           gate length                          0.15 µm to 20 µm
+fingers     finger count, even                   4 to 32
+dummies     dummy gates at each end of the row   1 to 4
+==========  ===================================  ===========================
+
+=========  ===========================================================
+Port       Function
+=========  ===========================================================
+D          drains
+G          gates
+S          sources, and the dummies
+B          body, through the row's tap strip
+=========  ===========================================================
+
+The row is drawn as a mirror whose first bus carries the gates and no drain.
+Fingers share drains in pairs, and the gate contacts sit over the source
+strips between pairs, so a row needs at least two pairs. The dummies are
+those of the mirror, with gate, source and drain on S.
+
+
 Resistor string
 ---------------
 
@@ -237,6 +269,19 @@ taken at 27 °C. The prediction is the small-signal value at zero bias. A
 string is the segment count times a segment, and the metal between segments
 is neglected. R1's string of ten segments is 10530.4 Ω, and its body is
 0.8708 of the whole, which ``body_fraction`` returns.
+
+At the resistor corners the card scales the body's sheet resistance to 1700
+and 2300 Ω per square and the heads by 0.875 and 1.125. The body's own
+temperature coefficient, tc1 = −1.47·10⁻³ − 5·10⁻⁷ times the sheet
+resistance per kelvin and tc2 = 2.7·10⁻⁶ from 25 °C, is the one that ngspice
+leaves out. ``segment_resistance`` and ``string_resistance`` take the
+resistor corner and the temperature, and return the value that ngspice
+simulates, or with ``drift=True`` the value with the body's drift as well.
+R1's string reads 8779.8 Ω at the low corner at 125 °C and 12036.0 Ω at the
+high corner at −40 °C as simulated, and 7182.0 Ω and 13952.2 Ω with the
+drift. ``tests/test_xhigh_po.py`` holds the simulated value of one such
+segment to ngspice within 0.5 % at those two corners. ``segment_length`` gives the grid length
+whose nominal segment is nearest a wanted value.
 
 The kit's older ngspice library loads another card, with one head term of
 232.4 Ω at this width, and its equations give 1196.9 Ω for the same
@@ -336,6 +381,10 @@ predicted), R2 inside its ring (four 1.41 µm segments of 2.505 µm,
 15.0 kΩ), a 5.73 µm string of three segments with both junctions tapped,
 whose length is an odd multiple of the grid, and a 2.85 µm string of two
 segments at the shortest length with its junction tapped.
+
+Two device rows cover an nfet of four 2 µm fingers at L = 0.5 µm and a
+pfet of four 1 µm fingers at L = 1 µm with two dummies inside its n-well
+ring.
 
 One cell holds the 1 : 4 nfet mirror in its substrate ring beside the
 1 : 4 pfet mirror in its n-well ring, so that a cell with two rings of

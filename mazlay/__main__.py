@@ -3,8 +3,11 @@ import sys
 import time
 from pathlib import Path
 
-from .cells import configured_cells, from_name
+from .blocks import RgcTia
+from .cells import configured_blocks, configured_cells, from_name
 from .layoutcheck import LayoutCheckError, check_cell, load_table
+from .sizing import gmid as gmid_tables
+from .sizing import rgc
 from .views import write
 
 
@@ -22,9 +25,13 @@ def listed_cells(paths: list[str]) -> list[str]:
     return names
 
 
+BLOCKS = {"rgc_tia": lambda: RgcTia(rgc.RgcSizing.load(rgc.RECORD))}
+
+
 def build(arguments) -> int:
     names = listed_cells(arguments.config)
-    if not names:
+    blocks = [name for configuration in configurations(arguments.config) for name in configured_blocks(configuration) if name in BLOCKS]
+    if not names and not blocks:
         print("no cells are listed", file=sys.stderr)
         return 1
     items = []
@@ -42,6 +49,14 @@ def build(arguments) -> int:
             print(f"{time.perf_counter() - began:8.3f} s  {name}")
     total = time.perf_counter() - start
     print(f"{total:8.3f} s  {len(names)} cells written to {arguments.output}")
+    # a block whose layout is not drawn yet still gets its schematic
+    for name in blocks:
+        try:
+            path = BLOCKS[name]().write_schematic(arguments.output)
+        except ValueError as error:
+            print(f"python -m mazlay build: {error}", file=sys.stderr)
+            return 1
+        print(f"{'':10}{name} schematic written to {path}")
     return 0
 
 
@@ -71,6 +86,10 @@ def check(arguments) -> int:
     return 1 if failed else 0
 
 
+def gmid(arguments) -> int:
+    return gmid_tables.command(arguments)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m mazlay")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -85,6 +104,12 @@ def main(argv=None) -> int:
     command.add_argument("--gds", default="build/gds", help="folder that holds NAME.gds")
     command.add_argument("--table", default="tests/cases/layout_contents.toml", help="what each cell must contain")
     command.set_defaults(run=check)
+    command = commands.add_parser("size", help="size the regulated-cascode TIA from the gm/ID tables and print its predicted rows")
+    rgc.add_arguments(command)
+    command.set_defaults(run=rgc.command)
+    command = commands.add_parser("gmid", help="sweep the gm/ID tables, or time their lookups against ngspice")
+    gmid_tables.add_arguments(command)
+    command.set_defaults(run=gmid)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

@@ -2,7 +2,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from .primitives import Beside, DiffPair, GuardRing, Guarded, Mirror, ResistorString
+from .primitives import Beside, DiffPair, GuardRing, Guarded, Mirror, ResistorString, Row
 from .sky130.devices import MOS
 from .units import parse_length
 from .primitives.ring import KINDS
@@ -10,6 +10,7 @@ from .primitives.ring import KINDS
 LENGTH = r"(\d+(?:p\d+)?)"
 MIRROR = re.compile(rf"mirror_([a-z]+)_w{LENGTH}_l{LENGTH}_u(\d+(?:x\d+)+)_f(\d+)_d(\d+)")
 DIFFPAIR = re.compile(rf"diffpair_([a-z]+)_w{LENGTH}_l{LENGTH}_u(\d+)_f(\d+)_d(\d+)")
+ROW = re.compile(rf"row_([a-z]+)_w{LENGTH}_l{LENGTH}_f(\d+)_d(\d+)")
 RSTRING = re.compile(rf"rstring_w{LENGTH}_l{LENGTH}_s(\d+)(?:_t(\d+(?:x\d+)*))?")
 RING = re.compile(rf"ring_([a-z]+)_{LENGTH}x{LENGTH}_w{LENGTH}")
 GUARDED = re.compile(rf"(.+)_ring{LENGTH}")
@@ -43,6 +44,8 @@ def _parse(name: str):
         return Mirror(_device(name, match[1]), parse_length(match[2]), parse_length(match[3]), units, int(match[5]), int(match[6]))
     if match := DIFFPAIR.fullmatch(name):
         return DiffPair(_device(name, match[1]), parse_length(match[2]), parse_length(match[3]), int(match[4]), int(match[5]), int(match[6]))
+    if match := ROW.fullmatch(name):
+        return Row(_device(name, match[1]), parse_length(match[2]), parse_length(match[3]), int(match[4]), int(match[5]))
     if match := RSTRING.fullmatch(name):
         taps = tuple(int(tap) for tap in match[4].split("x")) if match[4] else ()
         return ResistorString(parse_length(match[1]), parse_length(match[2]), int(match[3]), taps)
@@ -62,3 +65,9 @@ def configured_cells(configuration: Path) -> list[str]:
     for cell in data.get("cell", []):
         layouts[cell["name"]] = cell.get("layout", layouts.get(cell["name"], library.get("layout", "")))
     return [name for name, layout in layouts.items() if layout]
+
+
+def configured_blocks(configuration: Path) -> list[str]:
+    """Every [[cell]] that a signoff configuration names, drawn or not; blocks are listed this way."""
+    data = tomllib.loads(Path(configuration).read_text())
+    return [cell["name"] for cell in data.get("cell", [])]

@@ -6,22 +6,32 @@ from pathlib import Path
 
 import pytest
 
+from mazlay.primitives.resistor import LENGTH_MAX, LENGTH_MIN
 from mazlay.sky130 import KitError, kit_root
 from mazlay.sky130.xhigh_po import (
+    BODY_FIRST_COEFFICIENT,
+    BODY_NOMINAL_TEMPERATURE,
+    BODY_SECOND_COEFFICIENT,
+    CARDS,
+    CORNERS,
     CROWDING_SLOPE,
     CROWDING_WIDTH,
+    HEAD_FACTORS,
     HEAD_NOMINAL_TEMPERATURE,
     HEAD_NUMERATOR,
     HEAD_TEMPERATURE_COEFFICIENTS,
     HEAD_WIDTH_OFFSET,
     LENGTH_OFFSET,
     SHEET_RESISTANCE,
+    SHEET_RESISTANCES,
     WIDTH_OFFSET,
     WIDTHS,
     body_fraction,
     body_resistance,
+    body_temperature_coefficients,
     card_path,
     head_resistance,
+    segment_length,
     segment_resistance,
     string_resistance,
     width_token,
@@ -190,6 +200,51 @@ def test_widths_are_the_kits():
     assert tokens == {width_token(width) for width in WIDTHS}
 
 
+# resistor corners against the kit's card
+@pytest.mark.parametrize("corner, part", [("low", "low resistor corner"), ("nominal", "resistor corner"), ("high", "high resistor corner")])
+def test_corner_constants_are_the_cards(corner, part):
+    text = read_card(card_path(part))
+    where = f"the {corner} resistor corner"
+    assert nominal(parameter(text, "sw_sky130_fd_pr__res_xhigh_po_rs", where)) == SHEET_RESISTANCES[corner]
+    assert nominal(parameter(text, "sw_poly_head_res", where)) == HEAD_FACTORS[corner]
+
+
+def test_corners_move_body_and_heads_apart():
+    assert SHEET_RESISTANCES["low"] / SHEET_RESISTANCE == pytest.approx(0.85, rel=1e-12)
+    assert SHEET_RESISTANCES["high"] / SHEET_RESISTANCE == pytest.approx(1.15, rel=1e-12)
+    assert (HEAD_FACTORS["low"], HEAD_FACTORS["high"]) == (0.875, 1.125)
+
+
+def test_body_temperature_coefficients_are_the_cards(card):
+    model = ".model resbody r"
+    offset, slope = BODY_FIRST_COEFFICIENT
+    assert numbers(parameter(card, "tc1", "resbody", model), "{#-#*sw_sky130_fd_pr__res_xhigh_po_rs}") == (offset, -slope)
+    assert float(parameter(card, "tc2", "resbody", model)) == BODY_SECOND_COEFFICIENT
+    assert float(parameter(card, "tnom", "resbody", model)) == BODY_NOMINAL_TEMPERATURE
+
+
+@pytest.mark.parametrize("corner, first", [("low", -2.32e-3), ("nominal", -2.47e-3), ("high", -2.62e-3)])
+def test_body_coefficient_follows_the_sheet(corner, first):
+    assert body_temperature_coefficients(corner) == pytest.approx((first, 2.7e-6), rel=1e-9)
+
+
+@pytest.mark.parametrize("rescap", ["res_low__cap_low", "res_typical__cap_typical", "res_high__cap_high"])
+def test_rescap_files_leave_the_card_alone(card, rescap):
+    switches = {name.lower() for name in re.findall(r"\bsw_\w+", card)}
+    folder = kit_root() / CARDS / "rescap"
+    for suffix in ("", "__lin"):
+        assert not switches & set(parameters(read_card(folder / f"{rescap}{suffix}.spice")))
+    includes = re.findall(r'(?m)^\.include\s+"([^"]+)"', read_card(folder / f"{rescap}.spice"))
+    assert includes == [card_path("widths").name]
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff", "sf", "fs"])
+def test_transistor_corners_leave_the_width_alone(process):
+    text = read_card(kit_root() / CARDS / "continuous" / f"parameters_fet_{process}.spice")
+    shift = 2 * nominal(parameter(text, "sw_polycd", f"the {process} transistor corner"))
+    assert abs(shift) < 1e-6 * min(WIDTHS)
+
+
 # a missing or garbled card
 def test_missing_card_file(tmp_path):
     with pytest.raises(pytest.fail.Exception, match="no kit file"):
@@ -259,6 +314,48 @@ def test_string_is_segments_in_series():
     assert string_resistance(0.69, 2.5, 3) == pytest.approx(3 * segment_resistance(0.69, 2.5), rel=1e-12)
 
 
+def test_segment_by_hand_at_the_low_corner_hot():
+    effective = 1.41 - 0.056
+    head = 188.2 / (effective + 1.41) * 0.875 * (1 - 4.3e-4 * 100 - 1.3e-5 * 100**2)  # 49.271 ohm at 125 C
+    body = 1700.0 * (0.68 - 0.0592) / effective  # 779.44 ohm, at every temperature in ngspice
+    first = -1.47e-3 - 5e-7 * 1700.0  # -2.32e-3 per K
+    drifted = body * (1 + first * 100 + 2.7e-6 * 100**2)  # 619.65 ohm
+    assert head == pytest.approx(49.271, abs=0.001)
+    assert body == pytest.approx(779.44, abs=0.01)
+    assert drifted == pytest.approx(619.65, abs=0.01)
+    assert head_resistance(1.41, corner="low", temperature=125) == pytest.approx(49.271, rel=1e-4)
+    assert segment_resistance(1.41, 0.68, corner="low", temperature=125) == pytest.approx(877.98, rel=1e-4)
+    assert segment_resistance(1.41, 0.68, corner="low", temperature=125, drift=True) == pytest.approx(718.20, rel=1e-4)
+
+
+def test_drift_vanishes_at_the_bodys_tnom():
+    for corner in CORNERS:
+        still = body_resistance(1.41, 0.68, corner=corner, temperature=25)
+        assert body_resistance(1.41, 0.68, corner=corner, temperature=25, drift=True) == pytest.approx(still, rel=1e-12)
+
+
+def test_body_without_drift_ignores_temperature():
+    values = {body_resistance(0.35, 2.5, corner="high", temperature=temperature) for temperature in (-40, 27, 125)}
+    assert len(values) == 1
+
+
+@pytest.mark.parametrize("temperature", [-40, 27, 125])
+def test_corners_in_order(temperature):
+    for drift in (False, True):
+        low, typical, high = (segment_resistance(1.41, 0.68, corner=corner, temperature=temperature, drift=drift) for corner in CORNERS)
+        assert low < typical < high
+
+
+def test_string_at_a_corner_is_segments_in_series():
+    options = {"corner": "high", "temperature": -40.0, "drift": True}
+    assert string_resistance(1.41, 0.68, 10, **options) == pytest.approx(10 * segment_resistance(1.41, 0.68, **options), rel=1e-12)
+
+
+def test_body_fraction_at_a_corner():
+    fraction = body_fraction(1.41, 0.68, corner="low", temperature=125)
+    assert fraction == pytest.approx(779.44 / 877.98, rel=1e-4)
+
+
 # ngspice at the typical corner
 POINTS = {"wide": (1.41, 0.575), "narrow": (0.35, 2.5)}
 
@@ -307,6 +404,110 @@ def test_figure_missing():
         figure({"resistance": 8979.5}, "error")
     with pytest.raises(pytest.fail.Exception, match="no figure error"):
         figure({"error": math.nan}, "error")
+
+
+# ngspice at the resistor corners
+CORNER_FILES = {"low": ("low", "res_low__cap_low"), "high": ("high", "res_high__cap_high")}
+SWITCHES = {"MC_MM_SWITCH": 0, "MC_PR_SWITCH": 0, "corner_factor": 1, "process_mc_factor": 1, "mismatch_factor": 1}
+
+
+def corner_deck(corner: str, temperature: float) -> str:
+    """One segment of R1 under the header that signoff writes for a resistor corner, with typical transistors."""
+    parameters_name, rescap = CORNER_FILES[corner]
+    files = ["continuous/parameters_fet_tt.spice", f"continuous/parameters_res_{parameters_name}.spice"]
+    files += [f"continuous/parameters_cap_{parameters_name}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += ["corners/tt.spice", "corners/tt/specialized_cells.spice", f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+
+    lines = [f"one res_xhigh_po segment at the {corner} resistor corner, {temperature:g} C"]
+    lines += [f".param {name}={value}" for name, value in SWITCHES.items()]
+    for name in files:
+        path = kit_root() / CARDS / name
+        if not path.is_file():
+            pytest.fail(f"no kit file {path}")
+        lines.append(f".include {path}")
+    lines += [".options seed=1", f".temp {temperature:g}"]
+    lines += ["I1 0 t0 1u", "X1 t0 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=0.68"]
+    lines += [".control", "set num_threads=1", "set numdgt=10", "op", "let segment_ohm = v(t0) / 1u", "print segment_ohm"]
+    return "\n".join([*lines, ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("corner, temperature", [("low", 125.0), ("high", -40.0)])
+def test_corner_segment_against_ngspice(tmp_path, corner, temperature):
+    value = figure(run_ngspice(corner_deck(corner, temperature), tmp_path), "segment_ohm")
+    assert value == pytest.approx(segment_resistance(1.41, 0.68, corner=corner, temperature=temperature), rel=0.005)
+
+    # the body keeps its value in ngspice, about 18 % off the drifted one here
+    drifted = segment_resistance(1.41, 0.68, corner=corner, temperature=temperature, drift=True)
+    assert value != pytest.approx(drifted, rel=0.1)
+
+
+def test_corner_deck_of_a_kit_without_the_files(monkeypatch, tmp_path):
+    (tmp_path / "sky130A" / "libs.tech").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="no kit file .*parameters_fet_tt.spice"):
+        corner_deck("low", 125.0)
+
+
+# the inverse
+STRING_LIMITS = {"shortest": LENGTH_MIN, "longest": LENGTH_MAX}
+
+
+def test_length_round_trip():
+    assert segment_length(1.41, segment_resistance(1.41, 0.68), **STRING_LIMITS) == 0.68
+
+
+@pytest.mark.parametrize("width", WIDTHS)
+@pytest.mark.parametrize("length", [LENGTH_MIN, 0.68, 2.505, 37.005, LENGTH_MAX])
+def test_length_round_trip_every_width(width, length):
+    assert segment_length(width, segment_resistance(width, length), **STRING_LIMITS) == length
+
+
+@pytest.mark.parametrize("share, length", [(-0.6, 0.675), (-0.4, 0.68), (0.4, 0.68), (0.6, 0.685)])
+def test_length_nearest(share, length):
+    step = segment_resistance(1.41, 0.685) - segment_resistance(1.41, 0.68)
+    assert segment_length(1.41, segment_resistance(1.41, 0.68) + share * step, **STRING_LIMITS) == length
+
+
+@pytest.mark.parametrize(
+    "resistance, bound",
+    [
+        (801.92, "below the 801.93 ohm of the shortest body, 0.51 um"),
+        (147759.11, "above the 147759.10 ohm of the longest body, 100.0 um"),
+        (0, "positive finite resistance"),
+        (-1053.0, "positive finite resistance"),
+        (math.nan, "positive finite resistance"),
+        (math.inf, "positive finite resistance"),
+        ("1053", "resistance in ohm"),
+        (True, "resistance in ohm"),
+        (None, "resistance in ohm"),
+    ],
+)
+def test_length_refused(resistance, bound):
+    with pytest.raises(ParameterError) as caught:
+        segment_length(1.41, resistance, **STRING_LIMITS)
+    assert_names(caught.value, "segment_length", "resistance", resistance, bound)
+
+
+@pytest.mark.parametrize(
+    "limits, field, bound",
+    [
+        ({"shortest": 0.055, "longest": 100.0}, "shortest", "below the minimum of 0.06 um"),
+        ({"shortest": 0.5125, "longest": 100.0}, "shortest", "off the 5 nm grid"),
+        ({"shortest": 0.68, "longest": 0.675}, "longest", "below the minimum of 0.68 um"),
+        ({"shortest": 0.51, "longest": math.inf}, "longest", "finite"),
+    ],
+)
+def test_length_limits_refused(limits, field, bound):
+    with pytest.raises(ParameterError) as caught:
+        segment_length(1.41, 1053.0, **limits)
+    assert_names(caught.value, "segment_length", field, limits[field], bound)
+
+
+def test_length_of_a_width_not_in_the_kit():
+    with pytest.raises(ParameterError) as caught:
+        segment_length(1.4, 1053.0, **STRING_LIMITS)
+    assert_names(caught.value, "segment_length", "width", 1.4, "not one of the kit's widths")
 
 
 # the bench's prediction
@@ -368,6 +569,65 @@ def test_segments_refused(segments, bound):
 
 def test_one_segment():
     assert string_resistance(1.41, 0.575, 1) == segment_resistance(1.41, 0.575)
+
+
+@pytest.mark.parametrize(
+    "function, arguments",
+    [
+        (head_resistance, (1.41,)),
+        (body_resistance, (1.41, 0.68)),
+        (segment_resistance, (1.41, 0.68)),
+        (string_resistance, (1.41, 0.68, 10)),
+        (body_fraction, (1.41, 0.68)),
+    ],
+)
+def test_corner_that_does_not_exist(function, arguments):
+    with pytest.raises(ParameterError) as caught:
+        function(*arguments, corner="medium")
+    assert_names(caught.value, function.__name__, "corner", "medium", "not one of the resistor corners low, nominal, high")
+
+
+@pytest.mark.parametrize("corner", ["Low", "typical", "", None, 1])
+def test_corner_garbled(corner):
+    with pytest.raises(ParameterError) as caught:
+        segment_resistance(1.41, 0.68, corner=corner)
+    assert_names(caught.value, "segment_resistance", "corner", corner, "not one of the resistor corners")
+
+
+def test_body_coefficients_of_a_corner_that_does_not_exist():
+    with pytest.raises(ParameterError) as caught:
+        body_temperature_coefficients("medium")
+    assert_names(caught.value, "body_temperature_coefficients", "corner", "medium", "not one of the resistor corners")
+
+
+@pytest.mark.parametrize(
+    "temperature, bound",
+    [
+        (-40.01, "below the minimum of -40.0 C"),
+        (125.01, "above the maximum of 125.0 C"),
+        (math.nan, "finite temperature"),
+        (-math.inf, "finite temperature"),
+        ("27", "temperature in C"),
+        (True, "temperature in C"),
+        (None, "temperature in C"),
+    ],
+)
+def test_temperature_refused(temperature, bound):
+    with pytest.raises(ParameterError) as caught:
+        string_resistance(1.41, 0.68, 10, temperature=temperature)
+    assert_names(caught.value, "string_resistance", "temperature", temperature, bound)
+
+
+@pytest.mark.parametrize("temperature", [-40, 125])
+def test_temperature_at_the_limits(temperature):
+    assert segment_resistance(1.41, 0.68, temperature=temperature, drift=True) > 0
+
+
+@pytest.mark.parametrize("drift", [1, 0, "yes", None])
+def test_drift_refused(drift):
+    with pytest.raises(ParameterError) as caught:
+        body_resistance(1.41, 0.68, drift=drift)
+    assert_names(caught.value, "body_resistance", "drift", drift, "must be True or False")
 
 
 # a missing kit

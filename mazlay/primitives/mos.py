@@ -143,7 +143,64 @@ class Mirror(Primitive):
         _draw_row(canvas, self)
 
 
-def _draw_row(canvas: Canvas, mirror: Mirror) -> None:
+@dataclass(frozen=True)
+class Row(Primitive):
+    """One transistor as fingers in a row, its gates brought out on their own bus."""
+
+    device: str
+    w: Micron
+    l: Micron
+    fingers: int = 2
+    dummies: int = 1
+
+    def __post_init__(self):
+        owner = type(self).__name__
+        check_choice(owner, "device", self.device, MOS)
+        kind = MOS[self.device]
+        # the gate contacts sit over the inner source strips, which one pair lacks
+        check_count(owner, "fingers", self.fingers, 4, 32)
+        check_count(owner, "dummies", self.dummies, 1, 4)
+        if self.fingers % 2:
+            raise ParameterError(owner, "fingers", self.fingers, "must be even; fingers share drains in pairs")
+        check_length(owner, "l", self.l, kind.length_min, kind.length_max)
+        check_length(owner, "w", self.w, kind.finger_width_min * self.fingers, kind.finger_width_max * self.fingers)
+        if not on_grid(self.w / self.fingers):
+            raise ParameterError(owner, "w", self.w, f"split into {self.fingers} fingers it leaves them off the 5 nm grid")
+
+    @property
+    def pairs(self) -> tuple[int, ...]:
+        return (0, self.fingers // 2)
+
+    @property
+    def finger_width(self) -> Micron:
+        return Micron(round(self.w / self.fingers, 3))
+
+    @property
+    def name(self) -> str:
+        return f"row_{MOS[self.device].token}_w{format_length(self.w)}_l{format_length(self.l)}_f{self.fingers}_d{self.dummies}"
+
+    @property
+    def branch_ports(self) -> list[str]:
+        return ["G", "D"]
+
+    @property
+    def ports(self) -> list[str]:
+        return ["D", "G", "S", "B"]
+
+    @property
+    def body_kind(self) -> str:
+        return "substrate" if MOS[self.device].polarity == "n" else "nwell"
+
+    def elements(self) -> list[str]:
+        model = MOS[self.device].model
+        return [f"X{finger} D G S B {model} W={self.finger_width:g} L={self.l:g}" for finger in range(self.fingers)]
+
+    def paint(self, canvas: Canvas) -> None:
+        _draw_row(canvas, self)
+
+
+# a row is drawn as a mirror whose first bus carries the gates and no drains
+def _draw_row(canvas: Canvas, mirror: "Mirror | Row") -> None:
     kind = MOS[mirror.device]
     n_type = kind.polarity == "n"
     gate_length = nm(mirror.l)

@@ -110,6 +110,18 @@ rows = 2
 supplies = ["S_L", "S_R"]
 groups = [["REF_L", "OUT_L"], ["REF_R", "OUT_R"]]
 
+[cell.row_nfet_w8_l0p5_f4_d1]
+rings = {}
+rows = 1
+supplies = ["S"]
+groups = []
+
+[cell.row_pfet_w4_l1_f4_d2_ring0p5]
+rings = {nwell = 1}
+rows = 1
+supplies = ["S"]
+groups = []
+
 [cell.diffpair_nfet_w0p84_l0p15_u2_f2_d1]
 rings = {}
 rows = 2

@@ -1,0 +1,3 @@
+from .tia import RgcTia
+
+__all__ = ["RgcTia"]

@@ -1,0 +1,126 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .sky130 import KitError, kit_root
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^(\S+) = ({NUMBER})(?:\s*,\s*({NUMBER}))?\s*$")
+# ngspice only warns when print meets a vector that does not exist, and the
+# figure is then missing without an error, so that warning counts as one
+ERROR = re.compile(r"\berror\b|no such command|is not available or has zero length", re.IGNORECASE)
+
+# glibc hands the top of the heap back to the system whenever ngspice frees
+# an analysis's buffers, and the page faults of the next analysis double the
+# time of a loop of small analyses, so the trim threshold is raised
+ENVIRONMENT = {"MALLOC_TRIM_THRESHOLD_": str(1 << 30)}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def program() -> str:
+    found = shutil.which("ngspice")
+    if found is None:
+        raise SimulationError("ngspice is not on PATH")
+    return found
+
+
+def run_lines(deck: str, folder: Path) -> list[tuple[str, float | complex]]:
+    """Every `name = number` line that the deck prints, in order, names in lower case.
+
+    A complex vector prints as `name = real,imaginary` and gives a complex
+    value. The deck goes to folder/run.sp and the output to folder/run.log.
+    """
+    command = program()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    environment = ENVIRONMENT | os.environ
+    result = subprocess.run([command, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+
+    figures, errors = [], []
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            value = float(match[2]) if match[3] is None else complex(float(match[2]), float(match[3]))
+            figures.append((match[1].lower(), value))
+        elif ERROR.search(line) and not line.startswith("Circuit: "):
+            errors.append(line.strip())
+
+    if result.returncode != 0:
+        reason = "; ".join(errors[:3]) or output.strip()[-400:]
+        raise SimulationError(f"ngspice exited with status {result.returncode} in {folder}: {reason}")
+    if errors:
+        raise SimulationError(f"ngspice reported an error in {folder}: {'; '.join(errors[:3])}")
+    if not figures:
+        raise SimulationError(f"ngspice printed no figure in {folder}")
+    return figures
+
+
+def run(deck: str, folder: Path) -> dict[str, float | complex]:
+    """Run a deck in batch mode in its own folder and return every `name = number` that it prints; a name printed twice keeps its last value."""
+    return dict(run_lines(deck, folder))
+
+
+def version() -> str:
+    """The version line of the ngspice on PATH, such as `ngspice-45 : Circuit level simulation program`."""
+    result = subprocess.run([program(), "-v"], capture_output=True, text=True)
+    for line in result.stdout.splitlines():
+        match = re.search(r"ngspice-\S+.*", line)
+        if match:
+            return match[0].strip()
+    raise SimulationError(f"ngspice -v printed no version line: {result.stdout.strip()[:200]!r}")
+
+
+def library_path() -> Path:
+    path = kit_root() / LIBRARY
+    if not path.is_file():
+        raise KitError(f"the kit has no combined library {path}")
+    return path
+
+
+def check_process(process: str) -> str:
+    if process not in PROCESSES:
+        raise ValueError(f"process corner {process!r} is not one of {', '.join(PROCESSES)}")
+    return process
+
+
+def library_line(process: str) -> str:
+    """The `.lib` line of the combined library for a process corner, with every model of the kit."""
+    check_process(process)
+    return f'.lib "{library_path()}" {process}'
+
+
+def model_lines(process: str) -> str:
+    """The corner's parameters and continuous model files from the combined library, as `.param` and `.include` lines.
+
+    The legacy discrete models that the corner's section also loads take
+    about five seconds to read and hold none of the continuous devices, so
+    they are left out. The fets read the same either way.
+    """
+    check_process(process)
+    path = library_path()
+    text = path.read_text()
+    section = re.search(rf"(?ms)^\.lib\s+{process}\s*$(.*?)^\.endl\s+{process}\s*$", text)
+    if not section:
+        raise KitError(f"{path} has no section .lib {process}")
+    lines = []
+    for line in section[1].splitlines():
+        line = line.strip()
+        if line.lower().startswith(".param"):
+            lines.append(line)
+        include = re.fullmatch(r"\.include\s+\"?(continuous/[^\"\s]+)\"?", line, re.IGNORECASE)
+        if include:
+            lines.append(f'.include "{path.parent / include[1]}"')
+    if not any(line.startswith(".include") for line in lines):
+        raise KitError(f"the section .lib {process} of {path} includes no continuous model file")
+    return "\n".join(lines)

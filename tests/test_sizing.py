@@ -1,0 +1,109 @@
+from pathlib import Path
+
+import pytest
+
+from mazlay import ngspice
+from mazlay.sizing.compare import _term, compare, simulated_terms
+from mazlay.sizing.rgc import RECORD, ModelError, RgcSizing, locked_corners, operating_point, requirements, search, table_source
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "gmid"
+LIMITS = ROOT / "signoff" / "tia.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return table_source(TABLES)
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return locked_corners(LIMITS)
+
+
+@pytest.fixture(scope="module")
+def record():
+    return RgcSizing.load(ROOT / RECORD)
+
+
+@pytest.fixture(scope="module")
+def comparison(tables, corners, record, tmp_path_factory):
+    typical = next(corner for corner in corners if corner.name == "tt")
+    return compare(record, typical, tables, tmp_path_factory.mktemp("compare"), ngspice.library_line("tt"), ngspice.run)
+
+
+def test_committed_record_is_the_sizing(tables, corners):
+    found = search(tables, corners, requirements(LIMITS))
+    assert found.best.sizing.to_toml() == (ROOT / RECORD).read_text()
+
+
+def test_missing_tables(tmp_path, corners):
+    with pytest.raises(ValueError, match="make gmid"):
+        search(table_source(tmp_path), corners, requirements(LIMITS))
+
+
+def test_no_bias_without_room(tables, corners, record):
+    # M4 needs more than 0.4 V across it to carry the reference
+    with pytest.raises(ModelError, match="no M4 gate voltage that carries the reference between 0.000 V and 0.400 V"):
+        operating_point(record, corners[0], tables, vdd=0.4)
+
+
+# the models against ngspice at the typical corner
+def test_bias_against_ngspice(comparison):
+    simulated, predicted = comparison.simulated, comparison.sizing_model
+    assert predicted["V(IN)"] == pytest.approx(simulated["V(IN)"], abs=5e-3)
+    assert predicted["V(G1)"] == pytest.approx(simulated["V(G1)"], abs=5e-3)
+    assert predicted["supply"] == pytest.approx(simulated["supply"], rel=0.02)
+
+
+def test_sizing_model_noise_within_15_percent(comparison):
+    assert comparison.sizing_model["noise.in_5meg"] == pytest.approx(comparison.simulated["noise.in_5meg"], rel=0.15)
+
+
+def test_sizing_model_gain_and_bandwidth(comparison):
+    assert comparison.sizing_model["ac.zt_10k"] == pytest.approx(comparison.simulated["ac.zt_10k"], abs=0.5)
+    assert comparison.sizing_model["ac.bw_3db"] == pytest.approx(comparison.simulated["ac.bw_3db"], rel=0.10)
+
+
+def test_a28_gain_within_half_a_decibel(comparison):
+    assert comparison.thesis_model["ac.zt_10k"] == pytest.approx(comparison.simulated["ac.zt_10k"], abs=0.5)
+
+
+def test_a28_bandwidth_within_10_percent(comparison):
+    assert comparison.thesis_model["ac.bw_3db"] == pytest.approx(comparison.simulated["ac.bw_3db"], rel=0.10)
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="listed miss: the thesis noise sum A.38 reads 9.53 pA/sqrt(Hz) against ngspice's 3.73 on the committed "
+    "sizing (2.55 times), because A.36 and A.37 refer M2 and R2 through the open-loop gain and A.32 and A.34 "
+    "filter R1 and M1 with the whole transfer function",
+)
+def test_thesis_noise_within_15_percent(comparison):
+    assert comparison.thesis_model["noise.in_5meg"] == pytest.approx(comparison.simulated["noise.in_5meg"], rel=0.15)
+
+
+def test_terms_add_up_to_the_simulated_noise(comparison):
+    total = sum(comparison.simulated["terms"].values()) ** 0.5 * 1e12
+    assert total == pytest.approx(comparison.simulated["noise.in_5meg"], rel=0.01)
+
+
+# reading ngspice's noise vectors
+@pytest.mark.parametrize("vector, term", [
+    ("onoise.m.xdut.xm1.x3.msky130_fd_pr__nfet_01v8", "M1"),
+    ("onoise.m.xdut.xm1.x3.msky130_fd_pr__nfet_01v8.1overf", None),
+    ("onoise.m.xdut.xm34.xref_2.msky130_fd_pr__nfet_01v8", "M4"),
+    ("onoise.m.xdut.xm34.xout_0.msky130_fd_pr__nfet_01v8", "M3"),
+    ("onoise_r.xdut.xr1.xr4.x0.rend1", "R1"),
+    ("onoise_r.xdut.xr1.xr4.x0.rend1_thermal", None),
+    ("onoise_r.xpair2.rthermal", "R2"),
+    ("onoise_spectrum", None),
+])
+def test_noise_vector_terms(vector, term):
+    assert _term(vector) == term
+
+
+def test_missing_noise_term():
+    values = {"zt_5meg": 1e4, "onoise.m.xdut.xm1.x0.msky130_fd_pr__nfet_01v8": 1e-8}
+    with pytest.raises(ModelError, match="no noise for R1, M2, R2, M3, M4"):
+        simulated_terms(values)

@@ -2,7 +2,7 @@
 
 mazlay is a Python library of typed SKY130 analog layout primitives and of the blocks built from them. A primitive is a frozen dataclass whose fields are checked when it is made, and one call writes its SPICE subcircuit, its GDS and its LEF abstract. The library draws every device itself with `klayout.db`. The first blocks are the regulated-cascode transimpedance amplifier of the reference thesis and a fully differential OTA.
 
-The primitives built so far are the current mirror (`Mirror`) and the common-centroid differential pair (`DiffPair`), both for nfet_01v8 and pfet_01v8, the res_xhigh_po string (`ResistorString`) and the guard ring (`GuardRing`, substrate and n-well kinds). The project's own layout checker proves what extraction cannot see: closed rings, dummies at every row end and coincident centroids. The reference manual is in `doc/`.
+The primitives built so far are the current mirror (`Mirror`), the device row (`Row`) and the common-centroid differential pair (`DiffPair`), all for nfet_01v8 and pfet_01v8, the res_xhigh_po string (`ResistorString`) and the guard ring (`GuardRing`, substrate and n-well kinds). The regulated-cascode TIA (`RgcTia`) is sized from mazlay's own gm/ID tables and exists as a schematic. The project's own layout checker proves what extraction cannot see: closed rings, dummies at every row end and coincident centroids. The reference manual is in `doc/`.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ make
 make test
 ```
 
-The first command creates `.venv`, installs mazlay into it with klayout, numpy and pytest from PyPI, builds every view and runs `signoff run` on every configuration. The second runs the unit tests and the layout checks. Every target uses `.venv`, and make rebuilds it when `pyproject.toml` changes.
+The first command creates `.venv`, installs mazlay into it with klayout, numpy and pytest from PyPI, builds every view and runs `signoff run` on every configuration. The second sweeps the gm/ID tables if they are missing and runs the unit tests and the layout checks. Every target uses `.venv`, and make rebuilds it when `pyproject.toml` changes.
 
 To install by hand instead, for use from another project:
 
@@ -36,14 +36,23 @@ load = ResistorString(1.41, 0.68, segments=10)
 load.resistance()                # 10530.4 ohm predicted at the typical corner
 ```
 
+The chapter Sizing of the reference manual describes how the TIA is sized:
+
+```
+make gmid
+.venv/bin/python -m mazlay size --compare
+```
+
 | Command | Effect |
 |---|---|
 | `make` | creates `.venv` when needed, builds every view and runs `signoff run` on every configuration in `signoff/` |
-| `make test` | runs the unit tests and the layout checks |
+| `make test` | sweeps the gm/ID tables if they are missing, and runs the unit tests and the layout checks |
 | `make signoff` | runs `signoff run` on every configuration, and `make signoff-NAME` on `signoff/NAME.toml` alone |
 | `make check-layout` | builds the views and checks rings, dummies and centroids on every built cell |
 | `make views` | writes the views of every cell that the configurations list to `build/` |
-| `make bench` | prints the build time of each cell and of the whole grid |
+| `make gmid` | sweeps the gm/ID tables of both devices at the locked corners' processes and temperatures into `build/gmid` |
+| `make size` | sizes the TIA from the tables, prints its predicted rows at every locked corner, writes `views/rgc_tia.sizing.toml` and compares both models with ngspice |
+| `make bench` | prints the build time of each cell and of the whole grid, and the time of 10,000 table lookups against one ngspice operating point |
 | `make clean` | removes `build/` |
 
 ## Sign-off
