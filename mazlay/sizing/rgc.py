@@ -784,6 +784,13 @@ def report(found: Search, tables, corners: list[Corner], rows: list[Requirement]
         values = {prediction.corner.name: prediction.figures[row.figure] for prediction in chosen.predictions}
         marks = " ".join(f"{values[name]:11.2f}{' ' if row.holds(values[name]) else '!'}" for name in names)
         lines.append(f"{row.name:18} {_limit(row):>8} {marks}  {worst(values, row)}")
+    models = [prediction.point.model() for prediction in chosen.predictions]
+    for label, values in (
+        ("input pole MHz", [model.input_pole() / 1e6 for model in models]),
+        ("output pole MHz", [model.output_pole() / 1e6 for model in models]),
+        ("M2 current µA", [prediction.point.m2.current * 1e6 for prediction in chosen.predictions]),
+    ):
+        lines.append(f"{label:27} " + " ".join(f"{value:11.2f} " for value in values).rstrip())
     lines.append("area               <= 2500  not predicted; it is measured on the layout")
     lines.append("! marks a value outside its limit")
     lines.append("")
