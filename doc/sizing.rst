@@ -62,6 +62,30 @@ between two swept lengths is interpolated linearly between them. A lookup by
 gm/ID or by ID/W solves for VGS. A point outside the table, in any axis or
 in the requested gm/ID or ID/W, raises ``TableError`` with the table's range.
 
+``tests/test_gmid.py`` holds one nfet and one pfet lookup at VSB = 0.6 V,
+off the grid in VGS and VDS, to a direct ngspice operating point and noise
+run within 2 %. They agree within 0.66 % and 0.35 %. Scratch runs of random
+points against direct ngspice, made while the grid was chosen and not part
+of any test, found the following.
+
+==========================================  =================================
+Region                                      Worst error of the lookup
+==========================================  =================================
+VDS ≥ 0.3 V, swept lengths, tt at 27 °C     1.9 % in ID, gm and gmb, 3.7 % in
+                                            gds, 2.3 % in noise
+VDS ≥ 0.3 V, ss at −40 °C and ff at 125 °C  2.5 % in ID, gm and gmb, 4.1 % in
+                                            gds, 3.2 % in noise
+VDS below 0.3 V                             up to 14 % in gds
+a length between swept lengths              up to 9.5 % at 0.3 µm, about 2 %
+                                            above 1 µm
+==========================================  =================================
+
+The sizing therefore uses swept lengths only. ``make gmid`` took 2 min 21 s
+with two jobs and 56 s with six on this machine, measured once each. One
+scratch run of ``python -m mazlay gmid --bench`` timed 10,000 lookups at
+0.54 s against 0.10 s for one ngspice operating point of one device, 5.2
+times as long, which ``make bench`` prints on every run.
+
 
 The two models
 --------------
@@ -143,8 +167,9 @@ reported as simulated and with the body's drift.
 Result
 ------
 
-The committed sizing comes from ``python -m mazlay size --write --compare``
-at the commit that added this document.
+Every figure in this section and the next comes from one run of ``make
+size``, which is ``python -m mazlay size --write --compare``, at commit
+5b12b2c on 2026-12-22. The sizing record that it wrote is the committed one.
 
 ====  ===================================  ======  ======  =======  =====  =====
 Part  Cell                                 W (µm)  L (µm)  Fingers  ID     gm/ID

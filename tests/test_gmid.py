@@ -1,11 +1,13 @@
+import argparse
 import math
-import shutil
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from mazlay import ngspice
+from mazlay.__main__ import main
 from mazlay.ngspice import SimulationError
 from mazlay.sizing.gmid import (
     DEVICES,
@@ -17,6 +19,7 @@ from mazlay.sizing.gmid import (
     VSB,
     Table,
     TableError,
+    add_arguments,
     build,
     corner,
     sweep_length,
@@ -127,7 +130,7 @@ def test_grid_point_is_the_single_device(device, folder, tmp_path):
     direct = reference(device, length, vgs, vds, vsb, tmp_path)
     for name in ("id", "gm", "gmb", "gds"):
         assert getattr(point, name) == pytest.approx(direct[name], rel=1e-5), name
-    # the 1 ohm load carries a share gds * 1 ohm of the noise current elsewhere
+    # the device's own conductance keeps about gds times 1 ohm of the noise current from the load
     assert point.noise == pytest.approx(direct["noise"], rel=1e-3)
     assert point.cgg == pytest.approx(direct["cgg"], rel=1e-3)
     assert point.cgd == pytest.approx(direct["cgd"], rel=1e-3)
@@ -186,6 +189,41 @@ def test_lower_gm_id_needs_more_gate_voltage(nfet):
 
 def test_more_current_needs_more_gate_voltage(nfet):
     assert nfet.at_current_density(0.5, 2e-6, 0.9, 0.0).vgs > nfet.at_current_density(0.5, 1e-6, 0.9, 0.0).vgs
+
+
+def synthetic(current: list[float], transconductance: list[float]) -> Table:
+    """A table of one length whose ID and gm follow the given values along VGS = 0, 0.5, 1 and 1.5 V."""
+    shape = (1, 4, 2, 2)
+
+    def along(values: list[float]) -> np.ndarray:
+        return np.broadcast_to(np.array(values)[None, :, None, None], shape).copy()
+
+    contents = {name: np.full(shape, 1e-15) for name in QUANTITIES}
+    contents.update(
+        id=along(current), gm=along(transconductance), length=np.array([0.5]), vgs=np.array([0.0, 0.5, 1.0, 1.5]),
+        vds=np.array([0.0, 1.0]), vsb=np.array([0.0, 0.5]), reference_width=np.array(2.0), frequency=np.array(5e6),
+        device=np.array("nfet_01v8"), process=np.array("tt"), temperature=np.array(27.0), ngspice=np.array("ngspice-45"),
+    )
+    return Table(Path("synthetic.npz"), contents)
+
+
+# gm/ID of 10, 25, 15, 5 and of 5, 15, 25, 10 along VGS
+@pytest.mark.parametrize("gm_id, low, high", [((10, 25, 15, 5), 0.5, 1.0), ((5, 15, 25, 10), 1.0, 1.5)])
+def test_at_gm_id_takes_the_falling_side(gm_id, low, high):
+    current = [1e-6, 2e-6, 4e-6, 8e-6]
+    table = synthetic(current, [ratio * value for ratio, value in zip(gm_id, current)])
+    point = table.at_gm_id(0.5, 20.0, 0.5, 0.0)
+    assert low < point.vgs < high
+    assert point.gm_id == pytest.approx(20.0, rel=1e-3)
+
+
+# ID with a dip low and with a dip high along VGS
+@pytest.mark.parametrize("current, low, high", [((1e-6, 5e-7, 2e-6, 4e-6), 0.5, 1.0), ((4e-6, 2e-6, 5e-7, 1e-6), 1.0, 1.5)])
+def test_at_current_density_takes_the_highest_gate_voltage(current, low, high):
+    table = synthetic(list(current), [1e-5] * 4)
+    point = table.at_current_density(0.5, 8e-7, 0.5, 0.0)
+    assert low < point.vgs < high
+    assert point.id_w == pytest.approx(8e-7, rel=1e-3)
 
 
 def test_gm_id_out_of_reach(nfet):
@@ -312,6 +350,28 @@ def test_corner_option():
     assert corner("ss:-40") == ("ss", -40.0)
     with pytest.raises(Exception, match="not of the form process:temperature"):
         corner("ss")
+
+
+def test_command_line_parses_a_cold_corner():
+    parser = argparse.ArgumentParser()
+    add_arguments(parser)
+    arguments = parser.parse_args(["--process", "ss", "--temperature", "-40", "--device", "pfet_01v8", "--jobs", "2"])
+    assert (arguments.process, arguments.temperature, arguments.device, arguments.jobs) == ("ss", -40.0, ["pfet_01v8"], 2)
+    assert parser.parse_args(["--corners", "tt:27", "ff:-40"]).corners == [("tt", 27.0), ("ff", -40.0)]
+
+
+@pytest.mark.parametrize(
+    "options, message",
+    [
+        (["--corners", "tt:27", "--process", "ss"], "give either --corners or --process and --temperature"),
+        (["--jobs", "0"], "--jobs 0 is not a positive count"),
+        (["--process", "ll"], "process corner 'll' is not one of"),
+        (["--bench"], "no gm/ID table .*nfet_01v8_tt_27.npz"),
+    ],
+)
+def test_command_line_refused(tmp_path, capsys, options, message):
+    assert main(["gmid", "--output", str(tmp_path), *options]) == 1
+    assert re.search(message, capsys.readouterr().err)
 
 
 def test_sweep_of_a_process_outside_the_five(tmp_path):
@@ -456,6 +516,3 @@ def test_library_without_the_section(tmp_path, monkeypatch):
 def test_version():
     assert ngspice.version().startswith("ngspice-")
 
-
-def test_ngspice_found():
-    assert shutil.which("ngspice")

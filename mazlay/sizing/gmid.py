@@ -562,7 +562,10 @@ def bench(folder: Path, count: int = 10000) -> str:
     start = time.perf_counter()
     ngspice.run(operating_point_deck(), Path(folder) / "runs" / "bench")
     simulation = time.perf_counter() - start
-    return f"{lookups:8.3f} s  {count} table lookups\n{simulation:8.3f} s  one ngspice operating point\n{lookups / simulation:8.2f}    ratio"
+    return (
+        f"{lookups:8.3f} s  {count} table lookups\n{simulation:8.3f} s  one ngspice operating point\n"
+        f"{lookups / simulation:8.2f}    times the operating point for the lookups"
+    )
 
 
 def command(arguments) -> int:
