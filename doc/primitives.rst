@@ -156,7 +156,7 @@ A pfet pair sits in one n-well that covers both tap strips.
 Device row
 ----------
 
-``Row(device, w, l, fingers=2, dummies=1)`` draws one transistor as a row of
+``Row(device, w, l, fingers=4, dummies=1)`` draws one transistor as a row of
 vertical gates with its gate on a bus of its own. The TIA's M1 and M2 are
 rows.
 

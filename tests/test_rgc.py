@@ -7,7 +7,7 @@ from mazlay.blocks import RgcTia
 from mazlay.primitives import Mirror, ResistorString, Row
 from mazlay.sizing.rgc import (
     BOLTZMANN, Corner, Device, ModelError, Requirement, RgcSizing, SizingModel, ThesisModel, bandwidth, largest,
-    locked_corners, requirements, two_pole, worst,
+    locked_corners, r1_window, requirements, two_pole, worst,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -296,3 +296,35 @@ def test_schematic_repeats_instances():
     assert "XM1 OUT G1 IN VSS row_nfet_w8_l0p5_f4_d1\n" in text
     assert "XM34 IBIAS IN VSS VSS mirror_nfet_w8_l4_u1x1_f4_d1\n" in text
     assert text.count(".subckt") == 6
+
+
+# R1's window picks the highest least value and the lowest greatest value
+class _Point:
+    def __init__(self, model):
+        self._model = model
+
+    def model(self):
+        return self._model
+
+
+class _Prediction:
+    def __init__(self, name, model):
+        self.corner = Corner(name, "tt", 1.8, 27.0, "nominal")
+        self.point = _Point(model)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_window_takes_the_binding_corner(order):
+    rows = [Requirement("zt_10k", "ac.zt_10k", 77, None, "dBΩ"), Requirement("bw_3db", "ac.bw_3db", 5, None, "MHz")]
+    # the weak corner has a low Gm, which needs more R1 for the gain and allows less for the band
+    strong = _Prediction("strong", sizing())
+    weak = _Prediction("weak", sizing(m2=device(gm=250e-6, gds=10e-6)))
+    predictions = [(strong, weak)[index] for index in order]
+    window = r1_window(SIZING, predictions, rows, drift=False)
+    assert (window.gain_corner, window.bandwidth_corner) == ("weak", "weak")
+    alone = r1_window(SIZING, [strong], rows, drift=False)
+    assert window.least > alone.least and window.greatest < alone.greatest
+    # at the least value the gain sits on 77 dB
+    model = weak.point.model()
+    at_least = SizingModel(model.m1, model.m2, model.m3, model.m4, window.least, model.R2, model.source_capacitance, model.load_capacitance)
+    assert 20 * math.log10(abs(at_least.transimpedance(1e4))) == pytest.approx(77, abs=1e-6)

@@ -24,6 +24,14 @@ def centred_slots(pairs: tuple[int, ...]) -> list[int]:
     return left + middle + left[::-1]
 
 
+def check_size(owner: str, kind, w, l, fingers: int) -> None:
+    """The gate length, and the width split into fingers that the kit and the grid allow."""
+    check_length(owner, "l", l, kind.length_min, kind.length_max)
+    check_length(owner, "w", w, kind.finger_width_min * fingers, kind.finger_width_max * fingers)
+    if not on_grid(w / fingers):
+        raise ParameterError(owner, "w", w, f"split into {fingers} fingers it leaves them off the 5 nm grid")
+
+
 @dataclass(frozen=True)
 class _Columns:
     """x of the strips and gates along a row of vertical gates, in nm, strip 0 at x = 0."""
@@ -84,10 +92,7 @@ class Mirror(Primitive):
         object.__setattr__(self, "units", tuple(self.units))
         for count in self.units:
             check_count(owner, "units", count, 1, 16)
-        check_length(owner, "l", self.l, kind.length_min, kind.length_max)
-        check_length(owner, "w", self.w, kind.finger_width_min * self.fingers, kind.finger_width_max * self.fingers)
-        if not on_grid(self.w / self.fingers):
-            raise ParameterError(owner, "w", self.w, f"split into {self.fingers} fingers it leaves them off the 5 nm grid")
+        check_size(owner, kind, self.w, self.l, self.fingers)
         for branch, count in enumerate(self.units):
             if count * self.fingers % 2:
                 raise ParameterError(
@@ -150,7 +155,7 @@ class Row(Primitive):
     device: str
     w: Micron
     l: Micron
-    fingers: int = 2
+    fingers: int = 4
     dummies: int = 1
 
     def __post_init__(self):
@@ -162,10 +167,7 @@ class Row(Primitive):
         check_count(owner, "dummies", self.dummies, 1, 4)
         if self.fingers % 2:
             raise ParameterError(owner, "fingers", self.fingers, "must be even; fingers share drains in pairs")
-        check_length(owner, "l", self.l, kind.length_min, kind.length_max)
-        check_length(owner, "w", self.w, kind.finger_width_min * self.fingers, kind.finger_width_max * self.fingers)
-        if not on_grid(self.w / self.fingers):
-            raise ParameterError(owner, "w", self.w, f"split into {self.fingers} fingers it leaves them off the 5 nm grid")
+        check_size(owner, kind, self.w, self.l, self.fingers)
 
     @property
     def pairs(self) -> tuple[int, ...]:
@@ -356,10 +358,7 @@ class DiffPair(Primitive):
         check_count(owner, "units", self.units, 2, 16)
         check_count(owner, "fingers", self.fingers, 1, 16)
         check_count(owner, "dummies", self.dummies, 1, 4)
-        check_length(owner, "l", self.l, kind.length_min, kind.length_max)
-        check_length(owner, "w", self.w, kind.finger_width_min * self.fingers, kind.finger_width_max * self.fingers)
-        if not on_grid(self.w / self.fingers):
-            raise ParameterError(owner, "w", self.w, f"split into {self.fingers} fingers it leaves them off the 5 nm grid")
+        check_size(owner, kind, self.w, self.l, self.fingers)
         if self.units % 2:
             raise ParameterError(owner, "units", self.units, "must be even, so that each row holds half of each side")
         if self.units // 2 * self.fingers % 2:

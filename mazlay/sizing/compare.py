@@ -13,8 +13,8 @@ PAIR = Path(__file__).resolve().parents[2] / "benches" / "common" / "noise_pair.
 INSTANCE = "msky130_fd_pr__nfet_01v8"
 TERMS = ("R1", "M1", "M2", "R2", "M3", "M4")
 
-# the strings' noise-only pairs start far from the strings' values, so a pair
-# that alterparam missed reads far too noisy or too quiet
+# the noise-only pairs start at 1 Mohm, so a pair that alterparam missed
+# reads far too quiet, and the deck prints both values for a check
 DECK = """rgc_tia at the typical corner against the sizing models
 {library}
 .include "{schematic}"

@@ -87,9 +87,14 @@ def bandwidth(transimpedance, reference: float = GAIN_FREQUENCY) -> float:
         low = high
     else:
         raise ModelError(f"the transimpedance stays within 3 dB of its {reference:g} Hz value up to {SEARCH_HIGH:g} Hz")
+    return _geometric_bisection(lambda frequency: abs(transimpedance(frequency)) > target, low, high)
+
+
+def _geometric_bisection(below, low: float, high: float) -> float:
+    """The edge between low, where below holds, and high, where it does not, halved on a log scale."""
     for _ in range(BISECTIONS):
         middle = math.sqrt(low * high)
-        if abs(transimpedance(middle)) > target:
+        if below(middle):
             low = middle
         else:
             high = middle
@@ -608,13 +613,7 @@ def _scale_root(function, low: float = 1e3, high: float = 1e5) -> float:
     f_low, f_high = function(low), function(high)
     if (f_low > 0) == (f_high > 0):
         raise ModelError(f"no R1 between {low:g} and {high:g} ohm puts the row on its limit")
-    for _ in range(BISECTIONS):
-        middle = math.sqrt(low * high)
-        if (function(middle) > 0) == (f_low > 0):
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+    return _geometric_bisection(lambda value: (function(value) > 0) == (f_low > 0), low, high)
 
 
 @dataclass(frozen=True)
