@@ -152,7 +152,7 @@ fingers near 2 µm. M1 carries the 10 µA of the mirror. R2 is the typical
 supply less VGS1 and VGS2, over M2's current. M2's current is then set at the
 corner where it is largest. The bias is solved at every corner at 1.98 V with
 R1 and R2 drifted, and the current at the largest corner is scaled so that
-the supply there reads 90 µA, the plan's budget inside the 100 µA row. Three
+the supply there reads 90 µA, a margin inside the 100 µA row. Three
 such passes are made. R2 is drawn in 1.41 µm segments of at most 5 µm.
 
 A candidate that the primitives or the tables refuse, such as a row of more
@@ -221,11 +221,11 @@ output                  7.59  6.64     9.10    6.76        8.92          9.10
 M2's current (µA)       29.5  10.4     27.1    25.3        43.0          57.5
 ======================  ====  =======  ======  ==========  ============  ===========
 
-The plan asks for an input pole of at least 30 MHz at ``ss_cold``, so that the
-drifted window stays open. The sizing reaches 18.0 MHz there, because M2
-carries only 10.4 µA at 1.62 V and −40 °C. The window that this target was
-meant to protect is open in the model all the same, by 0.76 kΩ, so the sizing
-keeps it. The pole target stays open in ``signoff/pending`` until the drift
+The design target for the input pole at ``ss_cold`` is at least 30 MHz,
+which keeps the drifted window open with margin. The sizing reaches 18.0 MHz
+there, because M2 carries only 10.4 µA at 1.62 V and −40 °C. The window that
+the target protects is open in the model all the same, by 0.76 kΩ, so the
+sizing keeps it. The target stays open in ``signoff/pending`` until the drift
 study of the TIA's benches has run.
 
 

@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from .blocks import RgcTia
+from .blocks import BLOCKS
 from .cells import configured_blocks, configured_cells, from_name
 from .layoutcheck import LayoutCheckError, check_cell, load_table
 from .sizing import gmid as gmid_tables
@@ -25,12 +25,11 @@ def listed_cells(paths: list[str]) -> list[str]:
     return names
 
 
-BLOCKS = {"rgc_tia": lambda: RgcTia(rgc.RgcSizing.load(rgc.RECORD))}
-
-
 def build(arguments) -> int:
     names = listed_cells(arguments.config)
-    blocks = [name for configuration in configurations(arguments.config) for name in configured_blocks(configuration) if name in BLOCKS]
+    blocks = []
+    for configuration in configurations(arguments.config):
+        blocks += [name for name in configured_blocks(configuration) if name in BLOCKS and name not in blocks]
     if not names and not blocks:
         print("no cells are listed", file=sys.stderr)
         return 1
@@ -86,10 +85,6 @@ def check(arguments) -> int:
     return 1 if failed else 0
 
 
-def gmid(arguments) -> int:
-    return gmid_tables.command(arguments)
-
-
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m mazlay")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -109,7 +104,7 @@ def main(argv=None) -> int:
     command.set_defaults(run=rgc.command)
     command = commands.add_parser("gmid", help="sweep the gm/ID tables, or time their lookups against ngspice")
     gmid_tables.add_arguments(command)
-    command.set_defaults(run=gmid)
+    command.set_defaults(run=gmid_tables.command)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

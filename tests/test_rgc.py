@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -7,7 +8,7 @@ from mazlay.blocks import RgcTia
 from mazlay.primitives import Mirror, ResistorString, Row
 from mazlay.sizing.rgc import (
     BOLTZMANN, Corner, Device, ModelError, Requirement, RgcSizing, SizingModel, ThesisModel, bandwidth, largest,
-    locked_corners, r1_window, requirements, two_pole, worst,
+    gain_db, locked_corners, r1_window, requirements, two_pole, worst,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -326,5 +327,4 @@ def test_window_takes_the_binding_corner(order):
     assert window.least > alone.least and window.greatest < alone.greatest
     # at the least value the gain sits on 77 dB
     model = weak.point.model()
-    at_least = SizingModel(model.m1, model.m2, model.m3, model.m4, window.least, model.R2, model.source_capacitance, model.load_capacitance)
-    assert 20 * math.log10(abs(at_least.transimpedance(1e4))) == pytest.approx(77, abs=1e-6)
+    assert gain_db(replace(model, R1=window.least)) == pytest.approx(77, abs=1e-6)

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from mazlay import ngspice
+from mazlay.blocks import RgcTia
 from mazlay.sizing.compare import _term, compare, simulated_terms
 from mazlay.sizing.rgc import RECORD, ModelError, RgcSizing, locked_corners, operating_point, requirements, search, table_source
 
@@ -107,3 +108,19 @@ def test_missing_noise_term():
     values = {"zt_5meg": 1e4, "onoise.m.xdut.xm1.x0.msky130_fd_pr__nfet_01v8": 1e-8}
     with pytest.raises(ModelError, match="no noise for R1, M2, R2, M3, M4"):
         simulated_terms(values)
+
+
+# the schematic from the committed record
+def test_build_writes_the_schematic(tmp_path, record):
+    from mazlay.__main__ import main
+
+    assert main(["build", "--config", str(ROOT / "signoff" / "tia.toml"), "--output", str(tmp_path)]) == 0
+    assert (tmp_path / "spice" / "rgc_tia.spice").read_text() == RgcTia(record).schematic()
+
+
+def test_build_without_a_record(tmp_path, monkeypatch, capsys):
+    from mazlay.__main__ import main
+
+    monkeypatch.chdir(tmp_path)
+    assert main(["build", "--config", str(ROOT / "signoff" / "tia.toml"), "--output", str(tmp_path)]) == 1
+    assert "there is no sizing record views/rgc_tia.sizing.toml" in capsys.readouterr().err

@@ -1,3 +1,6 @@
 from .tia import RgcTia
 
-__all__ = ["RgcTia"]
+# blocks by cell name, each built from its committed record
+BLOCKS = {RgcTia.name: RgcTia.from_record}
+
+__all__ = ["BLOCKS", "RgcTia"]

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..sizing.rgc import RgcSizing
+from ..sizing.rgc import RECORD, RgcSizing
 
 
 @dataclass(frozen=True)
@@ -12,6 +12,10 @@ class RgcTia:
 
     name = "rgc_tia"
     ports = ["VDD", "VSS", "IN", "OUT", "IBIAS"]
+
+    @classmethod
+    def from_record(cls, path=RECORD) -> "RgcTia":
+        return cls(RgcSizing.load(path))
 
     @property
     def parts(self) -> list:

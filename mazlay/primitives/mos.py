@@ -71,12 +71,26 @@ def _strip_stack(width: int) -> tuple[int, int, int, int, int, int, int]:
 
 
 @dataclass(frozen=True)
-class Mirror(Primitive):
-    """Current mirror in one row: branch 0 is the diode-connected reference."""
+class Transistors(Primitive):
+    """The device, the width and the length that every transistor primitive starts from; each adds its own fingers."""
 
     device: str
     w: Micron
     l: Micron
+
+    @property
+    def finger_width(self) -> Micron:
+        return Micron(round(self.w / self.fingers, 3))
+
+    @property
+    def body_kind(self) -> str:
+        return "substrate" if MOS[self.device].polarity == "n" else "nwell"
+
+
+@dataclass(frozen=True)
+class Mirror(Transistors):
+    """Current mirror in one row: branch 0 is the diode-connected reference."""
+
     units: tuple[int, ...]
     fingers: int = 2
     dummies: int = 1
@@ -111,10 +125,6 @@ class Mirror(Primitive):
         return tuple(count * self.fingers // 2 for count in self.units)
 
     @property
-    def finger_width(self) -> Micron:
-        return Micron(round(self.w / self.fingers, 3))
-
-    @property
     def name(self) -> str:
         ratio = "x".join(str(count) for count in self.units)
         return (
@@ -132,10 +142,6 @@ class Mirror(Primitive):
     def ports(self) -> list[str]:
         return self.branch_ports + ["S", "B"]
 
-    @property
-    def body_kind(self) -> str:
-        return "substrate" if MOS[self.device].polarity == "n" else "nwell"
-
     def elements(self) -> list[str]:
         model = MOS[self.device].model
         lines = []
@@ -149,12 +155,9 @@ class Mirror(Primitive):
 
 
 @dataclass(frozen=True)
-class Row(Primitive):
+class Row(Transistors):
     """One transistor as fingers in a row, its gates brought out on their own bus."""
 
-    device: str
-    w: Micron
-    l: Micron
     fingers: int = 4
     dummies: int = 1
 
@@ -174,10 +177,6 @@ class Row(Primitive):
         return (0, self.fingers // 2)
 
     @property
-    def finger_width(self) -> Micron:
-        return Micron(round(self.w / self.fingers, 3))
-
-    @property
     def name(self) -> str:
         return f"row_{MOS[self.device].token}_w{format_length(self.w)}_l{format_length(self.l)}_f{self.fingers}_d{self.dummies}"
 
@@ -188,10 +187,6 @@ class Row(Primitive):
     @property
     def ports(self) -> list[str]:
         return ["D", "G", "S", "B"]
-
-    @property
-    def body_kind(self) -> str:
-        return "substrate" if MOS[self.device].polarity == "n" else "nwell"
 
     def elements(self) -> list[str]:
         model = MOS[self.device].model
@@ -341,12 +336,9 @@ def pair_slots(pairs: int) -> list[int]:
 
 
 @dataclass(frozen=True)
-class DiffPair(Primitive):
+class DiffPair(Transistors):
     """Differential pair in two rows, the upper row the lower one with its sides swapped."""
 
-    device: str
-    w: Micron
-    l: Micron
     units: int
     fingers: int = 2
     dummies: int = 1
@@ -373,10 +365,6 @@ class DiffPair(Primitive):
         return self.units * self.fingers // 4
 
     @property
-    def finger_width(self) -> Micron:
-        return Micron(round(self.w / self.fingers, 3))
-
-    @property
     def name(self) -> str:
         return (
             f"diffpair_{MOS[self.device].token}_w{format_length(self.w)}_l{format_length(self.l)}"
@@ -386,10 +374,6 @@ class DiffPair(Primitive):
     @property
     def ports(self) -> list[str]:
         return ["D1", "D2", "G1", "G2", "S", "B"]
-
-    @property
-    def body_kind(self) -> str:
-        return "substrate" if MOS[self.device].polarity == "n" else "nwell"
 
     def elements(self) -> list[str]:
         model = MOS[self.device].model

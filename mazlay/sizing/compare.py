@@ -6,7 +6,7 @@ from ..blocks import RgcTia
 from ..sky130.xhigh_po import body_fraction
 from .rgc import (
     GAIN_FREQUENCY, LOAD_CAPACITANCE, NOISE_FREQUENCY, SOURCE_CAPACITANCE, Corner, ModelError, RgcSizing,
-    ThesisModel, operating_point,
+    ThesisModel, operating_point, small_signal_figures,
 )
 
 PAIR = Path(__file__).resolve().parents[2] / "benches" / "common" / "noise_pair.sp"
@@ -147,10 +147,7 @@ def compare(sizing: RgcSizing, corner: Corner, tables, folder: Path, library: st
     }
 
     point = operating_point(sizing, corner, tables)
-    model = point.model()
-    predicted = {
-        "ac.zt_10k": 20 * math.log10(abs(model.transimpedance(GAIN_FREQUENCY))), "ac.bw_3db": model.bandwidth() / 1e6,
-        "noise.in_5meg": model.input_noise() * 1e12, "terms": model.noise_terms(),
+    predicted = small_signal_figures(point.model()) | {
         "R1": point.R1, "R2": point.R2, "V(IN)": point.v_in, "V(G1)": point.v_gate, "V(OUT)": point.v_out,
         "supply": point.supply_current * 1e6,
     }
@@ -159,11 +156,7 @@ def compare(sizing: RgcSizing, corner: Corner, tables, folder: Path, library: st
         gm1=point.m1.gm, ro1=1 / point.m1.gds, gm2=point.m2.gm, ro2=1 / point.m2.gds, gm3=point.m3.gm,
         R1=point.R1, R2=point.R2, C_IN=SOURCE_CAPACITANCE, C_OUT=LOAD_CAPACITANCE, T=corner.kelvin,
     )
-    written = {
-        "ac.zt_10k": 20 * math.log10(abs(thesis.transimpedance(GAIN_FREQUENCY))), "ac.bw_3db": thesis.bandwidth() / 1e6,
-        "noise.in_5meg": thesis.input_noise() * 1e12, "terms": thesis.noise_terms(),
-    }
-    return Comparison(simulated, predicted, written)
+    return Comparison(simulated, predicted, small_signal_figures(thesis))
 
 
 def table(comparison: Comparison) -> str:

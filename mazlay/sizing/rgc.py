@@ -5,11 +5,14 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from .. import ngspice
 from ..cells import from_name
 from ..primitives import Mirror, ResistorString, Row
 from ..primitives.resistor import LENGTH_MIN as STRING_LENGTH_MIN
+from ..sky130 import KitError
 from ..sky130.xhigh_po import segment_length, string_resistance
 from ..units import snap
+from .gmid import Table
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
@@ -33,7 +36,7 @@ SEGMENTS_MAX = 16
 INPUT_ESTIMATE = 0.63  # V(IN) before the bias is solved
 M2_CURRENT_START = 30e-6
 M2_ITERATIONS = 3
-# the plan's budget for the supply current at its largest corner with R2's drift, inside the 100 uA row
+# the supply current allowed at its largest corner with R2's drift, a margin inside the 100 uA row
 SUPPLY_TARGET = 90e-6
 
 # frequency search of the bandwidth, by count
@@ -485,12 +488,8 @@ def _root(function, low: float, high: float, what: str) -> float:
 
 
 def _device(table, row, vgs: float, vds: float, vsb: float) -> Device:
-    point = table.point(row.l, vgs, vds, vsb)
-    width = row.w
-    return Device(
-        gm=point.gm * width, gmb=point.gmb * width, gds=point.gds * width, cgg=point.cgg * width,
-        cgd=point.cgd * width, noise=point.noise * width, current=point.id * width,
-    )
+    sized = table.point(row.l, vgs, vds, vsb).scaled(row.w)
+    return Device(sized.gm, sized.gmb, sized.gds, sized.cgg, sized.cgd, sized.noise, sized.id)
 
 
 def _current(table, row, vgs: float, vds: float, vsb: float) -> float:
@@ -556,15 +555,23 @@ class Prediction:
 
 def predict(sizing: RgcSizing, corner: Corner, tables, supply_vdd: float, drift: bool = False) -> Prediction:
     point = operating_point(sizing, corner, tables, drift=drift)
-    model = point.model()
     supply_point = operating_point(sizing, corner, tables, vdd=supply_vdd, drift=drift)
-    figures = {
-        "ac.zt_10k": 20 * math.log10(abs(model.transimpedance(GAIN_FREQUENCY))),
+    figures = small_signal_figures(point.model()) | {"supply.idd": supply_point.supply_current * 1e6}
+    return Prediction(corner, point, supply_point, figures)
+
+
+def gain_db(model) -> float:
+    return 20 * math.log10(abs(model.transimpedance(GAIN_FREQUENCY)))
+
+
+def small_signal_figures(model) -> dict:
+    """The ac and noise figures of either model, in the specification's units."""
+    return {
+        "ac.zt_10k": gain_db(model),
         "ac.bw_3db": model.bandwidth() / 1e6,
         "noise.in_5meg": model.input_noise() * 1e12,
-        "supply.idd": supply_point.supply_current * 1e6,
+        "terms": model.noise_terms(),
     }
-    return Prediction(corner, point, supply_point, figures)
 
 
 def supply_vdd(rows: list[Requirement]) -> float:
@@ -598,12 +605,8 @@ def r1_window(sizing: RgcSizing, predictions: list[Prediction], rows: list[Requi
         corner = prediction.corner
         factor = string_resistance(sizing.r1.width, sizing.r1.length, sizing.r1.segments, corner=corner.resistor, temperature=corner.temperature, drift=drift) / nominal
         base = prediction.point.model()
-
-        def scaled(value: float) -> SizingModel:
-            return SizingModel(base.m1, base.m2, base.m3, base.m4, value * factor, base.R2, base.source_capacitance, base.load_capacitance, base.temperature, base.frequency)
-
-        least[corner.name] = _scale_root(lambda value: 20 * math.log10(abs(scaled(value).transimpedance(GAIN_FREQUENCY))) - gain.minimum)
-        greatest[corner.name] = _scale_root(lambda value: scaled(value).bandwidth() / 1e6 - band.minimum)
+        least[corner.name] = _scale_root(lambda value: gain_db(replace(base, R1=value * factor)) - gain.minimum)
+        greatest[corner.name] = _scale_root(lambda value: replace(base, R1=value * factor).bandwidth() / 1e6 - band.minimum)
     gain_corner = max(least, key=least.get)
     band_corner = min(greatest, key=greatest.get)
     return Window(least[gain_corner], greatest[band_corner], gain_corner, band_corner)
@@ -818,8 +821,6 @@ def report(found: Search, tables, corners: list[Corner], rows: list[Requirement]
 
 def table_source(folder: Path):
     """Tables of the nfet by process and temperature, each read once."""
-    from .gmid import Table
-
     loaded = {}
 
     def tables(process: str, temperature: float):
@@ -840,8 +841,7 @@ def add_arguments(parser: argparse.ArgumentParser) -> None:
 
 
 def command(arguments) -> int:
-    from .. import ngspice
-    from ..sky130 import KitError
+    # compare builds on this module, so it is imported here
     from .compare import compare, table
 
     try:
