@@ -5,7 +5,9 @@ This table follows each finding of the plan's design review from its failing
 case to the fix, to the test or run that covers it, and to its state in the
 repository today. Rows 1 to 11 are the findings of the design review, with its
 scale of critical, major and minor, and row R2-1 comes from a later review of
-the plan in which nothing was simulated. A row marked pending is not built yet
+the plan in which nothing was simulated. Rows 12 and 13 were found when a
+second bench, written apart from the project's, ran the sized schematic at
+every locked corner. A row marked pending is not built yet
 and keeps the fix and the coverage that the plan gives.
 
 Findings
@@ -215,6 +217,39 @@ Findings
      - A power-up transient in unity feedback without nodesets at every
        corner, as a row of the project's own.
      - Pending. The OTA does not exist yet.
+   * - 12
+     - ngspice can settle on a false DC solution with the ``res_xhigh_po``
+       card, whose body is an expression of its own voltage. At ``ss``,
+       125 °C, low resistors and 1.98 V, the conditions of the ``idd`` row
+       at ``ss_hot``, a plain ``op`` gave 5.9 mA with G1 at −1.06 V and R2's
+       inner nodes near 1.7·10¹⁵ V, where a sane start gives 71.5 µA.
+     - major
+     - Every bench starts its solve from a ``.nodeset``, the TIA's from the
+       operating point that the sizing model predicts, and prints
+       ``rail_excess``, the distance of its furthest node outside the rails,
+       which a row of its configuration holds. See the chapter Benches.
+     - ``tests/test_operating.py`` runs the supply bench at ``ss_hot`` with
+       and without the nodeset. The rows ``*_operating_point`` of the
+       primitives and the TIA.
+     - Done for the benches that exist. The mirror, source, resistor and
+       TIA supply benches are steered and their rows hold at every corner
+       and sample. Since the schematic carries junctions, the unsteered
+       false solution appears at 1.62 V and no longer at 1.98 V, and the
+       1.98 V case stays in the tests as an expected failure.
+   * - 13
+     - The transistor primitives wrote zero drain and source area and
+       perimeter, so no schematic bench saw the junctions. G1, loaded by
+       M1's 115 fF of gate, is the TIA's node most sensitive to them.
+     - minor
+     - Each finger's ``AD``, ``AS``, ``PD`` and ``PS`` come from its drawn
+       strips, a shared strip split between its fingers. See the chapter
+       Primitives, section Source and drain junctions.
+     - ``tests/test_junctions.py`` against a hand calculation, Magic's
+       extraction of seven grid cells, and LVS over the grid.
+     - Done. The values equal Magic's on every active finger extracted. The
+       junctions move the TIA's simulated bandwidth and noise by less than
+       0.02 %, so the sizing model takes no junction term. See the sizing
+       document, section Comparison with ngspice.
 
 Found while building the primitives
 -----------------------------------

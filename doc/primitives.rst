@@ -185,6 +185,57 @@ strips between pairs, so a row needs at least two pairs. The dummies are
 those of the mirror, with gate, source and drain on S.
 
 
+Source and drain junctions
+--------------------------
+
+Every finger of a mirror, a row or a differential pair carries the area and
+perimeter of its drain and source as ``AD``, ``AS``, ``PD`` and ``PS``, so
+that a bench on the schematic sees the same junction capacitance as one on
+the extracted netlist. The values are computed from the parameters, with the
+same strip and gate columns and the same diffusion span that the drawing
+uses.
+
+A strip of drawn width *s* across a finger of width *W* has the area *s*·*W*
+and the perimeter 2\ *s* + 2\ *W*. The perimeter includes the edge along the
+gate, because the kit's BSIM4 cards set ``permod = 1``. A strip between two
+gates is split equally between the two fingers, and a strip at the outer end
+of a diffusion belongs to its one finger. Dummies count as fingers, so an
+active finger next to a dummy gets half of the strip between them, and the
+dummy's share stays off the schematic with the dummy. The kit runs with
+``.option scale=1.0u``, so areas are written in µm² and perimeters in µm,
+exactly and without trailing zeros.
+
+=====================  ========  ====================  ===================
+Strip                  Width     Each finger's area    Each finger's
+                                                       perimeter
+=====================  ========  ====================  ===================
+between two gates      0.28 µm   0.14 µm · *W*         0.28 µm + *W*
+at a diffusion's end   0.285 µm  0.285 µm · *W*        0.57 µm + 2\ *W*
+=====================  ========  ====================  ===================
+
+An inner strip is a licon with its space to the gate on each side. The end
+strip holds the licon's space to the gate, the licon and the diffusion's
+enclosure beyond it. In a mirror and a row the dummies take the end strips,
+so every active finger has equal drain and source values. A finger of 2 µm
+reads ``AD=0.28 AS=0.28 PD=2.28 PS=2.28``. In a differential pair the
+dummies stand on a diffusion of their own, so the first and last finger of
+each row have their source on an end strip. With fingers of 1 µm such a
+finger reads ``AD=0.14 AS=0.285 PD=1.28 PS=2.57``, and every other finger
+reads ``AD=0.14 AS=0.14 PD=1.28 PS=1.28``. ``signoff``'s LVS ignores the four
+values, because the kit's netgen setup deletes them.
+
+On 2026-12-22 ``signoff extract signoff/primitives.toml`` gave every active
+finger of ``mirror_nfet_w2_l1_u1x4_f2_d1``, ``row_nfet_w8_l0p5_f4_d1``,
+``diffpair_nfet_w2_l0p5_u4_f2_d1``, ``diffpair_nfet_w0p84_l0p15_u2_f2_d1``,
+``diffpair_pfet_w16_l1_u8_f4_d2``,
+``mirror_nfet_w1p01_l0p155_u1x4_f2_d2_ring0p415`` and
+``row_pfet_w4_l1_f4_d2_ring0p5`` the same four values as the subcircuit.
+``tests/test_junctions.py`` holds an end finger of a pair and an inner finger
+of a row and of a mirror to the calculation above, checks every finger of
+the grid for all four values, and compares the values with the strips of the
+drawn cell.
+
+
 Resistor string
 ---------------
 
@@ -435,6 +486,11 @@ source_rout          ``source.rout``             at least 2 MΩ        binding
 source_mismatch      ``source.ratio_error``      −4 % to +4 %         binding
 string_resistance    ``resistor.error``          −0.05 % to +0.05 %   binding
 ===================  ==========================  ===================  =======
+
+Each of the three benches also prints ``rail_excess``, which shows whether
+its operating point is physical. The rows ``mirror_operating_point``,
+``source_operating_point`` and ``resistor_operating_point``, with mismatch
+twins for the two mirrors, hold it as the chapter Benches describes.
 
 The ratio and output-resistance limits are round figures beyond the worst
 corner of the first run, with 23 % to 55 % of margin. The mismatch limits are 1.5 times the three

@@ -20,7 +20,8 @@ Command                                       Effect
                                               ``--corners`` say otherwise
 ``python -m mazlay size``                     sizes the TIA and prints the sizing with its
                                               predicted rows at every locked corner
-``python -m mazlay size --write``             also writes the sizing record
+``python -m mazlay size --write``             also writes the sizing record and the
+                                              benches' nodeset beside it
 ``python -m mazlay size --compare``           also runs ngspice on the sizing at the typical
                                               corner and prints it beside both models
 ``make size``                                 the last two together
@@ -239,21 +240,34 @@ restores the bodies' noise of R1 and R2 with the noise-only pairs of
 the same run. ngspice's noise summary separates every device, so each term is
 its output noise over the transimpedance at 5 MHz. Both models take their
 small-signal values from the tables at the bias that the sizing model
-solves.
+solves. The run starts from that bias with a ``.nodeset`` and refuses a false
+operating point, as the chapter Benches describes.
+
+The schematic carries each finger's junction geometry. The table gives
+``make size`` of 2026-12-22 on that schematic.
 
 ==========================  =======  ============  ======  ======  ======
 Figure                      ngspice  Sizing model  Ratio   Thesis  Ratio
 ==========================  =======  ============  ======  ======  ======
 zt_10k (dBΩ)                80.379   80.386        +0.01   80.388  +0.01
 bw_3db (MHz)                7.312    7.068         0.967   7.101   0.971
-noise at 5 MHz (pA/√Hz)     3.731    3.764         1.009   9.527   2.553
-R1 (pA/√Hz)                 1.269    1.281         1.010   1.532   1.208
-M1                          0.515    0.473         0.919   1.805   3.503
-M2                          2.369    2.400         1.013   8.420   3.553
-R2                          0.551    0.558         1.013   3.659   6.643
-M3                          1.756    1.769         1.007   0.939   0.534
+noise at 5 MHz (pA/√Hz)     3.732    3.764         1.009   9.527   2.553
+R1 (pA/√Hz)                 1.268    1.281         1.010   1.532   1.208
+M1                          0.516    0.473         0.918   1.805   3.501
+M2                          2.371    2.400         1.012   8.420   3.552
+R2                          0.551    0.558         1.013   3.659   6.640
+M3                          1.757    1.769         1.007   0.939   0.534
 M4                          1.745    1.762         1.010   none
 ==========================  =======  ============  ======  ======  ======
+
+The junctions change the simulated figures by less than 0.02 %. The same
+deck on the schematic without junction geometry gave 7.31200 MHz and
+3.73122 pA/√Hz, against 7.31242 MHz and 3.73182 pA/√Hz with it. BSIM4 models
+the gate-edge sidewall of each drain even when its area and perimeter are
+zero, and the drawn strips add about 0.25 fF a finger at the operating
+point. G1 so gains 5.5 fF, to 10.7 fF of junction against the 115 fF of
+M1's gate, and OUT gains 3.1 fF against 2 pF. The sizing model keeps its
+tested agreement and takes no junction term.
 
 The ratio of zt_10k is a difference in dB. The sizing model meets its 15 % at
 5 MHz with 0.9 %, and A.28 meets 0.5 dB at 10 kHz and 10 % in bandwidth.

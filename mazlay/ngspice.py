@@ -7,6 +7,8 @@ from pathlib import Path
 from .sky130 import KitError, kit_root
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = {"nominal": "nom", "low": "low", "high": "high"}  # file suffix of each res and cap corner
+RESCAP = {"nominal": "typical", "low": "low", "high": "high"}
 LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -100,14 +102,18 @@ def library_line(process: str) -> str:
     return f'.lib "{library_path()}" {process}'
 
 
-def model_lines(process: str) -> str:
+def model_lines(process: str, passives: str = "nominal") -> str:
     """The corner's parameters and continuous model files from the combined library, as `.param` and `.include` lines.
 
-    The legacy discrete models that the corner's section also loads take
-    about five seconds to read and hold none of the continuous devices, so
-    they are left out. The fets read the same either way.
+    The legacy discrete fets that the corner's section also loads take about
+    five seconds to read and hold none of the continuous devices, so they are
+    left out. The fets read the same either way. The resistor and capacitor
+    files, which hold the res_xhigh_po widths, stay, and take their low or
+    high corner together, as signoff's corners give them.
     """
     check_process(process)
+    if passives not in PASSIVES:
+        raise ValueError(f"passive corner {passives!r} is not one of {', '.join(PASSIVES)}")
     path = library_path()
     text = path.read_text()
     section = re.search(rf"(?ms)^\.lib\s+{process}\s*$(.*?)^\.endl\s+{process}\s*$", text)
@@ -118,9 +124,13 @@ def model_lines(process: str) -> str:
         line = line.strip()
         if line.lower().startswith(".param"):
             lines.append(line)
-        include = re.fullmatch(r"\.include\s+\"?(continuous/[^\"\s]+)\"?", line, re.IGNORECASE)
+        include = re.fullmatch(r"\.include\s+\"?((?:continuous|rescap)/[^\"\s]+)\"?", line, re.IGNORECASE)
         if include:
-            lines.append(f'.include "{path.parent / include[1]}"')
+            name = re.sub(r"parameters_(res|cap)_nom\.spice$", rf"parameters_\1_{PASSIVES[passives]}.spice", include[1])
+            name = name.replace("res_typical__cap_typical", f"res_{RESCAP[passives]}__cap_{RESCAP[passives]}")
+            if name != include[1] and not (path.parent / name).is_file():
+                raise KitError(f"the kit has no model file {path.parent / name}")
+            lines.append(f'.include "{path.parent / name}"')
     if not any(line.startswith(".include") for line in lines):
         raise KitError(f"the section .lib {process} of {path} includes no continuous model file")
     return "\n".join(lines)

@@ -32,7 +32,7 @@ def test_ports_carry_their_side():
 def test_elements_are_renamed_on_each_side():
     lines = Beside(NFET, PFET).elements()
     assert len(lines) == len(NFET.elements()) + len(PFET.elements())
-    assert lines[0] == "XREF_0_L REF_L REF_L S_L B_L sky130_fd_pr__nfet_01v8 W=1 L=1"
+    assert lines[0] == "XREF_0_L REF_L REF_L S_L B_L sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.14 AS=0.14 PD=1.28 PS=1.28"
     assert lines[-1].startswith("XOUT_7_R OUT_R REF_R S_R B_R sky130_fd_pr__pfet_01v8 ")
     names = [line.split()[0] for line in lines]
     assert len(set(names)) == len(names)

@@ -254,13 +254,22 @@ def test_body_kind(device, body):
     assert pair(device=device).body_kind == body
 
 
+# rows A B and B A put one end finger of each side in each row
 def test_subckt_text():
     text = pair(w=0.84, l=0.15, units=2).subckt()
     model = "sky130_fd_pr__nfet_01v8 W=0.42 L=0.15"
+    inner = "AD=0.0588 AS=0.0588 PD=0.7 PS=0.7"
+    outer = "AD=0.0588 AS=0.1197 PD=0.7 PS=1.41"
     assert text.splitlines() == [
         ".subckt diffpair_nfet_w0p84_l0p15_u2_f2_d1 D1 D2 G1 G2 S B",
-        *(f"XD1_{finger} D1 G1 S B {model}" for finger in range(4)),
-        *(f"XD2_{finger} D2 G2 S B {model}" for finger in range(4)),
+        f"XD1_0 D1 G1 S B {model} {outer}",
+        f"XD1_1 D1 G1 S B {model} {inner}",
+        f"XD1_2 D1 G1 S B {model} {inner}",
+        f"XD1_3 D1 G1 S B {model} {outer}",
+        f"XD2_0 D2 G2 S B {model} {inner}",
+        f"XD2_1 D2 G2 S B {model} {outer}",
+        f"XD2_2 D2 G2 S B {model} {outer}",
+        f"XD2_3 D2 G2 S B {model} {inner}",
         ".ends",
     ]
 
@@ -273,7 +282,7 @@ def test_subckt_one_instance_per_finger(device, model):
     elements = [line.split() for line in text.splitlines() if line.startswith("X")]
     assert len(elements) == 2 * 4 * 3
     assert len({words[0] for words in elements}) == len(elements)
-    assert {tuple(words[5:]) for words in elements} == {(model, "W=1.01", "L=1")}
+    assert {tuple(words[5:8]) for words in elements} == {(model, "W=1.01", "L=1")}
     assert sorted({tuple(words[1:5]) for words in elements}) == [("D1", "G1", "S", "B"), ("D2", "G2", "S", "B")]
 
 

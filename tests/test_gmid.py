@@ -516,3 +516,29 @@ def test_library_without_the_section(tmp_path, monkeypatch):
 def test_version():
     assert ngspice.version().startswith("ngspice-")
 
+
+
+@pytest.mark.parametrize("passives, suffix, rescap", [("low", "low", "low"), ("nominal", "nom", "typical"), ("high", "high", "high")])
+def test_model_lines_of_each_passive_corner(passives, suffix, rescap):
+    lines = ngspice.model_lines("ss", passives)
+    assert f"continuous/parameters_res_{suffix}.spice" in lines
+    assert f"continuous/parameters_cap_{suffix}.spice" in lines
+    assert f"rescap/res_{rescap}__cap_{rescap}.spice" in lines
+    assert f"rescap/res_{rescap}__cap_{rescap}__lin.spice" in lines
+    assert lines.count("parameters_res_") == lines.count("parameters_cap_") == 1
+    assert lines.count("rescap/") == 2
+
+
+@pytest.mark.parametrize("passives", ["nom", "LOW", "", "typical"])
+def test_passive_corner_outside_the_three(passives):
+    with pytest.raises(ValueError, match=f"passive corner {passives!r} is not one of nominal, low, high"):
+        ngspice.model_lines("tt", passives)
+
+
+def test_library_without_the_passive_corner(tmp_path, monkeypatch):
+    library = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text(".lib tt\n.include continuous/parameters_res_nom.spice\n.endl tt\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ngspice.KitError, match="no model file .*parameters_res_low.spice"):
+        ngspice.model_lines("tt", "low")

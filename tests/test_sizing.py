@@ -4,8 +4,10 @@ import pytest
 
 from mazlay import ngspice
 from mazlay.blocks import RgcTia
-from mazlay.sizing.compare import _term, compare, simulated_terms
-from mazlay.sizing.rgc import RECORD, ModelError, RgcSizing, locked_corners, operating_point, requirements, search, table_source
+from mazlay.sizing.compare import _term, check_operating_point, compare, simulated_terms
+from mazlay.sizing.rgc import (
+    NODESET, RECORD, ModelError, RgcSizing, locked_corners, nodeset_file, operating_point, requirements, search, table_source,
+)
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "gmid"
@@ -33,9 +35,27 @@ def comparison(tables, corners, record, tmp_path_factory):
     return compare(record, typical, tables, tmp_path_factory.mktemp("compare"), ngspice.library_line("tt"), ngspice.run)
 
 
-def test_committed_record_is_the_sizing(tables, corners):
-    found = search(tables, corners, requirements(LIMITS))
+@pytest.fixture(scope="module")
+def found(tables, corners):
+    return search(tables, corners, requirements(LIMITS))
+
+
+def test_committed_record_is_the_sizing(found):
     assert found.best.sizing.to_toml() == (ROOT / RECORD).read_text()
+
+
+def test_committed_nodeset_is_the_sizing(found):
+    assert nodeset_file(found.best) == (ROOT / NODESET).read_text()
+
+
+def test_nodeset_holds_the_typical_operating_point(found):
+    point = next(prediction.point for prediction in found.best.predictions if prediction.corner.name == "tt")
+    lines = nodeset_file(found.best)
+    assert lines.startswith("* written by python -m mazlay size")
+    assert f"v(in)={point.v_in:.3f} " in lines
+    assert f"v(ibias)={point.v_bias:.3f}\n" in lines
+    assert f"v(xdut.g1)={{vdd-{1.8 - point.v_gate:.3f}}} " in lines
+    assert f"v(out)={{vdd-{1.8 - point.v_out:.3f}}}\n" in lines
 
 
 def test_missing_tables(tmp_path, corners):
@@ -124,3 +144,35 @@ def test_build_without_a_record(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     assert main(["build", "--config", str(ROOT / "signoff" / "tia.toml"), "--output", str(tmp_path)]) == 1
     assert "there is no sizing record views/rgc_tia.sizing.toml" in capsys.readouterr().err
+
+
+# the comparison refuses a false operating point
+SANE = "vdd = 1.8\nin = 0.63\nout = 1.7\nvdd#branch = -6e-5\n"
+
+
+@pytest.mark.parametrize("supply, branches", [(60.61, 60.0), (60.0, 60.61), (59.39, 60.0)])
+def test_supply_just_past_its_branches(tmp_path, supply, branches):
+    (tmp_path / "operating.txt").write_text(SANE)
+    with pytest.raises(ModelError, match="false solution drawing"):
+        check_operating_point(tmp_path / "operating.txt", 1.8, supply, branches)
+
+
+@pytest.mark.parametrize("supply, branches", [(60.59, 60.0), (60.0, 60.59)])
+def test_supply_just_inside_its_branches(tmp_path, supply, branches):
+    (tmp_path / "operating.txt").write_text(SANE)
+    check_operating_point(tmp_path / "operating.txt", 1.8, supply, branches)
+
+
+@pytest.mark.parametrize("line", ["g1 = 1.800002", "g1 = -0.000002", "xdut.xr2.t1 = 1.7e15"])
+def test_node_just_outside_the_rails(tmp_path, line):
+    (tmp_path / "operating.txt").write_text(SANE + line + "\n")
+    with pytest.raises(ModelError, match="node .* V outside the rails"):
+        check_operating_point(tmp_path / "operating.txt", 1.8, 60.0, 60.0)
+
+
+def test_operating_point_missing_or_garbled(tmp_path):
+    with pytest.raises(ModelError, match="no operating point file"):
+        check_operating_point(tmp_path / "operating.txt", 1.8, 60.0, 60.0)
+    (tmp_path / "operating.txt").write_text(SANE + "Error: no such vector\n")
+    with pytest.raises(ModelError, match="line 5: not a vector and its value"):
+        check_operating_point(tmp_path / "operating.txt", 1.8, 60.0, 60.0)

@@ -66,7 +66,7 @@ def test_spice_one_line_per_finger(written):
     text = paths["spice"].read_text()
     assert "m=" not in text.lower()
     elements = [line for line in text.splitlines() if line.startswith("X")]
-    assert [line.split()[5:] for line in elements] == devices(item)
+    assert [line.split()[5:8] for line in elements] == devices(item)
     assert len({line.split()[0] for line in elements}) == len(elements)
 
 

@@ -12,8 +12,12 @@ EOUT force set ref 0 {equal}
 VSET set 0 {vout} ac {vac}
 VSENSE force out 0
 
+* start the solve near the reference diode's VGS at 10 uA
+.nodeset v(ref)=0.75
+
 .control
 op
+print all > op.txt
 let ratio_equal = 100 * (i(vsense) / 10u - 1)
 let vgs = v(ref)
 echo "ratio_equal = $&ratio_equal"
@@ -30,6 +34,7 @@ alterparam iac = 0
 alterparam vac = 1
 reset
 op
+print all >> op.txt
 let ratio_error = 100 * (i(vsense) / 10u - 1)
 echo "ratio_error = $&ratio_error"
 

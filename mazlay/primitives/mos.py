@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from decimal import Decimal
 
 import klayout.db as kdb
 
@@ -48,6 +49,45 @@ class _Columns:
 
     def gate_x(self, index: int) -> int:
         return index * self.pitch + self.strip
+
+    def diffusion(self, strips: int) -> tuple[int, int]:
+        """Left and right edge of a diffusion that holds strips 0 to strips - 1 and the gates between them."""
+        edge = nm(rules.DIFF_ENCLOSE_LICON_ONE_WAY)
+        extend = nm(rules.DIFF_EXTEND_GATE)
+        left = min(self.contact_x(0) - edge, self.gate_x(0) - extend)
+        right = max(self.contact_x(strips - 1) + LICON + edge, self.gate_x(strips - 2) + self.gate_length + extend)
+        return left, right
+
+    def strip_widths(self, strips: int) -> list[int]:
+        """Drawn width of each strip of that diffusion between its gates, or between a gate and the diffusion's end."""
+        left, right = self.diffusion(strips)
+        starts = [left] + [self.gate_x(index) + self.gate_length for index in range(strips - 1)]
+        ends = [self.gate_x(index) for index in range(strips - 1)] + [right]
+        return [end - start for start, end in zip(starts, ends)]
+
+
+def _fingers(columns: _Columns, roles: list, width: int, gates: range) -> list[tuple]:
+    """Drain role and junction terms of each of these gates along one diffusion whose strips have these roles.
+
+    A strip's area and perimeter, the gate edge included as the kit's
+    permod = 1 cards expect, are split equally among the gates beside it. The
+    terms are in um² and um, the units of the kit's scale option.
+    """
+    shares = []
+    for index, strip in enumerate(columns.strip_widths(len(roles))):
+        sharing = 1 if index in (0, len(roles) - 1) else 2
+        shares.append((Decimal(strip * width) / sharing / 10**6, Decimal(2 * strip + 2 * width) / sharing / 1000))
+
+    fingers = []
+    for gate in gates:
+        drain, source = (gate, gate + 1) if roles[gate] != "S" else (gate + 1, gate)
+        (drain_area, drain_perimeter), (source_area, source_perimeter) = shares[drain], shares[source]
+        terms = " ".join(
+            f"{key}={value.normalize():f}"
+            for key, value in (("AD", drain_area), ("AS", source_area), ("PD", drain_perimeter), ("PS", source_perimeter))
+        )
+        fingers.append((roles[drain], terms))
+    return fingers
 
 
 def _strip_stack(width: int) -> tuple[int, int, int, int, int, int, int]:
@@ -144,10 +184,12 @@ class Mirror(Transistors):
 
     def elements(self) -> list[str]:
         model = MOS[self.device].model
+        fingers = _row_fingers(self)
         lines = []
-        for branch, port in enumerate(self.branch_ports):
-            for finger in range(self.units[branch] * self.fingers):
-                lines.append(f"X{port}_{finger} {port} REF S B {model} W={self.finger_width:g} L={self.l:g}")
+        for port in self.branch_ports:
+            own = [terms for drain, terms in fingers if drain == port]
+            for finger, terms in enumerate(own):
+                lines.append(f"X{port}_{finger} {port} REF S B {model} W={self.finger_width:g} L={self.l:g} {terms}")
         return lines
 
     def paint(self, canvas: Canvas) -> None:
@@ -190,10 +232,30 @@ class Row(Transistors):
 
     def elements(self) -> list[str]:
         model = MOS[self.device].model
-        return [f"X{finger} D G S B {model} W={self.finger_width:g} L={self.l:g}" for finger in range(self.fingers)]
+        return [
+            f"X{finger} D G S B {model} W={self.finger_width:g} L={self.l:g} {terms}"
+            for finger, (_, terms) in enumerate(_row_fingers(self))
+        ]
 
     def paint(self, canvas: Canvas) -> None:
         _draw_row(canvas, self)
+
+
+def _row_roles(mirror: "Mirror | Row") -> list[str]:
+    """Port of each strip along the row, the dummies' strips included, with S on every source strip."""
+    slots = centred_slots(mirror.pairs)
+    dummies = mirror.dummies
+    roles = ["S"] * (2 * len(slots) + 1 + 2 * dummies)
+    for slot, branch in enumerate(slots):
+        roles[dummies + 2 * slot + 1] = mirror.branch_ports[branch]
+    return roles
+
+
+def _row_fingers(mirror: "Mirror | Row") -> list[tuple[str, str]]:
+    """Drain port and junction terms of every active finger, from left to right."""
+    roles = _row_roles(mirror)
+    active_gates = range(mirror.dummies, len(roles) - 1 - mirror.dummies)
+    return _fingers(_Columns(nm(mirror.l)), roles, nm(mirror.finger_width), active_gates)
 
 
 # a row is drawn as a mirror whose first bus carries the gates and no drains
@@ -209,22 +271,17 @@ def _draw_row(canvas: Canvas, mirror: "Mirror | Row") -> None:
     assert pitch >= MCON + 2 * MET1_SIDE + MET1_SPACE
 
     # strip roles
-    slots = centred_slots(mirror.pairs)
-    active = 2 * len(slots) + 1
+    role = _row_roles(mirror)
     dummies = mirror.dummies
-    strips = active + 2 * dummies
+    strips = len(role)
+    active = strips - 2 * dummies
     ports = mirror.branch_ports
-    role = ["S"] * strips
-    for slot, branch in enumerate(slots):
-        role[dummies + 2 * slot + 1] = ports[branch]
     gates = strips - 1
     first_active_gate = dummies
-    last_active_gate = dummies + 2 * len(slots) - 1
+    last_active_gate = gates - 1 - dummies
 
     # diffusion and its contacts
-    edge = nm(rules.DIFF_ENCLOSE_LICON_ONE_WAY)
-    diff_left = min(contact_x(0) - edge, gate_x(0) - nm(rules.DIFF_EXTEND_GATE))
-    diff_right = max(contact_x(strips - 1) + LICON + edge, gate_x(gates - 1) + gate_length + nm(rules.DIFF_EXTEND_GATE))
+    diff_left, diff_right = columns.diffusion(strips)
     canvas.box(layers.DIFF, diff_left, 0, diff_right, width)
     rows, licon_bottom, licon_top, cuts, mcon_bottom, strip_m1_bottom, strip_m1_top = _strip_stack(width)
 
@@ -377,14 +434,29 @@ class DiffPair(Transistors):
 
     def elements(self) -> list[str]:
         model = MOS[self.device].model
+        columns = _Columns(nm(self.l))
+        lower = pair_slots(self.pairs)
+        fingers = []
+        for sides in (lower, [1 - side for side in lower]):
+            roles = _pair_roles(sides)
+            fingers += _fingers(columns, roles, nm(self.finger_width), range(len(roles) - 1))
         lines = []
-        for drain, gate in (("D1", "G1"), ("D2", "G2")):
-            for finger in range(self.units * self.fingers):
-                lines.append(f"X{drain}_{finger} {drain} {gate} S B {model} W={self.finger_width:g} L={self.l:g}")
+        for side, (drain, gate) in enumerate((("D1", "G1"), ("D2", "G2"))):
+            own = [terms for owner, terms in fingers if owner == side]
+            for finger, terms in enumerate(own):
+                lines.append(f"X{drain}_{finger} {drain} {gate} S B {model} W={self.finger_width:g} L={self.l:g} {terms}")
         return lines
 
     def paint(self, canvas: Canvas) -> None:
         _draw_pair(canvas, self)
+
+
+def _pair_roles(sides: list[int]) -> list:
+    """Side of each drain strip along one row of the pair, with S on every source strip."""
+    roles = ["S"] * (2 * len(sides) + 1)
+    for slot, side in enumerate(sides):
+        roles[2 * slot + 1] = side
+    return roles
 
 
 class _Flip:
@@ -421,8 +493,7 @@ def _draw_pair(canvas: Canvas, pair: DiffPair) -> None:
     slots = pair_slots(pair.pairs)
     active = 2 * len(slots) + 1
 
-    active_left = min(contact_x(0) - edge, gate_x(0) - extend)
-    active_right = max(contact_x(active - 1) + LICON + edge, gate_x(active - 2) + gate_length + extend)
+    active_left, active_right = columns.diffusion(active)
 
     # the dummies stand on their own diffusion, every terminal on B, so that LVS drops them
     island_left = active_right + nm(rules.DIFF_SPACE)
@@ -468,9 +539,7 @@ def _draw_pair(canvas: Canvas, pair: DiffPair) -> None:
     cell_left, cell_right = g1_column[0], g2_column[1]
 
     def draw_row(frame: _Flip, sides: list[int], drain_level: dict, gate_level: dict) -> None:
-        roles = ["S"] * active
-        for slot, side in enumerate(sides):
-            roles[2 * slot + 1] = side
+        roles = _pair_roles(sides)
 
         # diffusion and its contacts
         frame.box(layers.DIFF, active_left, 0, active_right, width)

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..blocks import RgcTia
+from ..operating import RESOLUTION, OperatingPointError, read_excess
 from ..sky130.xhigh_po import body_fraction
 from .rgc import (
     GAIN_FREQUENCY, LOAD_CAPACITANCE, NOISE_FREQUENCY, SOURCE_CAPACITANCE, Corner, ModelError, RgcSizing,
@@ -13,6 +14,9 @@ PAIR = Path(__file__).resolve().parents[2] / "benches" / "common" / "noise_pair.
 INSTANCE = "msky130_fd_pr__nfet_01v8"
 TERMS = ("R1", "M1", "M2", "R2", "M3", "M4")
 
+# the junctions' leakage is nanoamperes against tens of microamperes
+BALANCE = 0.01
+
 # the noise-only pairs start at 1 Mohm, so a pair that alterparam missed
 # reads far too quiet, and the deck prints both values for a check
 DECK = """rgc_tia at the typical corner against the sizing models
@@ -20,7 +24,7 @@ DECK = """rgc_tia at the typical corner against the sizing models
 .include "{schematic}"
 .include "{pair}"
 .temp {temperature}
-.param r1_value=1meg r2_value=1meg
+.param r1_value=1meg r2_value=1meg vdd={vdd}
 VDD vdd 0 {vdd}
 IBIAS vdd ibias dc {bias}
 IIN 0 in dc 0 ac 1
@@ -29,7 +33,8 @@ COUT out 0 {load}
 XDUT vdd 0 in out ibias rgc_tia
 XPAIR1 vdd out noise_pair resistance={{r1_value}} fraction={r1_fraction:.6f}
 XPAIR2 vdd xdut.g1 noise_pair resistance={{r2_value}} fraction={r2_fraction:.6f}
-
+* start from the model's operating point, since the res_xhigh_po card lets ngspice settle on false solutions
+{nodeset}
 .control
 set num_threads=1
 set numdgt=8
@@ -42,8 +47,10 @@ alterparam r1_value = $&r1_measured
 alterparam r2_value = $&r2_measured
 reset
 op
+print all > operating.txt
 let m1_current = {m1_current}
 let m2_current = {m2_current}
+let branches_ua = ({bias} + m1_current + m2_current) * 1e6
 let r1_ohm = (v(vdd) - v(out)) / m1_current
 let r2_ohm = (v(vdd) - v(xdut.g1)) / m2_current
 let pair1_ohm = @r.xpair1.rthermal[resistance] * {r1_fraction:.6f}
@@ -52,7 +59,7 @@ let v_in = v(in)
 let v_gate = v(xdut.g1)
 let v_out = v(out)
 let supply_ua = -i(vdd) * 1e6
-print r1_ohm r2_ohm pair1_ohm pair2_ohm v_in v_gate v_out supply_ua
+print r1_ohm r2_ohm pair1_ohm pair2_ohm v_in v_gate v_out supply_ua branches_ua
 ac dec 100 1k 1g
 meas ac zt_10k find vdb(out) at={gain_frequency}
 let edge = zt_10k - 3
@@ -81,9 +88,9 @@ def _finger_sum(part: str, fingers: int) -> str:
     return f"{fingers} * @m.xdut.{part}.x0.{INSTANCE}[id]"
 
 
-def deck(sizing: RgcSizing, corner: Corner, schematic: Path, library: str) -> str:
+def deck(sizing: RgcSizing, corner: Corner, schematic: Path, library: str, nodeset: str) -> str:
     return DECK.format(
-        library=library, schematic=schematic, pair=PAIR, temperature=corner.temperature, vdd=corner.vdd,
+        library=library, schematic=schematic, pair=PAIR, nodeset=nodeset, temperature=corner.temperature, vdd=corner.vdd,
         bias=sizing.bias_current, source=SOURCE_CAPACITANCE, load=LOAD_CAPACITANCE,
         r1_fraction=body_fraction(sizing.r1.width, sizing.r1.length),
         r2_fraction=body_fraction(sizing.r2.width, sizing.r2.length),
@@ -127,14 +134,30 @@ def simulated_terms(values: dict) -> dict:
     return terms
 
 
+def check_operating_point(path: Path, vdd: float, supply: float, branches: float) -> None:
+    """Refuse a false ngspice solution: a node outside the rails, or supply current that the devices' channels do not carry."""
+    try:
+        excess = read_excess(path, 0.0, vdd)
+    except OperatingPointError as error:
+        raise ModelError(str(error)) from None
+    if excess > RESOLUTION:
+        raise ModelError(f"ngspice settled on a false solution with a node {excess:.3g} V outside the rails")
+    if not abs(supply / branches - 1) <= BALANCE:
+        raise ModelError(
+            f"ngspice settled on a false solution drawing {supply:.4g} µA where the bias and the channels of M1 and M2 carry {branches:.4g} µA"
+        )
+
+
 def compare(sizing: RgcSizing, corner: Corner, tables, folder: Path, library: str, run) -> Comparison:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     schematic = RgcTia(sizing).write_schematic(folder).resolve()
-    values = run(deck(sizing, corner, schematic, library), folder)
-    for name in ("r1_ohm", "pair1_ohm", "r2_ohm", "pair2_ohm"):
+    point = operating_point(sizing, corner, tables)
+    values = run(deck(sizing, corner, schematic, library, point.nodeset()), folder)
+    for name in ("r1_ohm", "pair1_ohm", "r2_ohm", "pair2_ohm", "supply_ua", "branches_ua"):
         if name not in values:
             raise ModelError(f"ngspice printed no {name}")
+    check_operating_point(folder / "operating.txt", corner.vdd, values["supply_ua"], values["branches_ua"])
     for string, pair in (("r1_ohm", "pair1_ohm"), ("r2_ohm", "pair2_ohm")):
         if abs(values[pair] / values[string] - 1) > 1e-3:
             raise ModelError(f"the noise-only pair holds {values[pair]:.1f} ohm against the string's {values[string]:.1f} ohm")
@@ -146,7 +169,6 @@ def compare(sizing: RgcSizing, corner: Corner, tables, folder: Path, library: st
         "V(OUT)": values["v_out"], "supply": values["supply_ua"],
     }
 
-    point = operating_point(sizing, corner, tables)
     predicted = small_signal_figures(point.model()) | {
         "R1": point.R1, "R2": point.R2, "V(IN)": point.v_in, "V(G1)": point.v_gate, "V(OUT)": point.v_out,
         "supply": point.supply_current * 1e6,

@@ -24,6 +24,7 @@ SOURCE_CAPACITANCE = 10e-12
 LOAD_CAPACITANCE = 2e-12
 LIMITS = Path("signoff") / "tia.limits.toml"
 RECORD = Path("views") / "rgc_tia.sizing.toml"
+NODESET = Path("views") / "rgc_tia.nodeset.spice"
 PREDICTED = ("ac.zt_10k", "ac.bw_3db", "noise.in_5meg", "supply.idd")
 
 # sizing choices
@@ -455,6 +456,18 @@ class OperatingPoint:
             SOURCE_CAPACITANCE, LOAD_CAPACITANCE, self.corner.kelvin, NOISE_FREQUENCY,
         )
 
+    def nodeset(self) -> str:
+        """`.nodeset` lines for a bench that names its nets after the TIA's ports and the TIA XDUT.
+
+        IN and IBIAS are held at their distance from VSS, and M1's gate and
+        OUT at their drop below the bench's supply parameter, so that one
+        set steers every corner and supply.
+        """
+        return (
+            f".nodeset v(in)={self.v_in:.3f} v(ibias)={self.v_bias:.3f}\n"
+            f".nodeset v(xdut.g1)={{vdd-{self.vdd - self.v_gate:.3f}}} v(out)={{vdd-{self.vdd - self.v_out:.3f}}}\n"
+        )
+
 
 def _root(function, low: float, high: float, what: str) -> float:
     """The one sign change of a monotonic function between low and high, by regula falsi in the Illinois form."""
@@ -819,6 +832,15 @@ def report(found: Search, tables, corners: list[Corner], rows: list[Requirement]
     return "\n".join(lines) + "\n"
 
 
+def nodeset_file(chosen: Design) -> str:
+    typical = next(prediction for prediction in chosen.predictions if prediction.corner.process == "tt")
+    return (
+        "* written by python -m mazlay size from the gm/ID tables, the operating point that the\n"
+        "* sizing model predicts at the typical corner, for the TIA's benches to start from\n"
+        + typical.point.nodeset()
+    )
+
+
 def table_source(folder: Path):
     """Tables of the nfet by process and temperature, each read once."""
     loaded = {}
@@ -835,7 +857,7 @@ def table_source(folder: Path):
 def add_arguments(parser: argparse.ArgumentParser) -> None:
     parser.add_argument("--tables", default=str(Path("build") / "gmid"), help="folder of the gm/ID tables")
     parser.add_argument("--limits", default=str(LIMITS), help="the specification whose corners and rows the sizing meets")
-    parser.add_argument("--write", nargs="?", const=str(RECORD), metavar="PATH", help=f"write the sizing record, to {RECORD} when no path is given")
+    parser.add_argument("--write", nargs="?", const=str(RECORD), metavar="PATH", help=f"write the sizing record, to {RECORD} when no path is given, and the benches' nodeset beside it")
     parser.add_argument("--compare", action="store_true", help="run ngspice .ac and .noise on the sizing at the typical corner against both models")
     parser.add_argument("--output", default=str(Path("build") / "sizing"), help="folder for the comparison's run")
 
@@ -854,7 +876,9 @@ def command(arguments) -> int:
             path = Path(arguments.write)
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(found.best.sizing.to_toml())
-            print(f"\nsizing record written to {path}")
+            steering = path.parent / NODESET.name
+            steering.write_text(nodeset_file(found.best))
+            print(f"\nsizing record written to {path}, the benches' nodeset to {steering}")
         if arguments.compare:
             typical = next(corner for corner in corners if corner.process == "tt")
             result = compare(found.best.sizing, typical, tables, Path(arguments.output), ngspice.library_line(typical.process), ngspice.run)
