@@ -12,7 +12,8 @@ EOUT force set ref 0 {equal}
 VSET set 0 {vout} ac {vac}
 VSENSE force out 0
 
-* start the solve near the reference diode's VGS at 10 uA
+* ngspice can settle on a false operating point, so the solve starts near the
+* reference diode's VGS at 10 uA
 .nodeset v(ref)=0.75
 
 .control
