@@ -58,7 +58,7 @@ def main(arguments: list[str] | None = None) -> int:
         prog="python3 -m mazlay.operating",
         description="Print rail_excess, the distance of a bench's furthest node outside 0 V and the supply.",
     )
-    parser.add_argument("files", nargs="*", help=f"print all files of operating points, by default {FILE} in $SIGNOFF_DIR")
+    parser.add_argument("file", nargs="?", help=f"the print all of the bench's operating points, by default {FILE} in $SIGNOFF_DIR")
     parser.add_argument("--vdd", type=float, help="the upper rail in volts, by default $SIGNOFF_VDD")
     options = parser.parse_args(arguments)
 
@@ -70,20 +70,20 @@ def main(arguments: list[str] | None = None) -> int:
                 vdd = float(text)
             except ValueError:
                 raise OperatingPointError(f"no upper rail: --vdd is not given and SIGNOFF_VDD is {text!r}") from None
-        files = [Path(name) for name in options.files]
-        if not files:
+        path = options.file
+        if path is None:
             folder = os.environ.get("SIGNOFF_DIR")
             if not folder:
                 raise OperatingPointError("no file is given and SIGNOFF_DIR is not set")
-            files = [Path(folder) / FILE]
-        excess = max(read_excess(path, 0.0, vdd) for path in files)
+            path = Path(folder) / FILE
+        excess = read_excess(path, 0.0, vdd)
     except OperatingPointError as error:
         print(f"python3 -m mazlay.operating: error: {error}", file=sys.stderr)
         return 1
 
     # below a microvolt the figure is solver noise, and signoff reads a tiny
     # positive value in volts as one that lacks its prefix
-    print(f"rail_excess = {round(excess / RESOLUTION) * RESOLUTION:.6f}")
+    print(f"rail_excess = {excess:.6f}")
     return 0
 
 

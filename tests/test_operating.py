@@ -73,14 +73,6 @@ def test_command_prints_solver_noise_as_zero(tmp_path, capsys):
     assert run_main([str(tmp_path / "op.txt"), "--vdd", "1.8"], capsys)[:2] == (0, "rail_excess = 0.000000\n")
 
 
-def test_command_takes_the_worst_file(tmp_path, capsys):
-    (tmp_path / "first.txt").write_text("vdd = 1.8\nin = -0.25\n")
-    (tmp_path / "second.txt").write_text("vdd = 1.8\nin = 2.2\n")
-    for files in (["first.txt", "second.txt"], ["second.txt", "first.txt"]):
-        paths = [str(tmp_path / name) for name in files]
-        assert run_main(paths + ["--vdd", "1.8"], capsys)[:2] == (0, "rail_excess = 0.400000\n")
-
-
 def test_command_without_its_inputs(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)

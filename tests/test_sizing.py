@@ -54,8 +54,8 @@ def test_nodeset_holds_the_typical_operating_point(found):
     assert lines.startswith("* written by python -m mazlay size")
     assert f"v(in)={point.v_in:.3f} " in lines
     assert f"v(ibias)={point.v_bias:.3f}\n" in lines
-    assert f"v(xdut.g1)={{vdd-{1.8 - point.v_gate:.3f}}} " in lines
-    assert f"v(out)={{vdd-{1.8 - point.v_out:.3f}}}\n" in lines
+    assert f"v(xdut.g1)={{vdd-{point.vdd - point.v_gate:.3f}}} " in lines
+    assert f"v(out)={{vdd-{point.vdd - point.v_out:.3f}}}\n" in lines
 
 
 def test_missing_tables(tmp_path, corners):
