@@ -34,9 +34,11 @@ $(RUNS): signoff-%: views
 
 gmid: build/gmid/stamp
 
+KIT_MODELS := $(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/*.spice)
+
 # JOBS=2 on the command line caps the ngspice runs at a time
-build/gmid/stamp: mazlay/sizing/gmid.py Makefile | $(INSTALLED)
-	$(PYTHON) -m mazlay gmid --corners tt:27 ss:-40 ss:125 ff:125 ff:-40 --output build/gmid $(if $(JOBS),--jobs $(JOBS))
+build/gmid/stamp: mazlay/sizing/gmid.py mazlay/ngspice.py mazlay/sky130/devices.py $(KIT_MODELS) | $(INSTALLED)
+	$(PYTHON) -m mazlay gmid --output build/gmid $(if $(JOBS),--jobs $(JOBS))
 	touch $@
 
 size: build/gmid/stamp

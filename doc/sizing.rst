@@ -15,13 +15,13 @@ Command                                       Effect
 ``make gmid``                                 sweeps the tables of both devices at the five
                                               process and temperature pairs of the locked
                                               corners into ``build/gmid``
-``python -m mazlay gmid``                     sweeps one table, ``tt`` at 27 °C unless
-                                              ``--process`` and ``--temperature`` or
-                                              ``--corners`` say otherwise
+``python -m mazlay gmid``                     the same sweep, or one table with
+                                              ``--process`` and ``--temperature``, or
+                                              the pairs given with ``--corners``
 ``python -m mazlay size``                     sizes the TIA and prints the sizing with its
                                               predicted rows at every locked corner
-``python -m mazlay size --write``             also writes the sizing record and the
-                                              benches' nodeset beside it
+``python -m mazlay size --write``             also writes the sizing record, and beside it
+                                              the benches' nodeset and a copy of the report
 ``python -m mazlay size --compare``           also runs ngspice on the sizing at the typical
                                               corner and prints it beside both models
 ``make size``                                 the last two together
@@ -171,6 +171,8 @@ Result
 Every figure in this section and the next comes from one run of ``make
 size``, which is ``python -m mazlay size --write --compare``, at commit
 5b12b2c on 2026-12-22. The sizing record that it wrote is the committed one.
+The committed copy of the report, ``views/rgc_tia.sizing.txt``, is held
+equal to a fresh search by the tests.
 
 ====  ===================================  ======  ======  =======  =====  =====
 Part  Cell                                 W (µm)  L (µm)  Fingers  ID     gm/ID
@@ -233,7 +235,7 @@ study of the TIA's benches has run.
 Comparison with ngspice
 -----------------------
 
-``mazlay.sizing.compare`` runs ``.op``, ``.ac`` and ``.noise`` on the
+``mazlay.comparison`` runs ``.op``, ``.ac`` and ``.noise`` on the
 committed sizing at the typical corner, with the bench's 10 pF and 2 pF, and
 restores the bodies' noise of R1 and R2 with the noise-only pairs of
 ``benches/common/noise_pair.sp``, each set to its string's value measured in
@@ -284,3 +286,31 @@ included, while R1's own noise sees that pole as well. A.35 takes M3 at
 
 ``tests/test_sizing.py`` holds these agreements on every CI run, and holds
 the committed record equal to a fresh sizing from the tables.
+
+
+Code
+----
+
+The sizing code is layered so that each module imports only those above it
+in the table. The OTA's sizing takes the first three and adds its own models,
+bias solve and search beside ``mazlay.sizing.rgc``. A test holds the order and
+refuses an import inside a function.
+
+=================================  ==============================================
+Module                             Contents
+=================================  ==============================================
+``mazlay.sizing.numeric``          ``ModelError``, checks of model inputs, the
+                                   bias root finder and the 3 dB search
+``mazlay.sizing.specification``    locked corners and binding rows read from a
+                                   specification, margins, worst-corner picks
+``mazlay.sizing.gmid``             the gm/ID tables, their sweep and lookup
+``mazlay.sizing.rgc.models``       the thesis model and the sizing model
+``mazlay.sizing.rgc.bias``         the TIA's bias solve and predicted figures
+``mazlay.sizing.rgc.record``       ``RgcSizing``, the sizing record
+``mazlay.sizing.rgc.search``       the candidates, the R1 window and the search
+``mazlay.sizing.rgc.report``       the report and the benches' nodeset
+``mazlay.blocks.tia``              ``RgcTia``, the schematic from the record
+``mazlay.comparison``              ngspice against both models
+``mazlay.__main__``                the ``size`` command
+=================================  ==============================================
+

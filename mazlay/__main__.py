@@ -3,12 +3,22 @@ import sys
 import time
 from pathlib import Path
 
+from . import ngspice
 from .blocks import BLOCKS
 from .cells import configured_blocks, configured_cells, from_name
+from .comparison import compare, table
 from .layoutcheck import LayoutCheckError, check_cell, load_table
 from .sizing import gmid as gmid_tables
-from .sizing import rgc
+from .sizing.numeric import ModelError
+from .sizing.rgc.bias import PREDICTED
+from .sizing.rgc.record import RECORD
+from .sizing.rgc.report import NODESET, REPORT, nodeset_file, report, report_file
+from .sizing.rgc.search import search, table_source
+from .sizing.specification import locked_corners, requirements
+from .sky130 import KitError
 from .views import write
+
+LIMITS = Path("signoff") / "tia.limits.toml"
 
 
 def configurations(paths: list[str]) -> list[Path]:
@@ -85,6 +95,34 @@ def check(arguments) -> int:
     return 1 if failed else 0
 
 
+def size(arguments) -> int:
+    try:
+        tables = table_source(Path(arguments.tables))
+        corners = locked_corners(arguments.limits)
+        rows = requirements(arguments.limits, PREDICTED)
+        found = search(tables, corners, rows)
+        text = report(found, tables, corners, rows)
+        print(text, end="")
+        if arguments.write:
+            path = Path(arguments.write)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(found.best.sizing.to_toml())
+            steering = path.parent / NODESET.name
+            steering.write_text(nodeset_file(found.best))
+            copy = path.parent / REPORT.name
+            copy.write_text(report_file(text))
+            print(f"\nsizing record written to {path}, the benches' nodeset to {steering}, this report to {copy}")
+        if arguments.compare:
+            typical = next(corner for corner in corners if corner.process == "tt")
+            result = compare(found.best.sizing, typical, tables, Path(arguments.output), ngspice.library_line(typical.process), ngspice.run)
+            print(f"\nngspice against the models at the typical corner, run in {arguments.output}")
+            print(table(result), end="")
+    except (ModelError, ValueError, KitError, ngspice.SimulationError) as error:
+        print(f"python -m mazlay size: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m mazlay")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -100,8 +138,15 @@ def main(argv=None) -> int:
     command.add_argument("--table", default="tests/cases/layout_contents.toml", help="what each cell must contain")
     command.set_defaults(run=check)
     command = commands.add_parser("size", help="size the regulated-cascode TIA from the gm/ID tables and print its predicted rows")
-    rgc.add_arguments(command)
-    command.set_defaults(run=rgc.command)
+    command.add_argument("--tables", default=str(Path("build") / "gmid"), help="folder of the gm/ID tables")
+    command.add_argument("--limits", default=str(LIMITS), help="the specification whose corners and rows the sizing meets")
+    command.add_argument(
+        "--write", nargs="?", const=str(RECORD), metavar="PATH",
+        help=f"write the sizing record, to {RECORD} when no path is given, and the benches' nodeset and this report beside it",
+    )
+    command.add_argument("--compare", action="store_true", help="run ngspice .ac and .noise on the sizing at the typical corner against both models")
+    command.add_argument("--output", default=str(Path("build") / "sizing"), help="folder for the comparison's run")
+    command.set_defaults(run=size)
     command = commands.add_parser("gmid", help="sweep the gm/ID tables, or time their lookups against ngspice")
     gmid_tables.add_arguments(command)
     command.set_defaults(run=gmid_tables.command)

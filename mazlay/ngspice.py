@@ -49,13 +49,15 @@ def run_lines(deck: str, folder: Path) -> list[tuple[str, float | complex]]:
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
 
+    # ngspice repeats the title after "Circuit: " and above every printed table
+    title = deck.splitlines()[0].strip() if deck.strip() else ""
     figures, errors = [], []
     for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
             value = float(match[2]) if match[3] is None else complex(float(match[2]), float(match[3]))
             figures.append((match[1].lower(), value))
-        elif ERROR.search(line) and not line.startswith("Circuit: "):
+        elif ERROR.search(line) and line.removeprefix("Circuit: ").strip() != title:
             errors.append(line.strip())
 
     if result.returncode != 0:

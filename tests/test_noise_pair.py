@@ -3,9 +3,10 @@ from pathlib import Path
 
 import pytest
 
+from mazlay import ngspice
 from mazlay.primitives import ResistorString
 from mazlay.sky130.xhigh_po import body_fraction, string_resistance
-from test_xhigh_po import figure, kit_library, run_ngspice
+from test_xhigh_po import figure, kit_library
 
 ROOT = Path(__file__).parents[1]
 PAIR = ROOT / "benches" / "common" / "noise_pair.sp"
@@ -64,7 +65,7 @@ print bare_noise
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory) -> dict[str, float]:
-    return run_ngspice(noise_deck(kit_library()), tmp_path_factory.mktemp("noise_pair"))
+    return ngspice.run(noise_deck(kit_library()), tmp_path_factory.mktemp("noise_pair"))
 
 
 def hand_noise(resistance: float) -> float:

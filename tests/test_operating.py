@@ -5,7 +5,11 @@ import pytest
 from mazlay import ngspice
 from mazlay.blocks import RgcTia
 from mazlay.operating import OperatingPointError, main, node_voltages, rail_excess, read_excess
-from mazlay.sizing.rgc import NODESET, RECORD, locked_corners, operating_point, table_source
+from mazlay.sizing.rgc.bias import operating_point
+from mazlay.sizing.rgc.record import RECORD
+from mazlay.sizing.rgc.report import NODESET
+from mazlay.sizing.rgc.search import table_source
+from mazlay.sizing.specification import locked_corners
 from mazlay.sky130 import kit_root
 
 ROOT = Path(__file__).resolve().parents[1]

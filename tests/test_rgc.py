@@ -6,10 +6,11 @@ import pytest
 
 from mazlay.blocks import RgcTia
 from mazlay.primitives import Mirror, ResistorString, Row
-from mazlay.sizing.rgc import (
-    BOLTZMANN, Corner, Device, ModelError, Requirement, RgcSizing, SizingModel, ThesisModel, bandwidth, largest,
-    gain_db, locked_corners, r1_window, requirements, two_pole, worst,
-)
+from mazlay.sizing.numeric import ModelError
+from mazlay.sizing.rgc.models import BOLTZMANN, Device, SizingModel, ThesisModel, gain_db, two_pole
+from mazlay.sizing.rgc.record import RgcSizing
+from mazlay.sizing.rgc.search import r1_window
+from mazlay.sizing.specification import Corner, Requirement
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -54,18 +55,6 @@ def test_thesis_bandwidth_of_a_lone_output_pole():
     # with a huge A the input pole leaves, and the band ends at 1 / (2 pi R1 C_OUT) = 7.958 MHz
     model = thesis(gm2=1.0)
     assert model.bandwidth() == pytest.approx(7.9577e6, rel=1e-3)
-
-
-def test_bandwidth_of_two_equal_poles():
-    # two equal real poles at p end the band at p sqrt(sqrt(2) - 1) = 0.6436 p
-    pole = 1e7
-    time = 1 / (2 * math.pi * pole)
-    assert bandwidth(lambda f: 1 / (1 + 2j * math.pi * f * time) ** 2) == pytest.approx(0.64359 * pole, rel=1e-4)
-
-
-def test_bandwidth_that_never_ends():
-    with pytest.raises(ModelError, match="stays within 3 dB"):
-        bandwidth(lambda frequency: 1.0)
 
 
 def test_thesis_noise_at_low_frequency():
@@ -176,87 +165,6 @@ def test_sizing_refuses(field, value, words):
 def test_device_refuses(field, value, words):
     with pytest.raises(ModelError, match=words):
         device(**{field: value})
-
-
-# corners and rows of the specification
-def test_locked_corners_are_the_specifications():
-    corners = {corner.name: corner for corner in locked_corners(ROOT / "signoff" / "tia.limits.toml")}
-    assert list(corners) == ["tt", "ss_cold", "ss_hot", "ff_hot_low", "ff_cold_high", "ff_hot_high"]
-    assert corners["tt"] == Corner("tt", "tt", 1.8, 27.0, "nominal")
-    assert corners["ss_cold"] == Corner("ss_cold", "ss", 1.62, -40.0, "high")
-
-
-def test_requirements_are_the_binding_rows():
-    rows = {row.name: row for row in requirements(ROOT / "signoff" / "tia.limits.toml")}
-    assert list(rows) == ["zt_10k", "zt_10k_mismatch", "bw_3db", "bw_3db_mismatch", "noise_5m", "noise_5m_mismatch", "idd", "idd_mismatch"]
-    assert (rows["noise_5m"].maximum, rows["noise_5m"].minimum) == (5, None)
-    assert rows["idd"].vdd == 1.98
-    assert rows["bw_3db_mismatch"].samples == 20
-
-
-def test_missing_specification(tmp_path):
-    with pytest.raises(ModelError, match="there is no specification"):
-        locked_corners(tmp_path / "tia.limits.toml")
-
-
-def test_garbled_specification(tmp_path):
-    path = tmp_path / "tia.limits.toml"
-    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = \n')
-    with pytest.raises(ModelError, match="tia.limits.toml"):
-        locked_corners(path)
-    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
-    with pytest.raises(ModelError, match="corner tt lacks or garbles 'vdd'"):
-        locked_corners(path)
-
-
-def test_specification_without_predicted_rows(tmp_path):
-    path = tmp_path / "tia.limits.toml"
-    path.write_text('[[spec]]\nname = "slew"\nfigure = "tran.slew"\nmin = 1\n')
-    with pytest.raises(ModelError, match="no binding row"):
-        requirements(path)
-
-
-def test_margin_senses():
-    gain = Requirement("zt_10k", "ac.zt_10k", 77, None, "dBΩ")
-    noise = Requirement("noise_5m", "noise.in_5meg", None, 5, "pA/√Hz")
-    assert gain.margin(83.0206) == pytest.approx(1.0, rel=1e-4)
-    assert gain.margin(77) == 0
-    assert noise.margin(2.5) == pytest.approx(1.0)
-    assert noise.margin(10) == pytest.approx(-0.5)
-    assert noise.holds(5) and not noise.holds(5.001)
-    assert gain.holds(77) and not gain.holds(76.999)
-
-
-# the worst and the largest, in both orders
-@pytest.mark.parametrize("values, expected", [
-    ({"ss_cold": 78.0, "ff_hot_high": 80.0}, "ss_cold"),
-    ({"ff_hot_high": 80.0, "ss_cold": 78.0}, "ss_cold"),
-])
-def test_worst_of_a_minimum(values, expected):
-    assert worst(values, Requirement("zt_10k", "ac.zt_10k", 77, None, "dBΩ")) == expected
-
-
-@pytest.mark.parametrize("values, expected", [
-    ({"ss_hot": 4.1, "tt": 3.6}, "ss_hot"),
-    ({"tt": 3.6, "ss_hot": 4.1}, "ss_hot"),
-])
-def test_worst_of_a_maximum(values, expected):
-    assert worst(values, Requirement("noise_5m", "noise.in_5meg", None, 5, "pA/√Hz")) == expected
-
-
-@pytest.mark.parametrize("values, expected", [
-    ({"tt": 30e-6, "ff_hot_high": 61e-6}, "ff_hot_high"),
-    ({"ff_hot_high": 61e-6, "tt": 30e-6}, "ff_hot_high"),
-])
-def test_largest_current(values, expected):
-    assert largest(values) == expected
-
-
-def test_nothing_to_choose():
-    with pytest.raises(ModelError, match="no value"):
-        largest({})
-    with pytest.raises(ModelError, match="no value to judge for idd"):
-        worst({}, Requirement("idd", "supply.idd", None, 100, "µA"))
 
 
 # the sizing record

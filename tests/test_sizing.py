@@ -4,10 +4,13 @@ import pytest
 
 from mazlay import ngspice
 from mazlay.blocks import RgcTia
-from mazlay.sizing.compare import _term, check_operating_point, compare, simulated_terms
-from mazlay.sizing.rgc import (
-    NODESET, RECORD, ModelError, RgcSizing, locked_corners, nodeset_file, operating_point, requirements, search, table_source,
-)
+from mazlay.comparison import _term, check_operating_point, compare, simulated_terms
+from mazlay.sizing.numeric import ModelError
+from mazlay.sizing.rgc.bias import PREDICTED, operating_point
+from mazlay.sizing.rgc.record import RECORD, RgcSizing
+from mazlay.sizing.rgc.report import NODESET, REPORT, nodeset_file, report, report_file
+from mazlay.sizing.rgc.search import search, table_source
+from mazlay.sizing.specification import locked_corners, requirements
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "gmid"
@@ -37,11 +40,18 @@ def comparison(tables, corners, record, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def found(tables, corners):
-    return search(tables, corners, requirements(LIMITS))
+    return search(tables, corners, requirements(LIMITS, PREDICTED))
 
 
 def test_committed_record_is_the_sizing(found):
     assert found.best.sizing.to_toml() == (ROOT / RECORD).read_text()
+
+
+def test_committed_report_is_the_sizing(found, tables, corners):
+    text = report(found, tables, corners, requirements(LIMITS, PREDICTED))
+    committed = (ROOT / REPORT).read_text()
+    assert committed.splitlines()[0] == "# written by python -m mazlay size --write from the gm/ID tables"
+    assert report_file(text) == committed
 
 
 def test_committed_nodeset_is_the_sizing(found):
@@ -60,7 +70,7 @@ def test_nodeset_holds_the_typical_operating_point(found):
 
 def test_missing_tables(tmp_path, corners):
     with pytest.raises(ValueError, match="make gmid"):
-        search(table_source(tmp_path), corners, requirements(LIMITS))
+        search(table_source(tmp_path), corners, requirements(LIMITS, PREDICTED))
 
 
 def test_no_bias_without_room(tables, corners, record):

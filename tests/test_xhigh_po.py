@@ -1,11 +1,11 @@
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from mazlay import ngspice
+from mazlay.ngspice import SimulationError
 from mazlay.primitives.resistor import LENGTH_MAX, LENGTH_MIN
 from mazlay.sky130 import KitError, kit_root
 from mazlay.sky130.xhigh_po import (
@@ -100,21 +100,6 @@ def numbers(expression: str, form: str) -> tuple[float, ...]:
 def nominal(expression: str) -> float:
     """A corner parameter {a+corner_factor*b} at corner_factor = 1."""
     return sum(numbers(expression, "{#+corner_factor*#}"))
-
-
-def run_ngspice(deck: str, folder: Path) -> dict[str, float]:
-    """Run a deck in batch mode in its own folder and return every `name = number` that it prints."""
-    program = shutil.which("ngspice")
-    if program is None:
-        pytest.fail("ngspice is not on PATH")
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run([program, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    errors = re.findall(r"(?im)^(?!\w+ = ).*\berror\b.*$", output)
-    if result.returncode != 0 or errors:
-        pytest.fail(f"ngspice failed in {folder}, exit {result.returncode}: {errors[:3] or output[-400:]}")
-    return {name.lower(): float(value) for name, value in re.findall(rf"(?m)^(\w+) = ({NUMBER})\s*$", output)}
 
 
 def figure(values: dict[str, float], name: str) -> float:
@@ -360,8 +345,8 @@ def test_body_fraction_at_a_corner():
 POINTS = {"wide": (1.41, 0.575), "narrow": (0.35, 2.5)}
 
 
-def segment_deck(library: Path) -> str:
-    lines = ["one res_xhigh_po segment at two widths", f'.lib "{library}" tt', ".options seed=1", ".temp 27"]
+def segment_deck(library: Path, title: str = "one res_xhigh_po segment at two widths") -> str:
+    lines = [title, f'.lib "{library}" tt', ".options seed=1", ".temp 27"]
     for name, (width, length) in POINTS.items():
         lines += [f"I{name} 0 {name} 1u", f"X{name} {name} 0 0 sky130_fd_pr__res_xhigh_po_{width_token(width)} L={length}"]
     lines += [".control", "set num_threads=1", "set numdgt=10", "op"]
@@ -371,9 +356,21 @@ def segment_deck(library: Path) -> str:
 
 
 def test_segment_against_ngspice(tmp_path):
-    values = run_ngspice(segment_deck(kit_library()), tmp_path)
+    values = ngspice.run(segment_deck(kit_library()), tmp_path)
     for name, (width, length) in POINTS.items():
         assert figure(values, f"{name}_ohm") == pytest.approx(segment_resistance(width, length), rel=0.005)
+
+
+def test_segment_deck_titled_with_the_word_error(tmp_path):
+    values = ngspice.run(segment_deck(kit_library(), title="error budget of one res_xhigh_po segment"), tmp_path)
+    for name, (width, length) in POINTS.items():
+        assert figure(values, f"{name}_ohm") == pytest.approx(segment_resistance(width, length), rel=0.005)
+
+
+def test_segment_deck_printing_a_missing_vector(tmp_path):
+    deck = segment_deck(kit_library()).replace("\n.endc\n", "\nprint middle_ohm\n.endc\n")
+    with pytest.raises(SimulationError, match="vector middle_ohm is not available"):
+        ngspice.run(deck, tmp_path)
 
 
 @pytest.mark.xfail(
@@ -383,20 +380,9 @@ def test_segment_against_ngspice(tmp_path):
 )
 def test_segment_against_the_legacy_library(tmp_path):
     legacy = kit_root() / "libs.tech" / "ngspice" / "sky130.lib.spice"
-    values = run_ngspice(segment_deck(legacy), tmp_path)
+    values = ngspice.run(segment_deck(legacy), tmp_path)
     for name, (width, length) in POINTS.items():
         assert figure(values, f"{name}_ohm") == pytest.approx(segment_resistance(width, length), rel=0.005)
-
-
-def test_ngspice_run_that_fails(tmp_path):
-    with pytest.raises(pytest.fail.Exception, match="ngspice failed"):
-        run_ngspice("garbled\nXR1 a 0 no_such_cell\n.control\nop\n.endc\n.end\n", tmp_path)
-
-
-def test_ngspice_missing(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(pytest.fail.Exception, match="ngspice is not on PATH"):
-        run_ngspice("title\n.end\n", tmp_path)
 
 
 def test_figure_missing():
@@ -407,25 +393,9 @@ def test_figure_missing():
 
 
 # ngspice at the resistor corners
-CORNER_FILES = {"low": ("low", "res_low__cap_low"), "high": ("high", "res_high__cap_high")}
-SWITCHES = {"MC_MM_SWITCH": 0, "MC_PR_SWITCH": 0, "corner_factor": 1, "process_mc_factor": 1, "mismatch_factor": 1}
-
-
 def corner_deck(corner: str, temperature: float) -> str:
-    """One segment of R1 under the header that signoff writes for a resistor corner, with typical transistors."""
-    parameters_name, rescap = CORNER_FILES[corner]
-    files = ["continuous/parameters_fet_tt.spice", f"continuous/parameters_res_{parameters_name}.spice"]
-    files += [f"continuous/parameters_cap_{parameters_name}.spice"]
-    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += ["corners/tt.spice", "corners/tt/specialized_cells.spice", f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-
-    lines = [f"one res_xhigh_po segment at the {corner} resistor corner, {temperature:g} C"]
-    lines += [f".param {name}={value}" for name, value in SWITCHES.items()]
-    for name in files:
-        path = kit_root() / CARDS / name
-        if not path.is_file():
-            pytest.fail(f"no kit file {path}")
-        lines.append(f".include {path}")
+    """One segment of R1 under the model lines of a resistor corner, with typical transistors."""
+    lines = [f"one res_xhigh_po segment at the {corner} resistor corner, {temperature:g} C", ngspice.model_lines("tt", corner)]
     lines += [".options seed=1", f".temp {temperature:g}"]
     lines += ["I1 0 t0 1u", "X1 t0 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=0.68"]
     lines += [".control", "set num_threads=1", "set numdgt=10", "op", "let segment_ohm = v(t0) / 1u", "print segment_ohm"]
@@ -434,19 +404,12 @@ def corner_deck(corner: str, temperature: float) -> str:
 
 @pytest.mark.parametrize("corner, temperature", [("low", 125.0), ("high", -40.0)])
 def test_corner_segment_against_ngspice(tmp_path, corner, temperature):
-    value = figure(run_ngspice(corner_deck(corner, temperature), tmp_path), "segment_ohm")
+    value = figure(ngspice.run(corner_deck(corner, temperature), tmp_path), "segment_ohm")
     assert value == pytest.approx(segment_resistance(1.41, 0.68, corner=corner, temperature=temperature), rel=0.005)
 
     # the body keeps its value in ngspice, about 18 % off the drifted one here
     drifted = segment_resistance(1.41, 0.68, corner=corner, temperature=temperature, drift=True)
     assert value != pytest.approx(drifted, rel=0.1)
-
-
-def test_corner_deck_of_a_kit_without_the_files(monkeypatch, tmp_path):
-    (tmp_path / "sky130A" / "libs.tech").mkdir(parents=True)
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(pytest.fail.Exception, match="no kit file .*parameters_fet_tt.spice"):
-        corner_deck("low", 125.0)
 
 
 # the inverse

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..sizing.rgc import RECORD, RgcSizing
+from ..sizing.rgc.record import RECORD, RgcSizing
 
 
 @dataclass(frozen=True)

@@ -40,6 +40,9 @@ VDS = steps(0.0, 0.9, 0.045) + steps(1.02, 1.98, 0.12)
 VSB = steps(0.0, 0.9, 0.15)
 OPERATING = ("id", "gm", "gmbs", "gds")
 
+# the process and temperature pairs of the TIA's locked corners
+CORNERS = (("tt", 27.0), ("ss", -40.0), ("ss", 125.0), ("ff", 125.0), ("ff", -40.0))
+
 
 class TableError(ValueError):
     pass
@@ -512,8 +515,8 @@ def corner(text: str) -> tuple[str, float]:
 
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
-    parser.add_argument("--corners", nargs="+", type=corner, metavar="PROCESS:TEMPERATURE", help="corners to sweep, such as tt:27 ss:-40")
-    parser.add_argument("--process", help="the process corner of a single table, tt when not given")
+    parser.add_argument("--corners", nargs="+", type=corner, metavar="PROCESS:TEMPERATURE", help="corners to sweep, such as tt:27 ss:-40, instead of the locked corners' five")
+    parser.add_argument("--process", help="the process corner of a single table, tt when only --temperature is given")
     parser.add_argument("--temperature", type=float, help="its temperature in C, 27 when not given")
     parser.add_argument("--device", action="append", choices=DEVICES, help="a device instead of both")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time, one a length")
@@ -577,7 +580,12 @@ def command(arguments) -> int:
             return 0
         if arguments.corners and (arguments.process or arguments.temperature is not None):
             raise ValueError("give either --corners or --process and --temperature")
-        corners = arguments.corners or [(arguments.process or "tt", 27.0 if arguments.temperature is None else arguments.temperature)]
+        if arguments.corners:
+            corners = arguments.corners
+        elif arguments.process or arguments.temperature is not None:
+            corners = [(arguments.process or "tt", 27.0 if arguments.temperature is None else arguments.temperature)]
+        else:
+            corners = list(CORNERS)
         start = time.perf_counter()
         paths = build(corners, tuple(arguments.device or DEVICES), Path(arguments.output), arguments.jobs)
     except (TableError, ngspice.SimulationError, KitError, ValueError) as error:

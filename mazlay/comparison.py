@@ -2,15 +2,18 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..blocks import RgcTia
-from ..operating import RESOLUTION, OperatingPointError, read_excess
-from ..sky130.xhigh_po import body_fraction
-from .rgc import (
-    GAIN_FREQUENCY, LOAD_CAPACITANCE, NOISE_FREQUENCY, SOURCE_CAPACITANCE, Corner, ModelError, RgcSizing,
-    ThesisModel, operating_point, small_signal_figures,
+from .blocks import RgcTia
+from .operating import RESOLUTION, OperatingPointError, read_excess
+from .sizing.numeric import ModelError
+from .sizing.rgc.bias import operating_point
+from .sizing.rgc.models import (
+    GAIN_FREQUENCY, LOAD_CAPACITANCE, NOISE_FREQUENCY, SOURCE_CAPACITANCE, ThesisModel, small_signal_figures,
 )
+from .sizing.rgc.record import RgcSizing
+from .sizing.specification import Corner
+from .sky130.xhigh_po import body_fraction
 
-PAIR = Path(__file__).resolve().parents[2] / "benches" / "common" / "noise_pair.sp"
+PAIR = Path(__file__).resolve().parents[1] / "benches" / "common" / "noise_pair.sp"
 INSTANCE = "msky130_fd_pr__nfet_01v8"
 TERMS = ("R1", "M1", "M2", "R2", "M3", "M4")
 

@@ -51,7 +51,7 @@ make gmid
 | `make check-layout` | builds the views and checks rings, dummies and centroids on every built cell |
 | `make views` | writes the views of every cell that the configurations list to `build/` |
 | `make gmid` | sweeps the gm/ID tables of both devices at the locked corners' processes and temperatures into `build/gmid` |
-| `make size` | sizes the TIA from the tables, prints its predicted rows at every locked corner, writes `views/rgc_tia.sizing.toml` and the benches' starting point `views/rgc_tia.nodeset.spice`, and compares both models with ngspice |
+| `make size` | sizes the TIA from the tables, prints its predicted rows at every locked corner, writes `views/rgc_tia.sizing.toml`, the benches' starting point `views/rgc_tia.nodeset.spice` and a copy of the report `views/rgc_tia.sizing.txt`, and compares both models with ngspice |
 | `make bench` | prints the build time of each cell and of the whole grid, and the time of 10,000 table lookups against one ngspice operating point |
 | `make clean` | removes `build/` |
 
