@@ -74,7 +74,9 @@ def layer(module: str) -> int | None:
 
 
 def layered_files() -> list[Path]:
-    return sorted([*(PACKAGE / "sizing").rglob("*.py"), *(PACKAGE / "blocks").rglob("*.py")])
+    """Every file of the sizing and the blocks but the empty package markers."""
+    files = [*(PACKAGE / "sizing").rglob("*.py"), *(PACKAGE / "blocks").rglob("*.py")]
+    return sorted(path for path in files if path.name != "__init__.py" or path.read_text().strip())
 
 
 def violations(path: Path) -> list[str]:
@@ -91,16 +93,11 @@ def violations(path: Path) -> list[str]:
 
 
 def test_every_layered_module_has_its_place():
-    names = [module_name(path) for path in layered_files()]
-    names = [name for name in names if name not in ("mazlay.sizing", "mazlay.sizing.rgc")]
-    assert sorted(set(names) - set(ORDER)) == []
+    assert sorted({module_name(path) for path in layered_files()} - set(ORDER)) == []
 
 
 @pytest.mark.parametrize("path", layered_files(), ids=lambda path: str(path.relative_to(PACKAGE)))
 def test_imports_run_one_way(path):
-    if module_name(path) in ("mazlay.sizing", "mazlay.sizing.rgc"):
-        assert path.read_text() == ""
-        return
     assert violations(path) == []
 
 
@@ -151,6 +148,12 @@ def test_import_from_below_passes(package):
 def test_import_inside_a_function_is_caught(package):
     path = write(package, "sizing/rgc/report.py", "def command():\n    from .search import search\n    return search\n")
     assert nested_imports(path) == [2]
+
+
+def test_package_marker_with_code_needs_a_place(package):
+    write(package, "sizing/__init__.py", "")
+    write(package, "sizing/rgc/__init__.py", "from .search import search\n")
+    assert [module_name(path) for path in layered_files()] == ["mazlay.sizing.rgc"]
 
 
 def test_garbled_module_fails(package):
