@@ -24,18 +24,22 @@ Bench                              Starting point
 ``benches/primitives/mirror.sp``   REF at 0.75 V, about the diode's VGS at
 ``benches/primitives/source.sp``   10 µA
 ``benches/primitives/resistor.sp`` T0 at the predicted drop across the string
-``benches/tia/supply.sp``          the TIA's nets from
+``benches/tia/*.sp``               the TIA's nets and the junctions of R1
+                                   and R2 from
                                    ``views/rgc_tia.nodeset.spice``
 =================================  ===========================================
 
 ``python -m mazlay size --write`` writes ``views/rgc_tia.nodeset.spice``
 beside the sizing record, from the operating point that the sizing model
 predicts at the typical corner. IN and IBIAS are set at their voltage above
-VSS. M1's gate and OUT are set at their drop below ``vdd``, so one file
-serves every supply. A TIA bench names its nets after the TIA's ports and
-its instance ``XDUT``, as the file expects. ngspice ignores a nodeset on a
-net that it does not find, with a warning only, so the sanity figure below
-is what guards the result.
+VSS. M1's gate, OUT and the junctions of both strings are set at their drop
+below ``vdd``, so one file serves every supply. Each string's drop is spread
+evenly over its junctions. Without the junctions, the ac bench at the fast
+process with low passives, −40 °C and 1.62 V settled with R2's junctions
+near 47 V. A TIA bench names its nets after the TIA's ports and its instance
+``XDUT``, as the file expects. ngspice stops with a syntax error at a
+nodeset on a net that it does not find, so a bench run on a stand-in that
+lacks these nets leaves the file out.
 
 Sanity figure
 -------------
@@ -55,14 +59,22 @@ corner, and a twin over 20 mismatch samples where the bench has mismatch
 rows. A false solution lies volts or 10¹⁵ V outside the rails, so it fails
 that row and never becomes a figure.
 
-==========================  =============  ==============================
-Row                         Configuration  Mismatch twin
-==========================  =============  ==============================
-mirror_operating_point      primitives     ``..._mismatch``, 20 samples
-source_operating_point      primitives     ``..._mismatch``, 20 samples
-resistor_operating_point    primitives     none
-supply_operating_point      tia            ``..._mismatch``, 20 samples
-==========================  =============  ==============================
+==============================  =============  ==============================
+Row                             Configuration  Mismatch twin
+==============================  =============  ==============================
+mirror_operating_point          primitives     ``..._mismatch``, 20 samples
+source_operating_point          primitives     ``..._mismatch``, 20 samples
+resistor_operating_point        primitives     none
+ac_operating_point              tia            ``..._mismatch``, 20 samples
+noise_operating_point           tia            ``..._mismatch``, 20 samples
+supply_operating_point          tia            ``..._mismatch``, 20 samples
+tran_operating_point            tia            none
+psrr_operating_point            tia            none
+==============================  =============  ==============================
+
+Two more rows of the TIA hold a bench's operating point at a crossing of
+the specification's ranges where a false solution was once found. They are
+described with the TIA's crossings in its datasheet.
 
 The comparison of ``python -m mazlay size --compare`` starts from the same
 predicted operating point. It refuses a run in which a node lies more than
@@ -101,3 +113,34 @@ gm/ID sweep and the comparison of the sizing models, do not load that file.
 The steered supply current of the schematic without junctions at
 ``ss_hot`` and 1.98 V read 71.5593 µA with it and 71.5364 µA without, a
 difference of 0.03 %.
+
+Mismatch spread
+---------------
+
+A row with ``samples = 20`` holds every mismatch sample at the typical
+corner to its limit. ``make mc`` runs the same benches with more samples,
+on the schematic and outside CI, to show how far each figure spreads. For
+each configuration that has a bench list ``MC_BENCHES_NAME`` in the
+Makefile, it runs ``signoff sim`` on those benches with ``N`` samples, 200
+unless given, into ``build/mc/NAME``, and then ``python3 -m mazlay.spread``
+on the run's ``spec/values.csv``. The rows at the corners run as well, and
+the spread leaves them out. The seeds are fixed, so a second run with the
+same ``N`` prints the same table.
+
+The command prints one line for each sampled row and place.
+
+=====================  ==================================================
+Column                 Content
+=====================  ==================================================
+Row, Where, Unit       the row, its corner and conditions, and its unit
+Samples                the number of samples
+Mean, Sigma            the mean and the standard deviation (n − 1)
+Least, Greatest        the smallest and the largest sample
+Mean − 3σ, Mean + 3σ   the mean less and plus three deviations
+=====================  ==================================================
+
+The command fails on a missing file, on a header other than that of
+signoff's ``values.csv``, on a line that does not parse, on a value that is
+not a finite number and on a row whose samples disagree on the unit. A
+sample that holds two values, a row with a single sample and a file without
+sampled rows fail it too.

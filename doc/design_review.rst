@@ -35,12 +35,16 @@ Findings
        alternative. See the plan, section Budgets.
      - The ``idd`` and ``idd_mismatch`` rows at all six corners. The sizing
        report prints the predicted supply current at 1.98 V for each corner.
-     - Partly done. ``python -m mazlay size`` sets M2's current at the corner
-       where it is largest, which is ``ff_hot_high``, and gives 29.5 µA at the
-       typical corner. It predicts the supply current at 1.98 V at every
-       corner, 77.4 µA at ``ff_hot_high`` as simulated and 90.0 µA with the
-       drift of R1 and R2. See the sizing document, section Result. The
-       ``idd`` rows wait for the TIA's supply bench.
+     - Done on the schematic. ``python -m mazlay size`` sets M2's current at
+       the corner where it is largest, which is ``ff_hot_high``, and gives
+       29.5 µA at the typical corner. It predicts the supply current at
+       1.98 V at every corner, 77.4 µA at ``ff_hot_high`` as simulated and
+       90.0 µA with the drift of R1 and R2. In ``signoff run
+       signoff/tia.toml`` of 2026-12-22 the supply bench reads 48.4 µA to
+       77.4 µA over the six corners and at most 61.3 µA over 20 samples, and
+       the drift study reads 82.7 µA at ``ss_hot``. See the TIA's datasheet,
+       sections Results and Drift study. The rows stay pending until the
+       layout is signed off.
    * - 2
      - ngspice gives the body of ``res_xhigh_po`` no thermal noise, because the
        body is a voltage-dependent expression. The noise row would leave out
@@ -53,13 +57,17 @@ Findings
        plan, section Budgets.
      - A unit test that holds a lone string with its pair to 4kT/R within
        5 %, and the ``noise_5m`` rows.
-     - Partly done. The pair is in ``benches/common/noise_pair.sp``, and
-       ``tests/test_noise_pair.py`` holds R1's string with its pair to
-       4kT/R to within 10⁻⁶. The heads of the card that signoff simulates
-       are plain resistors with their own noise, 12.9 % of the power at R1's
-       point, so the pair's resistor is the string's value divided by the
-       body's share, not the string's value. The TIA's noise bench and its
-       rows are pending.
+     - Done on the schematic. The pair is in
+       ``benches/common/noise_pair.sp``, and ``tests/test_noise_pair.py``
+       holds R1's string with its pair to 4kT/R within 5 %, and fails a case
+       just outside 5 % and a missing string value. The heads of the card
+       that signoff simulates are plain resistors with their own noise,
+       12.9 % of the power at R1's point, so the pair's resistor is the
+       string's value divided by the body's share. The noise bench puts a
+       pair across R1 and R2, each from the value of a copy of its string
+       measured in the same run, and reads 3.28 to 4.42 pA/√Hz over the six
+       corners in ``signoff run signoff/tia.toml`` of 2026-12-22. See the
+       TIA's datasheet, section Benches.
    * - 3
      - The thesis's noise sum, equations A.32 to A.38, gives 8.45 pA/√Hz
        where ngspice gives 3.35 pA/√Hz for the same sizing. A.36 and A.37
@@ -106,11 +114,14 @@ Findings
        study bench applies the drift at ``ss_cold`` and ``ss_hot``, records the
        result and lists any miss. See the plan, section Budgets.
      - The drift study run and its listed result.
-     - Partly done. The sizing report gives R1's window as simulated, 8.50 kΩ
-       to 12.84 kΩ, and with the card's drift, 10.38 kΩ to 11.14 kΩ, and
-       R1 is 10.46 kΩ. The input pole at ``ss_cold`` is 18.0 MHz, short of the
-       30 MHz target, which stays in ``signoff/pending``. The drift study
-       bench is pending.
+     - Done, with the design target open. The sizing report gives R1's
+       window as simulated, 8.50 kΩ to 12.84 kΩ, and with the card's drift,
+       10.38 kΩ to 11.14 kΩ, and R1 is 10.46 kΩ. ``make drift`` of
+       2026-12-22 ran the schematic with R1 and R2 drifting as the card
+       says: ``zt_10k`` is 77.06 dBΩ at ``ss_hot`` and ``bw_3db`` 5.51 MHz at
+       ``ss_cold``, so every row holds and none is listed. The input pole at
+       ``ss_cold`` is 18.0 MHz, short of the 30 MHz target, which stays in
+       ``signoff/pending``. See the TIA's datasheet, section Drift study.
    * - 6
      - The layout checks rejected legal cells. Both branches of a 1 : 1
        mirror in one row cannot share a centroid, because odd counts sum to a
@@ -201,7 +212,10 @@ Findings
        The row stays, is measured and printed, and the datasheet states the
        reason. See the plan, section Budgets.
      - The ``psrr_100k`` stretch row.
-     - Pending.
+     - Done on the schematic. The psrr bench reads 0.003 dB to 0.008 dB over
+       the six corners in ``signoff run signoff/tia.toml`` of 2026-12-22.
+       The TIA's datasheet gives the reason, and ``signoff/pending`` lists
+       the stretch row with its figure.
    * - R2-1
      - The OTA can latch at power-up in unity feedback. With an NMOS input
        pair, PMOS loads and PMOS second stages, outputs at 0 V hold the
@@ -232,10 +246,14 @@ Findings
        and without the nodeset. The rows ``*_operating_point`` of the
        primitives and the TIA.
      - Done for the benches that exist. The mirror, source, resistor and
-       TIA supply benches are steered and their rows hold at every corner
+       all five TIA benches are steered and their rows hold at every corner
        and sample. Since the schematic carries junctions, the unsteered
        false solution appears at 1.62 V and no longer at 1.98 V, and the
-       1.98 V case stays in the tests as an expected failure.
+       1.98 V case stays in the tests as an expected failure. The TIA's
+       crossings found two more false solutions, mended by nodesets on the
+       strings' junctions and by copies of the strings fed with a current,
+       and two rows keep those cases. See the TIA's datasheet, section
+       Crossings.
    * - 13
      - The transistor primitives wrote zero drain and source area and
        perimeter, so no schematic bench saw the junctions. G1, loaded by
@@ -281,15 +299,17 @@ Cases that held
 ---------------
 
 The design review also worked the cases below, and each of them held. The
-project has not run them again, because the TIA is not built yet.
+TIA's benches on the schematic have run the slew and peaking cases again,
+and the others wait for the TIA's layout and faults.
 
 * Cutting the load resistor to six of its ten segments gives 76.0 dBΩ, which
   fails ``zt_10k``.
 * Widening the input current source eightfold gives 13.7 to 17 pA/√Hz, which
   fails ``noise_5m``.
 * Cutting the MIM unit spacing to 0.84 µm breaks rule capm.2a.
-* A step that cuts M1 off still slews at 1.12 V/µs.
+* A step that cuts M1 off still slews at 1.12 V/µs. The transient bench
+  reads 1.14 V/µs at the typical corner, and 0.80 V/µs at ``ss_hot``.
 * Equation A.28 of the thesis matches ngspice to within 0.02 dB.
 * The TIA has no state with zero current, and it showed no peaking at any
-  corner.
+  corner. The ac bench reads no peaking at any corner or crossing.
 * The area of the TIA comes to about 1000 µm².

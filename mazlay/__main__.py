@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from . import ngspice
-from .blocks import BLOCKS
+from .blocks import BLOCKS, RgcTia
 from .cells import configured_blocks, configured_cells, from_name
 from .comparison import compare, table
 from .layoutcheck import LayoutCheckError, check_cell, load_table
@@ -95,6 +95,25 @@ def check(arguments) -> int:
     return 1 if failed else 0
 
 
+def drift(arguments) -> int:
+    try:
+        tia = RgcTia.from_record(arguments.record)
+        corners = {corner.name: corner for corner in locked_corners(arguments.limits)}
+        unknown = [name for name in arguments.corner if name not in corners]
+        if unknown:
+            raise ValueError(f"{arguments.limits} has no corner {', '.join(unknown)}")
+        folder = Path(arguments.output)
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in arguments.corner:
+            path = folder / f"{tia.name}.drift_{name}.spice"
+            path.write_text(tia.drifted(corners[name].resistor))
+            print(f"{tia.name} with the card's drift at {name}'s {corners[name].resistor} resistors written to {path}")
+    except (ValueError, OSError) as error:
+        print(f"python -m mazlay drift: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def size(arguments) -> int:
     try:
         tables = table_source(Path(arguments.tables))
@@ -147,6 +166,12 @@ def main(argv=None) -> int:
     command.add_argument("--compare", action="store_true", help="run ngspice .ac and .noise on the sizing at the typical corner against both models")
     command.add_argument("--output", default=str(Path("build") / "sizing"), help="folder for the comparison's run")
     command.set_defaults(run=size)
+    command = commands.add_parser("drift", help="write the TIA's schematic with R1 and R2 drifting as the kit's card says, for the drift study")
+    command.add_argument("corner", nargs="+", help="corners of the specification, whose resistor corner each netlist takes")
+    command.add_argument("--limits", default=str(LIMITS), help="the specification that names the corners")
+    command.add_argument("--record", default=str(RECORD), help="the sizing record")
+    command.add_argument("--output", default=str(Path("build") / "drift"), help="folder for the netlists")
+    command.set_defaults(run=drift)
     command = commands.add_parser("gmid", help="sweep the gm/ID tables, or time their lookups against ngspice")
     gmid_tables.add_arguments(command)
     command.set_defaults(run=gmid_tables.command)

@@ -156,7 +156,7 @@ def compare(sizing: RgcSizing, corner: Corner, tables, folder: Path, library: st
     folder.mkdir(parents=True, exist_ok=True)
     schematic = RgcTia(sizing).write_schematic(folder).resolve()
     point = operating_point(sizing, corner, tables)
-    values = run(deck(sizing, corner, schematic, library, point.nodeset()), folder)
+    values = run(deck(sizing, corner, schematic, library, point.nodeset(sizing.r1.segments, sizing.r2.segments)), folder)
     for name in ("r1_ohm", "pair1_ohm", "r2_ohm", "pair2_ohm", "supply_ua", "branches_ua"):
         if name not in values:
             raise ModelError(f"ngspice printed no {name}")

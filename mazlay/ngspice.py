@@ -34,11 +34,13 @@ def program() -> str:
     return found
 
 
-def run_lines(deck: str, folder: Path) -> list[tuple[str, float | complex]]:
+def run_lines(deck: str, folder: Path, printing: bool = True) -> list[tuple[str, float | complex]]:
     """Every `name = number` line that the deck prints, in order, names in lower case.
 
     A complex vector prints as `name = real,imaginary` and gives a complex
     value. The deck goes to folder/run.sp and the output to folder/run.log.
+    A deck that prints nothing fails, unless `printing` is false for one
+    that only writes files.
     """
     command = program()
     folder = Path(folder)
@@ -65,14 +67,14 @@ def run_lines(deck: str, folder: Path) -> list[tuple[str, float | complex]]:
         raise SimulationError(f"ngspice exited with status {result.returncode} in {folder}: {reason}")
     if errors:
         raise SimulationError(f"ngspice reported an error in {folder}: {'; '.join(errors[:3])}")
-    if not figures:
+    if printing and not figures:
         raise SimulationError(f"ngspice printed no figure in {folder}")
     return figures
 
 
-def run(deck: str, folder: Path) -> dict[str, float | complex]:
+def run(deck: str, folder: Path, printing: bool = True) -> dict[str, float | complex]:
     """Run a deck in batch mode in its own folder and return every `name = number` that it prints; a name printed twice keeps its last value."""
-    return dict(run_lines(deck, folder))
+    return dict(run_lines(deck, folder, printing))
 
 
 def version() -> str:

@@ -53,6 +53,16 @@ def read_excess(path: Path, low: float, high: float) -> float:
     return rail_excess(node_voltages(path.read_text(), str(path)), low, high)
 
 
+def run_file(given: str | None, name: str) -> Path:
+    """The file named on the command line, or else the file `name` in the folder of signoff's run."""
+    if given is not None:
+        return Path(given)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise OperatingPointError("no file is given and SIGNOFF_DIR is not set")
+    return Path(folder) / name
+
+
 def main(arguments: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python3 -m mazlay.operating",
@@ -70,13 +80,7 @@ def main(arguments: list[str] | None = None) -> int:
                 vdd = float(text)
             except ValueError:
                 raise OperatingPointError(f"no upper rail: --vdd is not given and SIGNOFF_VDD is {text!r}") from None
-        path = options.file
-        if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise OperatingPointError("no file is given and SIGNOFF_DIR is not set")
-            path = Path(folder) / FILE
-        excess = read_excess(path, 0.0, vdd)
+        excess = read_excess(run_file(options.file, FILE), 0.0, vdd)
     except OperatingPointError as error:
         print(f"python3 -m mazlay.operating: error: {error}", file=sys.stderr)
         return 1

@@ -47,6 +47,18 @@ def test_runner_no_figure(tmp_path):
         ngspice.run(deck, tmp_path)
 
 
+def test_runner_takes_a_deck_that_only_writes_a_file(tmp_path):
+    deck = "writes a file\nV1 a 0 1\nR1 a 0 2\n.control\nset num_threads=1\nop\nprint all > op.txt\n.endc\n.end\n"
+    assert ngspice.run(deck, tmp_path, printing=False) == {}
+    assert (tmp_path / "op.txt").read_text().splitlines()[0] == "a = 1.000000e+00"
+
+
+def test_runner_still_fails_an_error_of_a_deck_that_prints_nothing(tmp_path):
+    deck = "prints nothing\nV1 a 0 1\nR1 a 0 2\n.control\nset num_threads=1\nop\nprnt v(a)\n.endc\n.end\n"
+    with pytest.raises(SimulationError, match="prnt: no such command"):
+        ngspice.run(deck, tmp_path, printing=False)
+
+
 def test_runner_exit_status(tmp_path):
     deck = "garbled\nX1 a 0 no_such_cell\n.control\nset num_threads=1\nop\nprint v(a)\n.endc\n.end\n"
     with pytest.raises(SimulationError, match="ngspice exited with status 1 in"):

@@ -1,4 +1,3 @@
-import math
 from pathlib import Path
 
 import pytest
@@ -6,13 +5,13 @@ import pytest
 from mazlay import ngspice
 from mazlay.primitives import ResistorString
 from mazlay.sky130.xhigh_po import body_fraction, string_resistance
+from mazlay.thermal import current_density, restored
 from test_xhigh_po import figure, kit_library
 
 ROOT = Path(__file__).parents[1]
 PAIR = ROOT / "benches" / "common" / "noise_pair.sp"
 
-BOLTZMANN = 1.380649e-23
-KELVIN = 300.15
+CELSIUS = 27
 
 R1 = ResistorString(1.41, 0.68, 10)
 FRACTION = body_fraction(R1.width, R1.length)
@@ -69,8 +68,7 @@ def figures(tmp_path_factory) -> dict[str, float]:
 
 
 def hand_noise(resistance: float) -> float:
-    """Thermal noise current density of a resistor at 27 C, in A per root hertz."""
-    return math.sqrt(4 * BOLTZMANN * KELVIN / resistance)
+    return current_density(resistance, CELSIUS)
 
 
 def test_string_is_the_r1_cell(figures):
@@ -83,7 +81,26 @@ def test_pair_takes_the_measured_value(figures):
 
 
 def test_string_with_its_pair(figures):
-    assert figure(figures, "paired_noise") == pytest.approx(hand_noise(figure(figures, "string_ohm")), rel=0.05)
+    assert restored(figure(figures, "paired_noise"), figure(figures, "string_ohm"), CELSIUS)
+
+
+@pytest.mark.parametrize("factor", [1.051, 0.949])
+def test_pair_just_outside_five_percent_fails(figures, factor):
+    resistance = figure(figures, "string_ohm")
+    assert restored(hand_noise(resistance) * 1.049, resistance, CELSIUS)
+    assert not restored(hand_noise(resistance) * factor, resistance, CELSIUS)
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), 0.0, -10530.0, "10530"])
+def test_missing_string_value_fails(figures, value):
+    with pytest.raises(ValueError, match="resistance"):
+        restored(figure(figures, "paired_noise"), value, CELSIUS)
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), float("inf"), 0.0])
+def test_missing_noise_fails(value):
+    with pytest.raises(ValueError, match="noise density"):
+        restored(value, 10530.0, CELSIUS)
 
 
 def test_bare_string_lacks_most_of_the_noise_power(figures):
@@ -106,5 +123,10 @@ def test_pair_alone_carries_no_current(figures):
     assert abs(figure(figures, "pair_current")) < 1e-9 / figure(figures, "pair_ohm")
 
 
+# 4 * 1.380649e-23 * 300.15 / 10530.42 = 1.57412e-24 A^2/Hz
 def test_hand_value():
     assert hand_noise(10530.42) == pytest.approx(1.25464e-12, rel=1e-5)
+
+
+def test_celsius_is_not_taken_for_kelvin():
+    assert current_density(10e3, 127) / current_density(10e3, 27) == pytest.approx((400.15 / 300.15) ** 0.5, rel=1e-9)

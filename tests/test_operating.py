@@ -2,19 +2,16 @@ from pathlib import Path
 
 import pytest
 
-from mazlay import ngspice
 from mazlay.blocks import RgcTia
 from mazlay.operating import OperatingPointError, main, node_voltages, rail_excess, read_excess
 from mazlay.sizing.rgc.bias import operating_point
 from mazlay.sizing.rgc.record import RECORD
-from mazlay.sizing.rgc.report import NODESET
 from mazlay.sizing.rgc.search import table_source
 from mazlay.sizing.specification import locked_corners
-from mazlay.sky130 import kit_root
+from benches import run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 SUPPLY_BENCH = ROOT / "benches" / "tia" / "supply.sp"
-STEERING = f".include {NODESET}"
 
 
 # reading the print of an operating point
@@ -106,26 +103,10 @@ def slow_hot():
     return next(corner for corner in locked_corners(ROOT / "signoff" / "tia.limits.toml") if corner.name == "ss_hot")
 
 
-def supply_deck(corner, vdd: float, schematic: Path, steered: bool) -> str:
-    """The supply bench under a header like the one signoff writes, with or without its nodeset."""
-    title, body = SUPPLY_BENCH.read_text().split("\n", 1)
-    assert STEERING in body
-    body = body.replace(STEERING, f'.include "{ROOT / NODESET}"' if steered else "")
-    header = [
-        ngspice.model_lines(corner.process, corner.resistor),
-        ".options seed=1",
-        f".temp {corner.temperature:g}",
-        f".param vdd={vdd}",
-        f'.include "{schematic}"',
-    ]
-    return "\n".join([title, *header, body])
-
-
 def run_supply_bench(folder: Path, corner, vdd: float, steered: bool) -> tuple[float, float]:
-    # signoff runs ngspice under the kit's start-up file, whose HSPICE mode the false solution needs
-    (folder / ".spiceinit").write_text((kit_root() / "libs.tech" / "combined" / "spinit").read_text())
     schematic = RgcTia.from_record(ROOT / RECORD).write_schematic(folder)
-    idd = ngspice.run(supply_deck(corner, vdd, schematic, steered), folder)["idd"]
+    options = dict(process=corner.process, passives=corner.resistor, temperature=corner.temperature, vdd=vdd, steered=steered)
+    idd = run_bench(folder, SUPPLY_BENCH, f'.include "{schematic}"', **options)["idd"]
     return idd, read_excess(folder / "op.txt", 0.0, vdd)
 
 

@@ -68,6 +68,16 @@ def test_nodeset_holds_the_typical_operating_point(found):
     assert f"v(out)={{vdd-{point.vdd - point.v_out:.3f}}}\n" in lines
 
 
+def test_nodeset_spreads_each_string_s_drop_over_its_junctions(found):
+    point = next(prediction.point for prediction in found.best.predictions if prediction.corner.name == "tt")
+    lines = nodeset_file(found.best).splitlines()
+    r1 = next(line for line in lines if "xdut.xr1.t1" in line)
+    assert r1.count("v(xdut.xr1.t") == found.best.sizing.r1.segments - 1
+    assert f"v(xdut.xr1.t9)={{vdd-{(point.vdd - point.v_out) * 0.9:.4f}}}" in r1
+    r2 = next(line for line in lines if "xdut.xr2.t1" in line).split()
+    assert r2 == [".nodeset", f"v(xdut.xr2.t1)={{vdd-{(point.vdd - point.v_gate) / 3:.4f}}}", f"v(xdut.xr2.t2)={{vdd-{(point.vdd - point.v_gate) * 2 / 3:.4f}}}"]
+
+
 def test_missing_tables(tmp_path, corners):
     with pytest.raises(ValueError, match="make gmid"):
         search(table_source(tmp_path), corners, requirements(LIMITS, PREDICTED))

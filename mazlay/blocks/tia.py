@@ -2,6 +2,16 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..sizing.rgc.record import RECORD, RgcSizing
+from ..sky130.xhigh_po import (
+    BODY_NOMINAL_TEMPERATURE,
+    HEAD_NOMINAL_TEMPERATURE,
+    HEAD_TEMPERATURE_COEFFICIENTS,
+    body_fraction,
+    body_resistance,
+    body_temperature_coefficients,
+    check_corner,
+    head_resistance,
+)
 
 
 @dataclass(frozen=True)
@@ -46,8 +56,65 @@ class RgcTia:
             text += "\n" + part.subckt()
         return text + "\n" + self.subckt()
 
+    def strings(self) -> str:
+        """R1 and R2 again under names of their own, for the noise bench to measure.
+
+        Each comes with the body's part of its value and the current that it
+        carries at the typical corner.
+        """
+        text = "* written by python -m mazlay build from the sizing record\n"
+        for label, string, current in (
+            ("r1", self.sizing.r1, self.sizing.bias_current),
+            ("r2", self.sizing.r2, self.sizing.m2_current),
+        ):
+            fraction = body_fraction(string.width, string.length)
+            text += f"\n.param {label}_fraction={fraction:.4f} {label}_current={current:.4g}\n"
+            text += string.subckt().replace(f".subckt {string.name} ", f".subckt {self.name}_{label} ")
+        return text
+
+    def drifted(self, corner: str) -> str:
+        """The schematic with R1 and R2 as plain resistors that drift with temperature as the kit's card says.
+
+        ngspice keeps the res_xhigh_po body at its tnom value at every
+        temperature. Here each segment becomes its body and its two heads in
+        series, each at its value at tnom at the resistor corner `corner`,
+        with the card's coefficients, so that ngspice applies the drift. The
+        strings keep their instance and junction names, which the benches'
+        nodesets steer.
+        """
+        check_corner("RgcTia.drifted", corner)
+        first, second = body_temperature_coefficients(corner)
+        head_first, head_second = HEAD_TEMPERATURE_COEFFICIENTS
+        lines = [
+            f"* {self.name} with the card's drift of R1 and R2 at the {corner} resistor corner,",
+            "* written by python -m mazlay drift for the drift study and never signed off",
+            "",
+            f".model {self.name}_body r tc1={first:.6g} tc2={second:.6g} tnom={BODY_NOMINAL_TEMPERATURE:g}",
+            f".model {self.name}_head r tc1={head_first:.6g} tc2={head_second:.6g} tnom={HEAD_NOMINAL_TEMPERATURE:g}",
+        ]
+        strings = (self.sizing.r1, self.sizing.r2)
+        elements = self.elements()
+        for part in self.parts:
+            if part not in strings:
+                lines += ["", part.subckt().rstrip("\n")]
+                continue
+            name = f"{part.name}_drift"
+            body = body_resistance(part.width, part.length, corner=corner, temperature=BODY_NOMINAL_TEMPERATURE)
+            heads = 2 * head_resistance(part.width, corner=corner, temperature=HEAD_NOMINAL_TEMPERATURE)
+            lines += ["", f".subckt {name} {' '.join(part.ports)}"]
+            for index in range(1, part.segments + 1):
+                lines += [
+                    f"RBODY{index} T{index - 1} H{index} {self.name}_body r={body:.6g}",
+                    f"RHEADS{index} H{index} T{index} {self.name}_head r={heads:.6g}",
+                ]
+            lines.append(".ends")
+            elements = [line.replace(f" {part.name}", f" {name}") if line.endswith(f" {part.name}") else line for line in elements]
+        lines += ["", f".subckt {self.name} {' '.join(self.ports)}", *elements, ".ends"]
+        return "\n".join(lines) + "\n"
+
     def write_schematic(self, folder) -> Path:
         path = Path(folder) / "spice" / f"{self.name}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(self.schematic())
+        path.with_suffix(".strings.spice").write_text(self.strings())
         return path

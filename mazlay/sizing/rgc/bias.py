@@ -37,17 +37,24 @@ class OperatingPoint:
             SOURCE_CAPACITANCE, LOAD_CAPACITANCE, self.corner.kelvin, NOISE_FREQUENCY,
         )
 
-    def nodeset(self) -> str:
+    def nodeset(self, r1_segments: int, r2_segments: int) -> str:
         """`.nodeset` lines for a bench that names its nets after the TIA's ports and the TIA XDUT.
 
         IN and IBIAS are held at their distance from VSS, and M1's gate and
         OUT at their drop below the bench's supply parameter, so that one
-        set steers every corner and supply.
+        set steers every corner and supply. The junctions of R1 and R2 are
+        spread evenly over each string's drop.
         """
-        return (
-            f".nodeset v(in)={self.v_in:.3f} v(ibias)={self.v_bias:.3f}\n"
-            f".nodeset v(xdut.g1)={{vdd-{self.vdd - self.v_gate:.3f}}} v(out)={{vdd-{self.vdd - self.v_out:.3f}}}\n"
-        )
+        lines = [
+            f".nodeset v(in)={self.v_in:.3f} v(ibias)={self.v_bias:.3f}",
+            f".nodeset v(xdut.g1)={{vdd-{self.vdd - self.v_gate:.3f}}} v(out)={{vdd-{self.vdd - self.v_out:.3f}}}",
+        ]
+        for label, segments, low in (("xr1", r1_segments, self.v_out), ("xr2", r2_segments, self.v_gate)):
+            drop = self.vdd - low
+            junctions = [f"v(xdut.{label}.t{index})={{vdd-{drop * index / segments:.4f}}}" for index in range(1, segments)]
+            if junctions:
+                lines.append(".nodeset " + " ".join(junctions))
+        return "\n".join(lines) + "\n"
 
 
 def _device(table, row, vgs: float, vds: float, vsb: float) -> Device:

@@ -82,7 +82,7 @@ def nodeset_file(chosen: Design) -> str:
     return (
         "* written by python -m mazlay size from the gm/ID tables, the operating point that the\n"
         "* sizing model predicts at the typical corner, for the TIA's benches to start from\n"
-        + typical.point.nodeset()
+        + typical.point.nodeset(chosen.sizing.r1.segments, chosen.sizing.r2.segments)
     )
 
 

@@ -1,0 +1,25 @@
+rgc_tia transimpedance, bandwidth and peaking
+
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+IIN 0 in dc 0 ac 1
+CIN in 0 10p
+COUT out 0 2p
+XDUT vdd 0 in out ibias rgc_tia
+
+.include views/rgc_tia.nodeset.spice
+
+.control
+op
+print all > op.txt
+ac dec 100 10k 1g
+meas ac zt_10k find vdb(out) at=10k
+meas ac zt_peak max vdb(out)
+let threshold = zt_10k - 3
+meas ac bw_hz when vdb(out)=$&threshold fall=1
+let bw_3db = bw_hz / 1e6
+let peaking = zt_peak - zt_10k
+echo "bw_3db = $&bw_3db"
+echo "peaking = $&peaking"
+.endc
+.end

@@ -1,0 +1,164 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+from mazlay.spread import SpreadError, main, read_samples, spread, table
+
+VALUES = Path(__file__).resolve().parent / "cases" / "spread_values.csv"
+LARGEST = sys.float_info.max
+
+
+def variant(folder: Path, old: str, new: str) -> Path:
+    text = VALUES.read_text(encoding="utf-8")
+    assert old in text
+    path = folder / "values.csv"
+    path.write_text(text.replace(old, new), encoding="utf-8")
+    return path
+
+
+# statistics
+def test_hand_mean_and_deviation():
+    found = spread([2.0, 4.0, 4.0, 4.0, 5.0, 5.0, 7.0, 9.0])
+    assert found.count == 8
+    assert found.mean == pytest.approx(5.0)
+    assert found.sigma == pytest.approx(math.sqrt(32 / 7))
+    assert (found.low, found.high) == (pytest.approx(5 - 3 * math.sqrt(32 / 7)), pytest.approx(5 + 3 * math.sqrt(32 / 7)))
+
+
+@pytest.mark.parametrize("values", [[1.0, 3.0, -2.0], [-2.0, 3.0, 1.0], [3.0, -2.0, 1.0]])
+def test_least_and_greatest_in_any_order(values):
+    found = spread(values)
+    assert (found.least, found.greatest) == (-2.0, 3.0)
+
+
+def test_equal_samples_have_no_deviation():
+    found = spread([60.0, 60.0, 60.0])
+    assert (found.mean, found.sigma, found.low, found.high) == (60.0, 0.0, 60.0, 60.0)
+
+
+def test_two_samples_are_enough():
+    found = spread([79.5, 80.5])
+    assert (found.count, found.mean, found.sigma) == (2, 80.0, pytest.approx(math.sqrt(0.5)))
+
+
+@pytest.mark.parametrize("values", [[], [60.0]])
+def test_too_few_samples(values):
+    with pytest.raises(SpreadError, match="a deviation needs 2 or more"):
+        spread(values)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+def test_sample_not_finite(bad):
+    with pytest.raises(SpreadError, match="not a finite number"):
+        spread([1.0, bad, 2.0])
+
+
+def test_largest_float_is_a_sample():
+    found = spread([LARGEST, LARGEST])
+    assert (found.mean, found.sigma, found.greatest) == (LARGEST, 0.0, LARGEST)
+    assert spread([1e300, -1e300]).sigma == pytest.approx(math.sqrt(2) * 1e300)
+
+
+def test_spread_past_the_largest_float():
+    with pytest.raises(SpreadError, match="does not fit a float"):
+        spread([LARGEST, -LARGEST])
+
+
+# reading values.csv
+def test_sampled_rows_by_place():
+    groups = read_samples(VALUES)
+    assert [(group.row, group.where, group.unit, len(group.values)) for group in groups] == [
+        ("idd_mismatch", "tt vdd=1.98", "µA", 4),
+        ("zt_10k_mismatch", "tt", "dBΩ", 2),
+        ("bw_3db_mismatch", "tt vdd=1.62", "MHz", 2),
+        ("bw_3db_mismatch", "tt vdd=1.98", "MHz", 2),
+    ]
+    assert groups[0].values == {1: 58.0, 2: 62.0, 3: 60.0, 4: 60.0}
+
+
+def test_table_of_the_case():
+    lines = table(read_samples(VALUES)).splitlines()
+    assert lines[0].split()[:5] == ["Row", "Where", "Unit", "Samples", "Mean"]
+    assert lines[1].split() == ["idd_mismatch", "tt", "vdd=1.98", "µA", "4", "60", "1.633", "58", "62", "55.101", "64.899"]
+    assert lines[2].split() == ["zt_10k_mismatch", "tt", "dBΩ", "2", "80", "0.70711", "79.5", "80.5", "77.879", "82.121"]
+    assert [line.split()[2] for line in lines[3:]] == ["vdd=1.62", "vdd=1.98"]
+    assert len(lines) == 5
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("row,where,value,unit,netlist", "row,where,value,unit", "the header is"),
+    ("row,where,value,unit,netlist", "row,value,where,unit,netlist", "the header is"),
+    ("idd,ss_cold vdd=1.98,48.391,µA,schematic", "idd,ss_cold vdd=1.98,48.391,µA", "line 3: not a row"),
+    ("idd,ss_cold vdd=1.98,48.391,µA,schematic", "", "line 3: not a row"),
+    ("idd_mismatch,tt vdd=1.98 sample 2,62.0,", "idd_mismatch,,62.0,", "line 5: not a row"),
+    ("sample 2,62.0,", "sample 2,62.0 µA,", "line 5: the value '62.0 µA' is not a number"),
+    ("sample 2,62.0,", "sample 2,,", "line 5: the value '' is not a number"),
+    ("sample 2,62.0,", "sample 2,nan,", "line 5: the value 'nan' is not a finite number"),
+    ("sample 2,62.0,", "sample 2,inf,", "line 5: the value 'inf' is not a finite number"),
+    ("60.2346", "-inf", "line 2: the value '-inf' is not a finite number"),
+    ("sample 2,62.0,µA", "sample 2,0.062,mA", "line 5: row idd_mismatch is in 'mA' here and in 'µA' before"),
+    ("vdd=1.98 sample 2,8.0,MHz", "vdd=1.98 sample 2,8.0,kHz", "line 14: row bw_3db_mismatch is in 'kHz'"),
+    ("tt vdd=1.98 sample 4,", "tt vdd=1.98 sample 3,", "line 7: idd_mismatch holds a second value at tt vdd=1.98 sample 3"),
+])
+def test_garbled_file(tmp_path, old, new, words):
+    with pytest.raises(SpreadError, match=words):
+        read_samples(variant(tmp_path, old, new))
+
+
+def test_same_sample_number_at_another_place(tmp_path):
+    groups = read_samples(variant(tmp_path, "tt vdd=1.62 sample 2", "tt vdd=1.62 sample 3"))
+    assert sorted(groups[2].values) == [1, 3]
+
+
+def test_missing_file(tmp_path):
+    for path in (tmp_path / "values.csv", tmp_path):
+        with pytest.raises(SpreadError, match="there is no values file"):
+            read_samples(path)
+
+
+def test_empty_file(tmp_path):
+    (tmp_path / "values.csv").write_text("")
+    with pytest.raises(SpreadError, match="the header is 'nothing'"):
+        read_samples(tmp_path / "values.csv")
+
+
+def test_file_in_another_encoding(tmp_path):
+    (tmp_path / "values.csv").write_bytes(VALUES.read_text(encoding="utf-8").encode("latin-1", "replace"))
+    with pytest.raises(SpreadError, match="cannot be read"):
+        read_samples(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("text", [
+    "row,where,value,unit,netlist\n",
+    "row,where,value,unit,netlist\nidd,tt vdd=1.98,60.2346,µA,schematic\nzt_10k_sigma,\"tt, sigma of 20 samples\",0.4,dBΩ,schematic\n",
+])
+def test_no_sampled_row(tmp_path, text):
+    (tmp_path / "values.csv").write_text(text, encoding="utf-8")
+    with pytest.raises(SpreadError, match="holds no row with mismatch samples"):
+        read_samples(tmp_path / "values.csv")
+
+
+def test_row_with_a_single_sample(tmp_path):
+    path = variant(tmp_path, "zt_10k_mismatch,tt sample 2,79.5,dBΩ,schematic\n", "")
+    with pytest.raises(SpreadError, match="zt_10k_mismatch at tt: 1 sample, and a deviation needs 2 or more"):
+        table(read_samples(path))
+
+
+# the command
+def test_command_prints_the_table(capsys):
+    assert main([str(VALUES)]) == 0
+    output = capsys.readouterr()
+    assert output.out == table(read_samples(VALUES)) + "\n"
+    assert output.err == ""
+
+
+def test_command_fails_on_a_bad_file(tmp_path, capsys):
+    path = variant(tmp_path, "zt_10k_mismatch,tt sample 2,79.5,dBΩ,schematic\n", "")
+    assert main([str(path)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "python3 -m mazlay.spread: error: zt_10k_mismatch at tt: 1 sample" in output.err
+    assert main([str(tmp_path / "missing.csv")]) == 1
+    assert "there is no values file" in capsys.readouterr().err
