@@ -18,16 +18,17 @@ milliamperes. Every bench therefore starts its DC solve from a ``.nodeset``
 near the physical operating point, and prints a figure that shows whether
 the solution is physical.
 
-=================================  ===========================================
-Bench                              Starting point
-=================================  ===========================================
-``benches/primitives/mirror.sp``   REF at 0.75 V, about the diode's VGS at
-``benches/primitives/source.sp``   10 µA
-``benches/primitives/resistor.sp`` T0 at the predicted drop across the string
-``benches/tia/*.sp``               the TIA's nets and the junctions of R1
-                                   and R2 from
-                                   ``views/rgc_tia.nodeset.spice``
-=================================  ===========================================
+==================================  ==========================================
+Bench                               Starting point
+==================================  ==========================================
+``benches/primitives/mirror.sp``    REF at 0.75 V, about the diode's VGS at
+                                    10 µA
+``benches/primitives/source.sp``    the same
+``benches/primitives/resistor.sp``  T0 at the predicted drop across the string
+``benches/tia/*.sp``                the TIA's nets and the junctions of R1
+                                    and R2 from
+                                    ``views/rgc_tia.nodeset.spice``
+==================================  ==========================================
 
 ``python -m mazlay size --write`` writes ``views/rgc_tia.nodeset.spice``
 beside the sizing record, from the operating point that the sizing model

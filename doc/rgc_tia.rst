@@ -35,16 +35,16 @@ The sizing is chosen by ``python -m mazlay size`` from mazlay's gm/ID
 tables, as the chapter Sizing describes, and committed in
 ``views/rgc_tia.sizing.toml``.
 
-=====  ======================================  ======  ======  =======  ==============
-Part   Cell                                    W µm    L µm    Fingers  ID at tt, µA
-=====  ======================================  ======  ======  =======  ==============
-M1     ``row_nfet_w26p32_l1_f14_d1``           26.32   1       14       9.9
-M2     ``row_nfet_w44p33_l1_f22_d1``           44.33   1       22       29.5
-M3     ``mirror_nfet_w5p82_l4_u1x1_f4_d1``     5.82    4       4        9.9
-M4     the same mirror's reference             5.82    4       4        10.0
-R1     ``rstring_w1p41_l0p675_s10``            10 segments of 1.41 × 0.675 µm, 10.46 kΩ
-R2     ``rstring_w1p41_l3p34_s3``              3 segments of 1.41 × 3.34 µm, 14.95 kΩ
-=====  ======================================  ======  ======  =======  ==============
+=====  ===================================  ==================================  ======================
+Part   Cell                                 Size                                At the typical corner
+=====  ===================================  ==================================  ======================
+M1     ``row_nfet_w26p32_l1_f14_d1``        26.32 / 1 µm in 14 fingers          9.9 µA, gm/ID 20.0
+M2     ``row_nfet_w44p33_l1_f22_d1``        44.33 / 1 µm in 22 fingers          29.5 µA, gm/ID 18.0
+M3     ``mirror_nfet_w5p82_l4_u1x1_f4_d1``  5.82 / 4 µm in 4 fingers            9.9 µA, gm/ID 8.0
+M4     the same mirror's reference          5.82 / 4 µm in 4 fingers            10.0 µA, gm/ID 8.0
+R1     ``rstring_w1p41_l0p675_s10``         10 segments of 1.41 × 0.675 µm      10.46 kΩ
+R2     ``rstring_w1p41_l3p34_s3``           3 segments of 1.41 × 3.34 µm        14.95 kΩ
+=====  ===================================  ==================================  ======================
 
 R1 sits inside the window that the gain and the bandwidth leave, 8.50 kΩ
 to 12.84 kΩ as ngspice simulates the strings and 10.38 kΩ to 11.14 kΩ with
@@ -74,7 +74,7 @@ Bench                  Stimulus                             Figures
                        IN, 5 µs at each level               the two edges, and ``settle`` (ns), the greater
                                                             time from an input edge to the output's last
                                                             entry into 1 % of its step
-``psrr.sp``            1 V of AC on VDD, no input current   ``psrr_100k`` (dB), 20·log10 |v(VDD)/v(OUT)|
+``psrr.sp``            1 V of AC on VDD, no input current   ``psrr_100k`` (dB), ``20·log10|v(VDD)/v(OUT)|``
 ``supply.sp``          VDD at 1.98 V, no input current      ``idd`` (µA), IBIAS included
 =====================  ===================================  =================================================
 
@@ -92,38 +92,37 @@ R2. The pair restores the body's share of 4kT/R, which
 ``views/rgc_tia.strings.spice`` gives for each string at the typical corner,
 and the heads keep their own noise. The string's value comes from a copy of
 the string in the same deck, fed from VDD with the current that the string
-carries at the typical corner. A copy held between two voltages instead was
-tried first and made ngspice overflow at the slow process with low
-passives, −40 °C and 1.62 V, where one segment took a negative resistance.
-In a scratch run on 2026-12-22 with a sense source beside each string, the
-copies read within 0.001 % of the strings' own values at the typical corner
-and at the slow process with low passives, 125 °C and 1.62 V. In a
-mismatch sample the copy draws its own mismatch, not the string's. ``tests/test_noise_pair.py`` holds a lone string with its pair to
-4kT/R within 5 %.
+carries at the typical corner. Copies held between the string's two
+voltages were tried first. At the slow process with low passives, −40 °C
+and 1.62 V they made ngspice overflow, and with the junctions steered the
+copy of R2 settled at −192 Ω. In a scratch run on 2026-12-22 with a sense
+source beside each string, the copies fed with a current read within
+0.001 % of the strings' own values at the typical corner and at the slow
+process with low passives, 125 °C and 1.62 V. In a mismatch sample the
+copy draws its own mismatch, not the string's. ``tests/test_noise_pair.py``
+holds a lone string with its pair to 4kT/R within 5 %.
 
 Results
 -------
 
 The table gives each figure on the schematic at the six corners of the
 specification, from ``signoff run signoff/tia.toml`` as ``make signoff``
-ran it on 2026-12-22 at 23:38 UTC. The figure in brackets is the sizing model's prediction from
-``views/rgc_tia.sizing.txt``. The model predicts no peaking, slew or supply
-rejection.
+ran it on 2026-12-22 at 23:38 UTC. The figure in brackets is the sizing
+model's prediction from ``views/rgc_tia.sizing.txt``. The model predicts no
+peaking, slew or supply rejection.
 
-=============  =============  =============  =============  =============  =============  =============
-Figure         tt             ss_cold        ss_hot         ff_hot_low     ff_cold_high   ff_hot_high
-=============  =============  =============  =============  =============  =============  =============
-zt_10k, dBΩ    80.38 (80.39)  81.54 (81.55)  78.80 (78.80)  81.37 (81.38)  78.97 (78.98)  78.80 (78.81)
-bw_3db, MHz    7.31 (7.07)    6.23 (5.95)    7.66 (7.33)    6.37 (6.13)    8.76 (8.50)    8.55 (8.25)
-in_5meg,       3.73 (3.76)    3.65 (3.71)    4.41 (4.45)    4.42 (4.45)    3.28 (3.31)    4.10 (4.13)
-pA/√Hz
-idd at 1.98 V, 60.2 (60.2)    48.4 (48.4)    71.6 (71.5)    63.8 (63.8)    63.0 (62.9)    77.4 (77.4)
-µA
-peaking, dB    0              0              0              0              0              0
-slew, V/µs     1.14           1.08           0.80           1.05           1.21           1.01
-settle, ns     335            386            519            440            247            387
-psrr_100k, dB  0.004          0.008          0.005          0.007          0.003          0.003
-=============  =============  =============  =============  =============  =============  =============
+==================  =============  =============  =============  =============  =============  =============
+Figure              tt             ss_cold        ss_hot         ff_hot_low     ff_cold_high   ff_hot_high
+==================  =============  =============  =============  =============  =============  =============
+zt_10k, dBΩ         80.38 (80.39)  81.54 (81.55)  78.80 (78.80)  81.37 (81.38)  78.97 (78.98)  78.80 (78.81)
+bw_3db, MHz         7.31 (7.07)    6.23 (5.95)    7.66 (7.33)    6.37 (6.13)    8.76 (8.50)    8.55 (8.25)
+in_5meg, pA/√Hz     3.73 (3.76)    3.65 (3.71)    4.41 (4.45)    4.42 (4.45)    3.28 (3.31)    4.10 (4.13)
+idd at 1.98 V, µA   60.2 (60.2)    48.4 (48.4)    71.6 (71.5)    63.8 (63.8)    63.0 (62.9)    77.4 (77.4)
+peaking, dB         0              0              0              0              0              0
+slew, V/µs          1.14           1.08           0.80           1.05           1.21           1.01
+settle, ns          335            386            519            440            247            387
+psrr_100k, dB       0.004          0.008          0.005          0.007          0.003          0.003
+==================  =============  =============  =============  =============  =============  =============
 
 Every binding row holds at every corner. The bandwidth reads 3 % to 5 %
 above the prediction, as the chapter Sizing records at the typical corner,

@@ -35,14 +35,15 @@ class RgcTia:
                 parts.append(part)
         return parts
 
-    def elements(self) -> list[str]:
+    def elements(self, r1: str | None = None, r2: str | None = None) -> list[str]:
+        """The block's instances, with R1 and R2 taken from the cells named `r1` and `r2` where given."""
         sizing = self.sizing
         return [
             f"XM1 OUT G1 IN VSS {sizing.m1.name}",
             f"XM2 G1 IN VSS VSS {sizing.m2.name}",
             f"XM34 IBIAS IN VSS VSS {sizing.mirror.name}",
-            f"XR1 VDD OUT VSS {sizing.r1.name}",
-            f"XR2 VDD G1 VSS {sizing.r2.name}",
+            f"XR1 VDD OUT VSS {r1 or sizing.r1.name}",
+            f"XR2 VDD G1 VSS {r2 or sizing.r2.name}",
         ]
 
     def subckt(self) -> str:
@@ -69,7 +70,7 @@ class RgcTia:
         ):
             fraction = body_fraction(string.width, string.length)
             text += f"\n.param {label}_fraction={fraction:.4f} {label}_current={current:.4g}\n"
-            text += string.subckt().replace(f".subckt {string.name} ", f".subckt {self.name}_{label} ")
+            text += string.subckt(f"{self.name}_{label}")
         return text
 
     def drifted(self, corner: str) -> str:
@@ -93,22 +94,20 @@ class RgcTia:
             f".model {self.name}_head r tc1={head_first:.6g} tc2={head_second:.6g} tnom={HEAD_NOMINAL_TEMPERATURE:g}",
         ]
         strings = (self.sizing.r1, self.sizing.r2)
-        elements = self.elements()
         for part in self.parts:
             if part not in strings:
                 lines += ["", part.subckt().rstrip("\n")]
                 continue
-            name = f"{part.name}_drift"
             body = body_resistance(part.width, part.length, corner=corner, temperature=BODY_NOMINAL_TEMPERATURE)
             heads = 2 * head_resistance(part.width, corner=corner, temperature=HEAD_NOMINAL_TEMPERATURE)
-            lines += ["", f".subckt {name} {' '.join(part.ports)}"]
+            lines += ["", f".subckt {part.name}_drift {' '.join(part.ports)}"]
             for index in range(1, part.segments + 1):
                 lines += [
                     f"RBODY{index} T{index - 1} H{index} {self.name}_body r={body:.6g}",
                     f"RHEADS{index} H{index} T{index} {self.name}_head r={heads:.6g}",
                 ]
             lines.append(".ends")
-            elements = [line.replace(f" {part.name}", f" {name}") if line.endswith(f" {part.name}") else line for line in elements]
+        elements = self.elements(r1=f"{self.sizing.r1.name}_drift", r2=f"{self.sizing.r2.name}_drift")
         lines += ["", f".subckt {self.name} {' '.join(self.ports)}", *elements, ".ends"]
         return "\n".join(lines) + "\n"
 

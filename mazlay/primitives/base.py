@@ -16,8 +16,9 @@ class Primitive:
         canvas.to_origin()
         return canvas.cell
 
-    def subckt(self) -> str:
-        lines = [f".subckt {self.name} {' '.join(self.ports)}", *self.elements(), ".ends"]
+    def subckt(self, name: str | None = None) -> str:
+        """The subcircuit under the primitive's own name, or under `name` for a copy that must not clash with it."""
+        lines = [f".subckt {name or self.name} {' '.join(self.ports)}", *self.elements(), ".ends"]
         return "\n".join(lines) + "\n"
 
     def lef(self, cell: kdb.Cell) -> str:
