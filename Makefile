@@ -9,7 +9,7 @@ RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all views test check-layout signoff $(RUNS) gmid size bench mc clean
+.PHONY: all views test check-layout signoff $(RUNS) gmid size bench clean
 
 all: views signoff
 
@@ -48,17 +48,14 @@ bench: $(INSTALLED) build/gmid/stamp
 	$(PYTHON) -m mazlay build --times --output build/bench
 	$(PYTHON) -m mazlay gmid --bench --output build/gmid
 
-# N=20 on the command line sets the samples of each mismatch row and JOBS=4
-# the cores, and a configuration takes part once it has a bench list here
+# N=20 on the command line sets the samples of each mismatch row, and JOBS=4 the cores
 N := 200
 MC_BENCHES_tia := ac noise supply
-MC_CONFIGS := $(foreach config,$(patsubst signoff/%.toml,%,$(CONFIGS)),$(if $(MC_BENCHES_$(config)),$(config)))
-MC_RUNS := $(addprefix mc-,$(MC_CONFIGS))
+MC_RUNS := mc-tia
 
-.PHONY: $(MC_RUNS)
+.PHONY: mc $(MC_RUNS)
 
 mc: $(MC_RUNS)
-	$(if $(MC_RUNS),,$(error no configuration has a list MC_BENCHES_NAME of benches to sample))
 
 $(MC_RUNS): mc-%: views
 	signoff sim signoff/$*.toml $(MC_BENCHES_$*) --schematic --samples $(N) --out build/mc/$* $(if $(JOBS),-j $(JOBS))
@@ -67,13 +64,12 @@ $(MC_RUNS): mc-%: views
 # each process and passive corner of the specification at both ends of its
 # supply and temperature ranges; ff_cold_high shares ff_hot_high's process
 # and passives, so it adds nothing here
+CROSSING_ENDS := --at vdd=1.62,1.98 --at temp=-40,125
 CROSSING_BENCHES_tia := ac noise supply
 CROSSING_CORNERS_tia := tt,ss_cold,ss_hot,ff_hot_low,ff_hot_high
-CROSSING_ENDS := --at vdd=1.62,1.98 --at temp=-40,125
-CROSSING_CONFIGS := $(foreach config,$(patsubst signoff/%.toml,%,$(CONFIGS)),$(if $(CROSSING_BENCHES_$(config)),$(config)))
-CROSSING_RUNS := $(addprefix crossings-,$(CROSSING_CONFIGS))
+CROSSING_RUNS := crossings-tia
 
-.PHONY: crossings $(CROSSING_RUNS) drift
+.PHONY: crossings $(CROSSING_RUNS)
 
 crossings: $(CROSSING_RUNS)
 
@@ -82,12 +78,17 @@ $(CROSSING_RUNS): crossings-%: views
 
 # the drift netlists' plain resistors carry their own thermal noise, so the
 # noise bench's pairs are set to restore next to nothing
-DRIFT_CORNERS := ss_cold ss_hot
 DRIFT_PAIRS := --at r1_fraction=1e-9 --at r2_fraction=1e-9
+DRIFT_RUNS := drift-ss_cold drift-ss_hot
 
-drift: views
-	$(PYTHON) -m mazlay drift $(DRIFT_CORNERS) --output build/drift
-	$(foreach corner,$(DRIFT_CORNERS),signoff sim signoff/tia.toml ac supply --schematic --samples 0 --corner $(corner) -D netlist=build/drift/rgc_tia.drift_$(corner).spice --out build/drift/$(corner) && signoff sim signoff/tia.toml noise --schematic --samples 0 --corner $(corner) -D netlist=build/drift/rgc_tia.drift_$(corner).spice $(DRIFT_PAIRS) --out build/drift/$(corner)_noise &&) true
+.PHONY: drift $(DRIFT_RUNS)
+
+drift: $(DRIFT_RUNS)
+
+$(DRIFT_RUNS): drift-%: views
+	$(PYTHON) -m mazlay drift $* --output build/drift
+	signoff sim signoff/tia.toml ac supply --schematic --samples 0 --corner $* -D netlist=build/drift/rgc_tia.drift_$*.spice --out build/drift/$*
+	signoff sim signoff/tia.toml noise --schematic --samples 0 --corner $* -D netlist=build/drift/rgc_tia.drift_$*.spice $(DRIFT_PAIRS) --out build/drift/$*_noise
 
 clean:
 	rm -rf build

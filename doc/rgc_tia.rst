@@ -171,7 +171,7 @@ gain. The plain resistors carry their own thermal noise, so the noise
 bench's pairs are set to restore next to nothing. The netlist is never
 signed off.
 
-The table gives the run of ``make drift`` on 2026-12-22 at 23:39 UTC,
+The table gives the run of ``make drift`` on 2026-12-22 at 23:44 UTC,
 with the schematic's figures from the section Results beside it.
 
 ===============  ================  =============  ================  =============
@@ -202,7 +202,7 @@ temperature ranges. The corners take the process and passives of ``tt``,
 ``ss_cold``, ``ss_hot``, ``ff_hot_low`` and ``ff_hot_high``, and the supply and
 temperature are then set to each of 1.62 V and 1.98 V and −40 °C and
 125 °C. The table gives the run of ``make crossings JOBS=6`` on 2026-12-22
-at 23:39 UTC, with ``idd`` at the supply of its line.
+at 23:45 UTC, with ``idd`` at the supply of its line.
 
 =======  ========  =======  =======  =========  =========  ========  ========
 Process  Passives  Temp °C  VDD V    zt_10k     bw_3db     in_5meg   idd
