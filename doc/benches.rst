@@ -12,35 +12,73 @@ Operating point
 ---------------
 
 The body of ``res_xhigh_po`` in the kit's card is an expression of its own
-voltage, and ngspice can settle on a false DC solution with it. In that
-solution the inner nodes of a string sit near 10¹⁵ V and the block draws
-milliamperes. Every bench therefore starts its DC solve from a ``.nodeset``
-near the physical operating point, and prints a figure that shows whether
-the solution is physical.
+voltage. Its resistance falls as the voltage across the body rises, and it
+reaches zero and turns negative at
+``V = √((1 − bp2)² / bp2² − 1) / (bq2 · Efac)``,
+with the card's ``bp2`` of −0.1228, ``bq2`` of 1.304 and ``Efac``, which
+depends on the segment's length and width. Worked by hand from the card,
+this is 5.75 V across one of R1's 1.41 × 0.675 µm segments and 25.8 V
+across one of R2's 1.41 × 3.34 µm segments. The expression troubles
+ngspice in two ways. An iterate of Newton's method that carries a segment past that
+voltage can run away until the expression overflows, and a false DC
+solution exists in which a string's inner nodes sit near 10¹⁵ V and the
+block draws milliamperes.
+
+Every TIA bench includes ``benches/common/source_stepping.sp``, which sets
+``.option noopiter gminsteps=0``. ngspice then skips its first Newton
+solve from the initial guess and its gmin stepping, and goes straight to
+source stepping. It solves the circuit with every source at zero, then
+raises all sources together in steps to their full value, and each step
+starts from the solution of the step before. The strings' voltages grow
+with the sources, so no step starts far from its solution. A ``.nodeset``
+has no effect under source stepping, because ngspice scales it with the
+sources and applies it only in the first solve, where the sources are zero.
+The TIA's benches therefore carry none. Source stepping needs no guess of
+the operating point, so it also serves the extracted netlist, whose inner
+net names are not those of the schematic.
+
+The TIA's benches used to start Newton from a ``.nodeset`` at the operating
+point that the sizing model predicts at the typical corner. At ``ss_cold``,
+with mismatch on, that start stopped 11 of 100 ac runs and 16 of 100 noise
+runs with an error such as ``5.81819e+242, 2 out of range for ^`` in a
+segment's body. ngspice's gmin stepping then found the physical solution,
+but signoff voids every run in which ngspice printed an error. The 27
+stopped runs were run again on 2026-12-23 with the starts below, under the
+kit's start-up file as signoff runs them. M1's gate at ``ss_cold`` lies
+0.26 V above the typical corner's nodeset.
+
+====================================================  ===================
+Start                                                 Runs without error
+====================================================  ===================
+the typical corner's nodeset, as before               0 of 27
+the same with ``itl1=500``                            0 of 27
+the same with a nodeset on each segment's two inner   19 of 27
+nodes as well
+the same with ``noopiter``, gmin stepping from the    25 of 27
+nodeset
+a nodeset at ``ss_cold``'s own operating point        27 of 27
+without mismatch
+source stepping from zero                             27 of 27
+====================================================  ===================
+
+A nodeset at each corner's own point would serve too, but a bench cannot
+tell at which corner it runs. Source stepping needs no guess, so it is the
+mend kept.
+
+The primitives' benches solve a mirror or a lone string whose operating
+point hardly moves between corners. They keep a ``.nodeset``, and their 100
+mismatch samples at each corner of their configuration void no run.
 
 ==================================  ==========================================
-Bench                               Starting point
+Bench                               Operating point
 ==================================  ==========================================
-``benches/primitives/mirror.sp``    REF at 0.75 V, about the diode's VGS at
-                                    10 µA
+``benches/primitives/mirror.sp``    nodeset with REF at 0.75 V, about the
+                                    diode's VGS at 10 µA
 ``benches/primitives/source.sp``    the same
-``benches/primitives/resistor.sp``  T0 at the predicted drop across the string
-``benches/tia/*.sp``                the TIA's nets and the junctions of R1
-                                    and R2 from
-                                    ``views/rgc_tia.nodeset.spice``
+``benches/primitives/resistor.sp``  nodeset with T0 at the predicted drop
+                                    across the string
+``benches/tia/*.sp``                source stepping from zero
 ==================================  ==========================================
-
-``python -m mazlay size --write`` writes ``views/rgc_tia.nodeset.spice``
-beside the sizing record, from the operating point that the sizing model
-predicts at the typical corner. IN and IBIAS are set at their voltage above
-VSS. M1's gate, OUT and the junctions of both strings are set at their drop
-below ``vdd``, so one file serves every supply. Each string's drop is spread
-evenly over its junctions. Without the junctions, the ac bench at the fast
-process with low passives, −40 °C and 1.62 V settled with R2's junctions
-near 47 V. A TIA bench names its nets after the TIA's ports and its instance
-``XDUT``, as the file expects. ngspice stops with a syntax error at a
-nodeset on a net that it does not find, so a bench run on a stand-in that
-lacks these nets leaves the file out.
 
 Sanity figure
 -------------
@@ -56,29 +94,32 @@ missing file, a line that is not a vector and its value, or a missing supply
 fails the run.
 
 Each bench has a row that holds ``rail_excess`` to at most 10 mV at every
-corner, and a twin over 20 mismatch samples where the bench has mismatch
+corner, and twins over 20 mismatch samples where the bench has mismatch
 rows. A false solution lies volts or 10¹⁵ V outside the rails, so it fails
 that row and never becomes a figure.
 
-==============================  =============  ==============================
-Row                             Configuration  Mismatch twin
-==============================  =============  ==============================
-mirror_operating_point          primitives     ``..._mismatch``, 20 samples
-source_operating_point          primitives     ``..._mismatch``, 20 samples
+==============================  =============  ===========================================
+Row                             Configuration  Mismatch twins, 20 samples each
+==============================  =============  ===========================================
+mirror_operating_point          primitives     ``..._mismatch`` at ``tt``
+source_operating_point          primitives     ``..._mismatch`` at ``tt``
 resistor_operating_point        primitives     none
-ac_operating_point              tia            ``..._mismatch``, 20 samples
-noise_operating_point           tia            ``..._mismatch``, 20 samples
-supply_operating_point          tia            ``..._mismatch``, 20 samples
+ac_operating_point              tia            ``..._mismatch`` at ``tt``, and
+                                               ``..._mismatch_ss_cold``
+noise_operating_point           tia            ``..._mismatch`` at ``tt``, and
+                                               ``..._mismatch_ss_cold``
+supply_operating_point          tia            ``..._mismatch`` at ``tt``
 tran_operating_point            tia            none
 psrr_operating_point            tia            none
-==============================  =============  ==============================
+==============================  =============  ===========================================
 
 Two more rows of the TIA hold a bench's operating point at a crossing of
 the specification's ranges where a false solution was once found. They are
 described with the TIA's crossings in its datasheet.
 
-The comparison of ``python -m mazlay size --compare`` starts from the same
-predicted operating point. It refuses a run in which a node lies more than
+The comparison of ``python -m mazlay size --compare`` runs at the typical
+corner only, and starts Newton from a ``.nodeset`` at the operating point
+that the sizing model predicts there. It refuses a run in which a node lies more than
 1 µV outside the rails, or in which the supply current differs by more than
 1 % from the 10 µA reference plus the channel currents of M1 and M2. In a
 false solution the current runs through forward-biased junctions instead of
@@ -88,39 +129,119 @@ Cases found
 -----------
 
 ``tests/test_operating.py`` runs the supply bench at ``ss_hot``, the slow
-process at 125 °C with low resistors, under the header that signoff writes.
-The table gives its results on 2026-12-22.
+process at 125 °C with low resistors, under a header like the one that
+signoff writes and in the kit's compatibility mode. The table gives its
+results on 2026-12-23.
 
-=========  =============  ================================  ===========
-Supply     Nodeset        Supply current                    rail_excess
-=========  =============  ================================  ===========
-1.62 V     none           12.9 mA                           3.3·10¹⁵ V
-1.62 V     from the file  the sizing model's value, ±2 %    0
-1.98 V     none           71.6 µA                           0
-1.98 V     from the file  71.6 µA                           0
-=========  =============  ================================  ===========
+=========  ==================================  ================================  ===========
+Supply     Start                               Supply current                    rail_excess
+=========  ==================================  ================================  ===========
+1.62 V     Newton from ngspice's own guess     12.9 mA                           3.3·10¹⁵ V
+1.62 V     source stepping                     47.1 µA, within 2 % of the        0
+                                               sizing model
+1.98 V     Newton from ngspice's own guess     71.6 µA                           0
+1.98 V     source stepping                     71.6 µA                           0
+=========  ==================================  ================================  ===========
 
 Before the transistor primitives carried junction geometry, the false
 solution appeared at 1.98 V instead, with 5.9 mA drawn and G1 at −1.06 V,
 and 1.62 V converged. The unsteered case at 1.98 V stays in the tests as an
 expected failure for that reason. A scratch scan of the six corners at
-1.62 V, 1.8 V and 1.98 V without the nodeset, run the same day and not kept,
+1.62 V, 1.8 V and 1.98 V without steering, run on 2026-12-22 and not kept,
 found no other false solution in either schematic.
 
-The false solution needs the kit's start-up file, whose
-``set ngbehavior=hsa`` signoff loads for every run. Without it, ngspice
-reached the physical solution in every case above. mazlay's own runs, the
-gm/ID sweep and the comparison of the sizing models, do not load that file.
-The steered supply current of the schematic without junctions at
-``ss_hot`` and 1.98 V read 71.5593 µA with it and 71.5364 µA without, a
-difference of 0.03 %.
+The same file runs mismatch sample 3 of the ac bench at ``ss_cold``, one
+of the runs that used to stop. With source stepping it runs without an
+error and reads 81.44 dBΩ, as signoff's run of that sample does. Started
+from the typical corner's nodeset instead, it stops with
+``5.81819e+242, 2 out of range for ^``, the error that signoff's run gave.
+The two agree to the digit, so the test draws signoff's sample.
+
+signoff loads the kit's start-up file, whose ``set ngbehavior=hsa``
+selects the kit's compatibility mode, for every run. Without it, the
+supply bench at ``ss_hot`` and sample 3 at ``ss_cold`` reach the physical
+solution from their old starts, but 7 of the 27 stopped runs still stop, so
+the mode alone does not explain them.
+
+Simulator mode
+--------------
+
+mazlay's own ngspice runs, the gm/ID sweep, the comparison of the sizing
+models and the unit tests, go through ``mazlay.ngspice.run``. The runner
+copies the kit's start-up file, ``libs.tech/combined/spinit``, into each
+run's folder as ``.spiceinit`` and points ngspice at that folder, so that
+ngspice runs in the kit's compatibility mode as signoff does, whatever
+start-up file the caller's environment names. A kit without that file
+stops the run.
+
+The tables were swept again in that mode on 2026-12-23 and compared with a
+sweep by the previous code, which ran ngspice in its own mode, point by
+point. The comparison took every point whose value is at least 1 % of that
+figure's largest at the same length, and left out the gate-drain
+capacitance at zero bias, which lies near zero.
+
+=====================================================  ==========================
+Points                                                 Largest change
+=====================================================  ==========================
+every figure at the typical corner                     0.011 %
+every figure at 0.35, 0.75, 1.5 and 3 µm, all corners  0.01 %
+drain current at 1 µm and 4 µm, ``ss`` and ``ff``      0.6 %
+drain current at 0.15 µm, ``ss`` and ``ff``            1.6 %
+drain current at 0.18 µm and 0.25 µm, ``ss`` and       tens of percent, in weak
+``ff``                                                 inversion
+=====================================================  ==========================
+
+The lengths that moved are those at which two of the kit's model bins
+meet, which suggests that the two modes choose different bins there. That
+was not traced further. The sizing search on the new tables chose the same
+devices and strings, and M2's current at the typical corner moved from
+29.479 µA to 29.505 µA. The record, the report and the copies of the
+strings were written again with their generators, and the schematic stayed
+the same byte for byte. The comparison of ``python -m mazlay size
+--compare`` reads as before to the printed digit.
+
+Mismatch at every corner
+------------------------
+
+The mismatch twins of the specification sample the typical corner only.
+The TIA's configuration adds rows of its own that sample the corner where
+each binding row is least on the schematic, 20 samples each, and the ac
+and noise benches' operating points at ``ss_cold``.
+
+``signoff sim signoff/tia.toml ac noise supply --schematic --samples 100
+--corner C`` ran at each of the six corners on 2026-12-23 from 01:00 to
+01:03 UTC, 305 runs a corner, and no run was voided. The table gives the
+worst of the 100 samples at each corner, and ``rail_excess`` was 0 in
+every run.
+
+==============  ==============  ============  ===============  =============
+Corner          zt_10k, least   bw_3db,       in_5meg,         idd at 1.98 V,
+                dBΩ             least, MHz    most, pA/√Hz     most, µA
+==============  ==============  ============  ===============  =============
+tt              80.04           7.07          3.75             61.8
+ss_cold         81.20           6.01          3.67             49.6
+ss_hot          78.46           7.41          4.42             73.4
+ff_hot_low      81.04           6.15          4.44             65.5
+ff_cold_high    78.63           8.46          3.30             64.7
+ff_hot_high     78.46           8.25          4.12             79.6
+==============  ==============  ============  ===============  =============
+
+Every sample holds every binding row at every corner. The least
+transimpedance and the greatest supply current fall at the low-resistor
+corners, the least bandwidth at ``ss_cold`` and the greatest noise at
+``ff_hot_low``, where the rows of the configuration sample them.
+
+The primitives' mirror, source and resistor benches ran 100 mismatch
+samples at each of ``tt``, ``ss_cold`` and ``ff_hot_high``, the corners of
+their configuration, on 2026-12-23, and no run was voided.
 
 Mismatch spread
 ---------------
 
 A row with ``samples = 20`` holds every mismatch sample at the typical
-corner to its limit. ``make mc`` runs the same benches with more samples,
-on the schematic and outside CI, to show how far each figure spreads. For
+corner, or at the corners that the row names, to its limit. ``make mc``
+runs the same benches with more samples, on the schematic and outside CI,
+to show how far each figure spreads. For
 each configuration that has a bench list ``MC_BENCHES_NAME`` in the
 Makefile, it runs ``signoff sim`` on those benches with ``N`` samples, 200
 unless given, into ``build/mc/NAME``, and then ``python3 -m mazlay.spread``

@@ -7,7 +7,8 @@ repository today. Rows 1 to 11 are the findings of the design review, with its
 scale of critical, major and minor, and row R2-1 comes from a later review of
 the plan in which nothing was simulated. Rows 12 and 13 were found when a
 second bench, written apart from the project's, ran the sized schematic at
-every locked corner. A row marked pending is not built yet
+every locked corner, and row 14 when the TIA's mismatch samples were run at
+every corner and not only at the typical one. A row marked pending is not built yet
 and keeps the fix and the coverage that the plan gives.
 
 Findings
@@ -40,9 +41,10 @@ Findings
        29.5 µA at the typical corner. It predicts the supply current at
        1.98 V at every corner, 77.4 µA at ``ff_hot_high`` as simulated and
        90.0 µA with the drift of R1 and R2. In ``signoff run
-       signoff/tia.toml`` of 2026-12-22 the supply bench reads 48.4 µA to
-       77.4 µA over the six corners and at most 61.3 µA over 20 samples, and
-       the drift study reads 82.7 µA at ``ss_hot``. See the TIA's datasheet,
+       signoff/tia.toml`` of 2026-12-23 the supply bench reads 48.4 µA to
+       77.5 µA over the six corners, at most 61.3 µA over 20 samples at the
+       typical corner and at most 79.0 µA over 20 samples at
+       ``ff_hot_high``, and the drift study reads 82.7 µA at ``ss_hot``. See the TIA's datasheet,
        sections Results and Drift study. The rows stay pending until the
        layout is signed off.
    * - 2
@@ -66,7 +68,7 @@ Findings
        string's value divided by the body's share. The noise bench puts a
        pair across R1 and R2, each from the value of a copy of its string
        measured in the same run, and reads 3.28 to 4.42 pA/√Hz over the six
-       corners in ``signoff run signoff/tia.toml`` of 2026-12-22. See the
+       corners in ``signoff run signoff/tia.toml`` of 2026-12-23. See the
        TIA's datasheet, section Benches.
    * - 3
      - The thesis's noise sum, equations A.32 to A.38, gives 8.45 pA/√Hz
@@ -117,7 +119,7 @@ Findings
      - Done, with the design target open. The sizing report gives R1's
        window as simulated, 8.50 kΩ to 12.84 kΩ, and with the card's drift,
        10.38 kΩ to 11.14 kΩ, and R1 is 10.46 kΩ. ``make drift`` of
-       2026-12-22 ran the schematic with R1 and R2 drifting as the card
+       2026-12-23 ran the schematic with R1 and R2 drifting as the card
        says: ``zt_10k`` is 77.06 dBΩ at ``ss_hot`` and ``bw_3db`` 5.51 MHz at
        ``ss_cold``, so every row holds and none is listed. The input pole at
        ``ss_cold`` is 18.0 MHz, short of the 30 MHz target, which stays in
@@ -213,7 +215,7 @@ Findings
        reason. See the plan, section Budgets.
      - The ``psrr_100k`` stretch row.
      - Done on the schematic. The psrr bench reads 0.003 dB to 0.008 dB over
-       the six corners in ``signoff run signoff/tia.toml`` of 2026-12-22.
+       the six corners in ``signoff run signoff/tia.toml`` of 2026-12-23.
        The TIA's datasheet gives the reason, and ``signoff/pending`` lists
        the stretch row with its figure.
    * - R2-1
@@ -238,21 +240,23 @@ Findings
        at ``ss_hot``, a plain ``op`` gave 5.9 mA with G1 at −1.06 V and R2's
        inner nodes near 1.7·10¹⁵ V, where a sane start gives 71.5 µA.
      - major
-     - Every bench starts its solve from a ``.nodeset``, the TIA's from the
-       operating point that the sizing model predicts, and prints
-       ``rail_excess``, the distance of its furthest node outside the rails,
-       which a row of its configuration holds. See the chapter Benches.
+     - Every bench steers its solve and prints ``rail_excess``, the
+       distance of its furthest node outside the rails, which a row of its
+       configuration holds. The primitives' benches start from a
+       ``.nodeset``, and the TIA's ramp their sources up from zero, as row 14
+       describes. See the chapter Benches.
      - ``tests/test_operating.py`` runs the supply bench at ``ss_hot`` with
-       and without the nodeset. The rows ``*_operating_point`` of the
+       and without the steering. The rows ``*_operating_point`` of the
        primitives and the TIA.
      - Done for the benches that exist. The mirror, source, resistor and
        all five TIA benches are steered and their rows hold at every corner
        and sample. Since the schematic carries junctions, the unsteered
        false solution appears at 1.62 V and no longer at 1.98 V, and the
        1.98 V case stays in the tests as an expected failure. The TIA's
-       crossings found two more false solutions, mended by nodesets on the
-       strings' junctions and by copies of the strings fed with a current,
-       and two rows keep those cases. See the TIA's datasheet, section
+       crossings found two more false solutions. One was mended at first
+       by nodesets on the strings' junctions and is now left to source
+       stepping, and the other by copies of the strings fed with a current.
+       Two rows keep those cases. See the TIA's datasheet, section
        Crossings.
    * - 13
      - The transistor primitives wrote zero drain and source area and
@@ -268,6 +272,31 @@ Findings
        junctions move the TIA's simulated bandwidth and noise by less than
        0.02 %, so the sizing model takes no junction term. See the sizing
        document, section Comparison with ngspice.
+   * - 14
+     - At ``ss_cold`` with mismatch, 11 of 100 ac runs and 16 of 100 noise
+       runs of the TIA's schematic stopped with ``2 out of range for ^`` in
+       a string's body during the first Newton iterations of ``op``. Out of
+       the kit's compatibility mode, 7 of those 27 runs still stopped,
+       though sample 3 ran clean. gmin stepping then found the physical
+       solution, but signoff voids a run in which ngspice printed an error,
+       so the rows went unmeasured there. ``noopiter`` alone left 2 of 200.
+       The other five corners voided nothing.
+     - major
+     - The TIA's benches ramp their sources up from zero with
+       ``.option noopiter gminsteps=0`` and carry no nodeset. Mismatch rows
+       of the project's own hold each binding row at the corner where it is
+       least. mazlay's own ngspice runs load the kit's start-up file, so
+       they run in the mode that signoff runs in. See the chapter Benches.
+     - ``signoff sim signoff/tia.toml ac noise supply --schematic
+       --samples 100`` at each of the six corners, recorded in the chapter
+       Benches. The rows ``*_mismatch_ss_hot``, ``*_mismatch_ss_cold``,
+       ``*_mismatch_ff_hot_low`` and ``*_mismatch_ff_hot_high`` in every
+       ``signoff run``. ``tests/test_operating.py`` runs the failing sample.
+     - Done on the schematic. The six runs of 2026-12-23 voided none of their
+       1830 runs, and the new rows hold. The gm/ID tables were swept again in
+       the kit's mode, and the sizing record moved by 0.09 % in M2's current
+       alone. See the chapter Benches, sections Simulator mode and Mismatch
+       at every corner.
 
 Found while building the primitives
 -----------------------------------

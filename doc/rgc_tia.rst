@@ -58,8 +58,8 @@ Benches
 -------
 
 Every bench drives IN from a current source beside 10 pF, loads OUT with
-2 pF, takes IBIAS from VDD and starts from the nodeset that the chapter
-Benches describes. Each prints the figures below in the specification's
+2 pF, takes IBIAS from VDD and reaches its operating point by ramping its
+sources up from zero, as the chapter Benches describes. Each prints the figures below in the specification's
 units and the sanity figure ``rail_excess`` of that chapter.
 
 =====================  ===================================  =================================================
@@ -107,7 +107,7 @@ Results
 
 The table gives each figure on the schematic at the six corners of the
 specification, from ``signoff run signoff/tia.toml`` as ``make signoff``
-ran it on 2026-12-22 at 23:38 UTC. The figure in brackets is the sizing
+ran it on 2026-12-23 at 01:10 UTC. The figure in brackets is the sizing
 model's prediction from ``views/rgc_tia.sizing.txt``. The model predicts no
 peaking, slew or supply rejection.
 
@@ -115,12 +115,12 @@ peaking, slew or supply rejection.
 Figure              tt             ss_cold        ss_hot         ff_hot_low     ff_cold_high   ff_hot_high
 ==================  =============  =============  =============  =============  =============  =============
 zt_10k, dBΩ         80.38 (80.39)  81.54 (81.55)  78.80 (78.80)  81.37 (81.38)  78.97 (78.98)  78.80 (78.81)
-bw_3db, MHz         7.31 (7.07)    6.23 (5.95)    7.66 (7.33)    6.37 (6.13)    8.76 (8.50)    8.55 (8.25)
-in_5meg, pA/√Hz     3.73 (3.76)    3.65 (3.71)    4.41 (4.45)    4.42 (4.45)    3.28 (3.31)    4.10 (4.13)
-idd at 1.98 V, µA   60.2 (60.2)    48.4 (48.4)    71.6 (71.5)    63.8 (63.8)    63.0 (62.9)    77.4 (77.4)
+bw_3db, MHz         7.31 (7.07)    6.23 (5.95)    7.66 (7.34)    6.37 (6.13)    8.76 (8.50)    8.54 (8.25)
+in_5meg, pA/√Hz     3.73 (3.76)    3.65 (3.71)    4.40 (4.45)    4.42 (4.46)    3.28 (3.31)    4.10 (4.13)
+idd at 1.98 V, µA   60.2 (60.2)    48.4 (48.4)    71.6 (71.5)    63.9 (63.8)    63.0 (62.9)    77.5 (77.4)
 peaking, dB         0              0              0              0              0              0
 slew, V/µs          1.14           1.08           0.80           1.05           1.21           1.01
-settle, ns          335            386            519            440            247            387
+settle, ns          335            386            519            441            247            387
 psrr_100k, dB       0.004          0.008          0.005          0.007          0.003          0.003
 ==================  =============  =============  =============  =============  =============  =============
 
@@ -140,21 +140,29 @@ printed, and ``signoff/pending`` lists it with this reason.
 Mismatch
 --------
 
-The mismatch twins of the binding rows run 20 samples at the typical corner
-in every ``signoff run``, and every sample holds. ``make mc N=200 JOBS=4``
-ran 200 samples on 2026-12-22 from 23:40 to 23:42 UTC and printed the
+The mismatch twins of the binding rows run 20 samples at the typical
+corner in every ``signoff run``. The configuration adds a twin of each
+binding row at the corner where that row is least on the schematic, also
+of 20 samples, and every sample of every twin holds. ``make mc`` ran 200
+samples of each twin on 2026-12-23 from 01:03 to 01:04 UTC and printed the
 spread below.
 
-===============  ======  =======  ======  ========  ==========  ==========
-Figure           Mean    Sigma    Least   Greatest  Mean − 3σ   Mean + 3σ
-===============  ======  =======  ======  ========  ==========  ==========
-zt_10k, dBΩ      80.386  0.122    80.011  80.665    80.021      80.751
-bw_3db, MHz      7.307   0.097    7.065   7.606     7.014       7.599
-in_5meg, pA/√Hz  3.732   0.0071   3.715   3.757     3.711       3.753
-idd, µA          60.23   0.43     59.27   61.77     58.96       61.51
-===============  ======  =======  ======  ========  ==========  ==========
+===============  ===========  ======  =======  ======  ========  ==========  ==========
+Figure           Corner       Mean    Sigma    Least   Greatest  Mean − 3σ   Mean + 3σ
+===============  ===========  ======  =======  ======  ========  ==========  ==========
+zt_10k, dBΩ      tt           80.386  0.122    80.011  80.665    80.021      80.751
+zt_10k, dBΩ      ss_hot       78.805  0.124    78.421  79.092    78.433      79.177
+bw_3db, MHz      tt           7.309   0.098    7.067   7.608     7.016       7.601
+bw_3db, MHz      ss_cold      6.224   0.081    6.014   6.467     5.982       6.466
+in_5meg, pA/√Hz  tt           3.731   0.0071   3.713   3.755     3.709       3.752
+in_5meg, pA/√Hz  ff_hot_low   4.419   0.0089   4.396   4.444     4.392       4.445
+idd, µA          tt           60.24   0.43     59.28   61.78     58.97       61.52
+idd, µA          ff_hot_high  77.50   0.60     76.15   79.56     75.71       79.29
+===============  ===========  ======  =======  ======  ========  ==========  ==========
 
-The operating point was sane in every sample.
+The operating point was sane in every sample, at ``ss_cold`` too, where
+the ac and noise benches used to stop in about one sample of eight. The
+chapter Benches gives the worst of 100 samples at each of the six corners.
 
 Drift study
 -----------
@@ -171,15 +179,15 @@ gain. The plain resistors carry their own thermal noise, so the noise
 bench's pairs are set to restore next to nothing. The netlist is never
 signed off.
 
-The table gives the run of ``make drift`` on 2026-12-22 at 23:44 UTC,
+The table gives the run of ``make drift`` on 2026-12-23 at 01:04 UTC,
 with the schematic's figures from the section Results beside it.
 
 ===============  ================  =============  ================  =============
 Figure           ss_cold, drift    ss_cold        ss_hot, drift     ss_hot
 ===============  ================  =============  ================  =============
 zt_10k, dBΩ      82.83             81.54          77.06             78.80
-bw_3db, MHz      5.51              6.23           8.53              7.66
-in_5meg, pA/√Hz  3.72              3.65           4.37              4.41
+bw_3db, MHz      5.51              6.23           8.52              7.66
+in_5meg, pA/√Hz  3.72              3.65           4.37              4.40
 idd, µA          44.5              48.4           82.7              71.6
 ===============  ================  =============  ================  =============
 
@@ -201,32 +209,32 @@ and passive corner of the specification at both ends of its supply and
 temperature ranges. The corners take the process and passives of ``tt``,
 ``ss_cold``, ``ss_hot``, ``ff_hot_low`` and ``ff_hot_high``, and the supply and
 temperature are then set to each of 1.62 V and 1.98 V and −40 °C and
-125 °C. The table gives the run of ``make crossings JOBS=6`` on 2026-12-22
-at 23:45 UTC, with ``idd`` at the supply of its line.
+125 °C. The table gives the run of ``make crossings`` on 2026-12-23 at
+01:04 UTC, with ``idd`` at the supply of its line.
 
 =======  ========  =======  =======  =========  =========  ========  ========
 Process  Passives  Temp °C  VDD V    zt_10k     bw_3db     in_5meg   idd
 =======  ========  =======  =======  =========  =========  ========  ========
 tt       nominal       -40     1.62      80.35       7.08      3.55      33.7
 tt       nominal       -40     1.98      80.35       7.53      3.29      54.7
-tt       nominal       125     1.62      80.18       7.00      4.41      46.1
-tt       nominal       125     1.98      80.18       7.45      4.13      67.2
+tt       nominal       125     1.62      80.18       7.00      4.41      46.0
+tt       nominal       125     1.98      80.18       7.44      4.13      67.2
 ss       high          -40     1.62      81.54       6.23      3.65      30.3
-ss       high          -40     1.98      81.54       6.60      3.32      48.4
+ss       high          -40     1.98      81.54       6.60      3.31      48.4
 ss       high          125     1.62      81.37       6.23      4.51      41.1
 ss       high          125     1.98      81.37       6.57      4.18      59.5
-ss       low           -40     1.62      78.97       7.73      3.57      33.1
-ss       low           -40     1.98      78.97       8.68      3.29      57.2
-ss       low           125     1.62      78.80       7.66      4.41      47.1
-ss       low           125     1.98      78.80       8.43      4.13      71.6
+ss       low           -40     1.62      78.97       7.74      3.57      33.1
+ss       low           -40     1.98      78.97       8.69      3.29      57.1
+ss       low           125     1.62      78.80       7.66      4.40      47.1
+ss       low           125     1.98      78.80       8.42      4.13      71.6
 ff       high          -40     1.62      81.54       6.41      3.54      34.2
 ff       high          -40     1.98      81.54       6.62      3.30      52.7
 ff       high          125     1.62      81.37       6.37      4.42      45.2
-ff       high          125     1.98      81.37       6.62      4.15      63.8
+ff       high          125     1.98      81.37       6.61      4.15      63.9
 ff       low           -40     1.62      78.97       8.17      3.48      38.3
 ff       low           -40     1.98      78.97       8.76      3.28      63.0
-ff       low           125     1.62      78.80       7.96      4.33      52.6
-ff       low           125     1.98      78.80       8.55      4.10      77.4
+ff       low           125     1.62      78.80       7.95      4.33      52.6
+ff       low           125     1.98      78.80       8.54      4.10      77.5
 =======  ========  =======  =======  =========  =========  ========  ========
 
 Every row holds at every crossing. The worst noise, 4.51 pA/√Hz, comes at
@@ -234,12 +242,13 @@ the slow process with high passives, 125 °C and 1.62 V, which no locked
 corner covers. The first run of the crossings found two false solutions of
 ngspice and no fault of the TIA. The ac bench at the fast process with low
 passives, −40 °C and 1.62 V settled with R2's junctions near 47 V and
-drew 12.9 mA, because the nodeset did not yet hold the strings' junctions.
-The noise bench at the slow process with low passives, −40 °C and 1.62 V
-overflowed in its copies of the strings, which were then held between two
-voltages. Both are mended, and the rows ``ac_operating_point_fast_cold_low``
-and ``noise_operating_point_slow_cold_low`` of ``signoff/tia.toml`` keep
-those two cases in every sign-off.
+drew 12.9 mA, because the nodeset that it then started from did not hold
+the strings' junctions. The noise bench at the slow process with low
+passives, −40 °C and 1.62 V overflowed in its copies of the strings, which
+were then held between two voltages. Both are mended, the first now by
+source stepping, and the rows ``ac_operating_point_fast_cold_low`` and
+``noise_operating_point_slow_cold_low`` of ``signoff/tia.toml`` keep those
+two cases in every sign-off.
 
 Checks of the measurements
 --------------------------

@@ -21,7 +21,7 @@ Command                                       Effect
 ``python -m mazlay size``                     sizes the TIA and prints the sizing with its
                                               predicted rows at every locked corner
 ``python -m mazlay size --write``             also writes the sizing record, and beside it
-                                              the benches' nodeset and a copy of the report
+                                              a copy of the report
 ``python -m mazlay size --compare``           also runs ngspice on the sizing at the typical
                                               corner and prints it beside both models
 ``make size``                                 the last two together
@@ -158,7 +158,7 @@ such passes are made. R2 is drawn in 1.41 µm segments of at most 5 µm.
 
 A candidate that the primitives or the tables refuse, such as a row of more
 than 32 fingers or a bias with no solution, is skipped, and the report counts
-it. The search tries 67 candidates and skips 8.
+it. The search tries 67 candidates and skips 7.
 
 The R1 window is the range of nominal R1 in which the gain row and the
 bandwidth row both hold at every corner, each corner with its own bias. It is
@@ -169,8 +169,10 @@ Result
 ------
 
 Every figure in this section and the next comes from one run of ``make
-size``, which is ``python -m mazlay size --write --compare``, at commit
-5b12b2c on 2026-12-22. The sizing record that it wrote is the committed one.
+size``, which is ``python -m mazlay size --write --compare``, on 2026-12-23
+at 01:12 UTC, on tables swept in the kit's compatibility mode as the
+chapter Benches describes. The sizing record that it wrote is the committed
+one.
 The committed copy of the report, ``views/rgc_tia.sizing.txt``, is held
 equal to a fresh search by the tests.
 
@@ -194,9 +196,9 @@ The predicted rows, with the resistors as ngspice simulates them:
 Row                  Limit     tt     ss_cold  ss_hot  ff_hot_low  ff_cold_high  ff_hot_high
 ===================  ========  =====  =======  ======  ==========  ============  ===========
 zt_10k (dBΩ)         ≥ 77      80.39  81.55    78.80   81.38       78.98         78.81
-bw_3db (MHz)         ≥ 5       7.07   5.95     7.33    6.13        8.50          8.25
-noise_5m (pA/√Hz)    ≤ 5       3.76   3.71     4.45    4.45        3.31          4.13
-idd (µA)             ≤ 100     60.17  48.40    71.47   63.80       62.92         77.40
+bw_3db (MHz)         ≥ 5       7.07   5.95     7.34    6.13        8.50          8.25
+noise_5m (pA/√Hz)    ≤ 5       3.76   3.71     4.45    4.46        3.31          4.13
+idd (µA)             ≤ 100     60.17  48.38    71.50   63.79       62.94         77.38
 ===================  ========  =====  =======  ======  ==========  ============  ===========
 
 The supply current is predicted at 1.98 V at every corner. With the card's
@@ -219,9 +221,9 @@ current is smallest, sets its upper end.
 ======================  ====  =======  ======  ==========  ============  ===========
 Pole (MHz)              tt    ss_cold  ss_hot  ff_hot_low  ff_cold_high  ff_hot_high
 ======================  ====  =======  ======  ==========  ============  ===========
-input                   26.6  18.0     15.9    19.5        38.5          26.5
+input                   26.6  18.0     15.9    19.5        38.5          26.4
 output                  7.59  6.64     9.10    6.76        8.92          9.10
-M2's current (µA)       29.5  10.4     27.1    25.3        43.0          57.5
+M2's current (µA)       29.5  10.4     27.1    25.3        43.0          57.4
 ======================  ====  =======  ======  ==========  ============  ===========
 
 The design target for the input pole at ``ss_cold`` is at least 30 MHz,
@@ -245,8 +247,9 @@ small-signal values from the tables at the bias that the sizing model
 solves. The run starts from that bias with a ``.nodeset`` and refuses a false
 operating point, as the chapter Benches describes.
 
-The schematic carries each finger's junction geometry. The table gives
-``make size`` of 2026-12-22 on that schematic.
+The schematic carries each finger's junction geometry. The table comes
+from the same run of ``make size``. The run of 2026-12-22, before the
+tables were swept in the kit's mode, printed the same digits.
 
 ==========================  =======  ============  ======  ======  ======
 Figure                      ngspice  Sizing model  Ratio   Thesis  Ratio
@@ -308,7 +311,7 @@ Module                             Contents
 ``mazlay.sizing.rgc.bias``         the TIA's bias solve and predicted figures
 ``mazlay.sizing.rgc.record``       ``RgcSizing``, the sizing record
 ``mazlay.sizing.rgc.search``       the candidates, the R1 window and the search
-``mazlay.sizing.rgc.report``       the report and the benches' nodeset
+``mazlay.sizing.rgc.report``       the report
 ``mazlay.blocks.tia``              ``RgcTia``, the schematic from the record
 ``mazlay.comparison``              ngspice against both models
 ``mazlay.__main__``                the ``size`` command

@@ -12,7 +12,7 @@ from .sizing import gmid as gmid_tables
 from .sizing.numeric import ModelError
 from .sizing.rgc.bias import PREDICTED
 from .sizing.rgc.record import RECORD
-from .sizing.rgc.report import NODESET, REPORT, nodeset_file, report, report_file
+from .sizing.rgc.report import REPORT, report, report_file
 from .sizing.rgc.search import search, table_source
 from .sizing.specification import locked_corners, requirements
 from .sky130 import KitError
@@ -126,11 +126,9 @@ def size(arguments) -> int:
             path = Path(arguments.write)
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(found.best.sizing.to_toml())
-            steering = path.parent / NODESET.name
-            steering.write_text(nodeset_file(found.best))
             copy = path.parent / REPORT.name
             copy.write_text(report_file(text))
-            print(f"\nsizing record written to {path}, the benches' nodeset to {steering}, this report to {copy}")
+            print(f"\nsizing record written to {path}, this report to {copy}")
         if arguments.compare:
             typical = next(corner for corner in corners if corner.process == "tt")
             result = compare(found.best.sizing, typical, tables, Path(arguments.output), ngspice.library_line(typical.process), ngspice.run)
@@ -161,7 +159,7 @@ def main(argv=None) -> int:
     command.add_argument("--limits", default=str(LIMITS), help="the specification whose corners and rows the sizing meets")
     command.add_argument(
         "--write", nargs="?", const=str(RECORD), metavar="PATH",
-        help=f"write the sizing record, to {RECORD} when no path is given, and the benches' nodeset and this report beside it",
+        help=f"write the sizing record, to {RECORD} when no path is given, and this report beside it",
     )
     command.add_argument("--compare", action="store_true", help="run ngspice .ac and .noise on the sizing at the typical corner against both models")
     command.add_argument("--output", default=str(Path("build") / "sizing"), help="folder for the comparison's run")

@@ -10,6 +10,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = {"nominal": "nom", "low": "low", "high": "high"}  # file suffix of each res and cap corner
 RESCAP = {"nominal": "typical", "low": "low", "high": "high"}
 LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
+START_UP = Path("libs.tech") / "combined" / "spinit"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^(\S+) = ({NUMBER})(?:\s*,\s*({NUMBER}))?\s*$")
@@ -39,14 +40,17 @@ def run_lines(deck: str, folder: Path, printing: bool = True) -> list[tuple[str,
 
     A complex vector prints as `name = real,imaginary` and gives a complex
     value. The deck goes to folder/run.sp and the output to folder/run.log.
-    A deck that prints nothing fails, unless `printing` is false for one
-    that only writes files.
+    ngspice starts from the kit's own start-up file, so that it runs in the
+    kit's compatibility mode as signoff does. A deck that prints nothing
+    fails, unless `printing` is false for one that only writes files.
     """
     command = program()
+    start_up = start_up_path().read_text()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
-    environment = ENVIRONMENT | os.environ
+    (folder / ".spiceinit").write_text(start_up)
+    environment = ENVIRONMENT | os.environ | {"SPICE_USERINIT_DIR": str(folder.resolve())}
     result = subprocess.run([command, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
@@ -91,6 +95,14 @@ def library_path() -> Path:
     path = kit_root() / LIBRARY
     if not path.is_file():
         raise KitError(f"the kit has no combined library {path}")
+    return path
+
+
+def start_up_path() -> Path:
+    """The kit's ngspice start-up file, which selects the compatibility mode that its models are written for."""
+    path = kit_root() / START_UP
+    if not path.is_file():
+        raise KitError(f"the kit has no ngspice start-up file {path}")
     return path
 
 

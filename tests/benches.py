@@ -5,10 +5,9 @@ import sys
 from pathlib import Path
 
 from mazlay import ngspice
-from mazlay.sky130 import kit_root
 
 ROOT = Path(__file__).parents[1]
-NODESET = "views/rgc_tia.nodeset.spice"
+STEERING = "benches/common/source_stepping.sp"
 INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 FIGURE = re.compile(r"^(\S+) = (\S+)$")
 # meas pads its name and may add the point where it found the value
@@ -20,7 +19,7 @@ def inline(path: Path, steered: bool = True) -> str:
     lines = []
     for line in Path(path).read_text().splitlines():
         match = INCLUDE.match(line)
-        if match and match[1] == NODESET and not steered:
+        if match and match[1] == STEERING and not steered:
             continue
         if match and (ROOT / match[1]).is_file():
             lines.append(inline(ROOT / match[1], steered))
@@ -39,16 +38,19 @@ def bench_deck(
     vdd: float = 1.8,
     models: bool = True,
     steered: bool = True,
+    sample: int | None = None,
 ) -> str:
     """A bench under a header like the one signoff writes, with `cells` in place of the cells signoff supplies.
 
-    ngspice stops at a nodeset on a net that it does not find, so a
-    stand-in that lacks the TIA's inner nets runs with `steered` false.
+    With `steered` false the bench reaches its operating point by ngspice's
+    own start instead of its source stepping. A `sample` draws that mismatch
+    sample, with signoff's seed for it.
     """
     title, body = inline(bench, steered).split("\n", 1)
     header = [
         ngspice.model_lines(process, passives) if models else "",
-        ".options seed=1",
+        ".param MC_MM_SWITCH=1" if sample is not None else "",
+        f".options seed={sample or 1}",
         f".temp {temperature:g}",
         f".param vdd={vdd}",
         cells,
@@ -57,9 +59,7 @@ def bench_deck(
 
 
 def run_bench(folder: Path, bench: Path, cells: str, printing: bool = True, **options) -> dict[str, float]:
-    """A bench run under the kit's start-up file, as signoff runs it; ngspice then only warns of a nodeset on a missing net."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((kit_root() / "libs.tech" / "combined" / "spinit").read_text())
+    """A bench run through mazlay's runner, which starts ngspice in the kit's mode as signoff does."""
     figures = ngspice.run(bench_deck(bench, cells, **options), folder, printing)
     for line in (folder / "run.log").read_text().splitlines():
         match = MEASURED.match(line.strip())

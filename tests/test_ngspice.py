@@ -77,6 +77,32 @@ def test_runner_keeps_deck_and_log(tmp_path):
     assert "v(a) = 1" in (tmp_path / "run" / "run.log").read_text()
 
 
+# the kit's compatibility mode
+def test_runner_starts_in_the_kit_s_mode(tmp_path):
+    ngspice.run("mode\nV1 a 0 1\n.control\nset num_threads=1\nop\nprint v(a)\n.endc\n.end\n", tmp_path)
+    assert (tmp_path / ".spiceinit").read_text() == ngspice.start_up_path().read_text()
+    assert "set ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text()
+    assert "Compatibility modes selected: hs a" in (tmp_path / "run.log").read_text()
+
+
+def test_runner_ignores_the_caller_s_start_up_folder(tmp_path, monkeypatch):
+    (tmp_path / "caller").mkdir()
+    (tmp_path / "caller" / ".spiceinit").write_text("set ngbehavior=lt\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "caller"))
+    ngspice.run("mode\nV1 a 0 1\n.control\nset num_threads=1\nop\nprint v(a)\n.endc\n.end\n", tmp_path / "run")
+    log = (tmp_path / "run" / "run.log").read_text()
+    assert "Compatibility modes selected: hs a" in log
+    assert "lt" not in log.split("Compatibility modes selected:")[1].splitlines()[0]
+
+
+def test_kit_without_its_start_up_file(tmp_path, monkeypatch):
+    (tmp_path / "sky130A" / "libs.tech" / "combined").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ngspice.KitError, match="no ngspice start-up file .*combined/spinit"):
+        ngspice.run("title\n.end\n", tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
 # corners of the kit's library
 @pytest.mark.parametrize("process", ["tt", "ss", "ff", "sf", "fs"])
 def test_model_lines_of_each_corner(process):

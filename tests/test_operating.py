@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from mazlay.blocks import RgcTia
+from mazlay.ngspice import SimulationError
 from mazlay.operating import OperatingPointError, main, node_voltages, rail_excess, read_excess
 from mazlay.sizing.rgc.bias import operating_point
 from mazlay.sizing.rgc.record import RECORD
@@ -130,3 +131,33 @@ def test_unsteered_supply_bench_finds_a_false_solution(tmp_path, slow_hot, vdd):
     idd, excess = run_supply_bench(tmp_path, slow_hot, vdd, steered=False)
     assert idd > 1000
     assert excess > 1e12
+
+
+# the mismatch sample that once stopped the ac bench at the slow, cold corner
+AC_BENCH = ROOT / "benches" / "tia" / "ac.sp"
+
+
+@pytest.fixture(scope="module")
+def slow_cold():
+    return next(corner for corner in locked_corners(ROOT / "signoff" / "tia.limits.toml") if corner.name == "ss_cold")
+
+
+def run_ac_sample(folder: Path, corner, steering: str, steered: bool) -> dict[str, float]:
+    schematic = RgcTia.from_record(ROOT / RECORD).write_schematic(folder)
+    options = dict(process=corner.process, passives=corner.resistor, temperature=corner.temperature, vdd=corner.vdd, steered=steered, sample=3)
+    return run_bench(folder, AC_BENCH, f'.include "{schematic}"\n{steering}', **options)
+
+
+def test_stepped_ac_bench_runs_sample_3_at_the_slow_cold_corner_without_an_error(tmp_path, slow_cold):
+    figures = run_ac_sample(tmp_path, slow_cold, "", steered=True)
+    assert "Starting source stepping" in (tmp_path / "run.log").read_text()
+    assert figures["zt_10k"] == pytest.approx(81.439, abs=0.01)
+    assert read_excess(tmp_path / "op.txt", 0.0, slow_cold.vdd) < 1e-6
+
+
+def test_typical_nodeset_stops_sample_3_at_the_slow_cold_corner(tmp_path, slow_cold):
+    sizing = RgcTia.from_record(ROOT / RECORD).sizing
+    typical = next(corner for corner in locked_corners(ROOT / "signoff" / "tia.limits.toml") if corner.name == "tt")
+    point = operating_point(sizing, typical, table_source(ROOT / "build" / "gmid"))
+    with pytest.raises(SimulationError, match=r"out of range for \^"):
+        run_ac_sample(tmp_path, slow_cold, point.nodeset(sizing.r1.segments, sizing.r2.segments), steered=False)

@@ -8,7 +8,7 @@ from mazlay.comparison import _term, check_operating_point, compare, simulated_t
 from mazlay.sizing.numeric import ModelError
 from mazlay.sizing.rgc.bias import PREDICTED, operating_point
 from mazlay.sizing.rgc.record import RECORD, RgcSizing
-from mazlay.sizing.rgc.report import NODESET, REPORT, nodeset_file, report, report_file
+from mazlay.sizing.rgc.report import REPORT, report, report_file
 from mazlay.sizing.rgc.search import search, table_source
 from mazlay.sizing.specification import locked_corners, requirements
 
@@ -54,14 +54,9 @@ def test_committed_report_is_the_sizing(found, tables, corners):
     assert report_file(text) == committed
 
 
-def test_committed_nodeset_is_the_sizing(found):
-    assert nodeset_file(found.best) == (ROOT / NODESET).read_text()
-
-
 def test_nodeset_holds_the_typical_operating_point(found):
     point = next(prediction.point for prediction in found.best.predictions if prediction.corner.name == "tt")
-    lines = nodeset_file(found.best)
-    assert lines.startswith("* written by python -m mazlay size")
+    lines = point.nodeset(found.best.sizing.r1.segments, found.best.sizing.r2.segments)
     assert f"v(in)={point.v_in:.3f} " in lines
     assert f"v(ibias)={point.v_bias:.3f}\n" in lines
     assert f"v(xdut.g1)={{vdd-{point.vdd - point.v_gate:.3f}}} " in lines
@@ -70,7 +65,7 @@ def test_nodeset_holds_the_typical_operating_point(found):
 
 def test_nodeset_spreads_each_string_s_drop_over_its_junctions(found):
     point = next(prediction.point for prediction in found.best.predictions if prediction.corner.name == "tt")
-    lines = nodeset_file(found.best).splitlines()
+    lines = point.nodeset(found.best.sizing.r1.segments, found.best.sizing.r2.segments).splitlines()
     r1 = next(line for line in lines if "xdut.xr1.t1" in line)
     assert r1.count("v(xdut.xr1.t") == found.best.sizing.r1.segments - 1
     assert f"v(xdut.xr1.t9)={{vdd-{(point.vdd - point.v_out) * 0.9:.4f}}}" in r1

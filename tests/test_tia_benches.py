@@ -9,7 +9,7 @@ from mazlay.sizing.rgc.record import RECORD
 from mazlay.sizing.rgc.search import table_source
 from mazlay.sizing.specification import locked_corners
 from mazlay.sky130.xhigh_po import body_fraction
-from benches import ROOT, run_bench
+from benches import ROOT, STEERING, run_bench
 
 CASES = ROOT / "tests" / "cases"
 AC = ROOT / "benches" / "tia" / "ac.sp"
@@ -100,4 +100,15 @@ def test_noise_bench_agrees_with_the_sizing_model(noise, tia, typical):
 
 def test_committed_strings_are_the_record(tia):
     assert tia.strings() == (ROOT / "views" / "rgc_tia.strings.spice").read_text()
-    assert f".param r2_fraction={body_fraction(tia.sizing.r2.width, tia.sizing.r2.length):.4f} r2_current=2.948e-05\n" in tia.strings()
+    assert f".param r2_fraction={body_fraction(tia.sizing.r2.width, tia.sizing.r2.length):.4f} r2_current=2.95e-05\n" in tia.strings()
+
+
+# the operating point
+def test_every_bench_ramps_its_sources_from_zero():
+    assert ".option noopiter gminsteps=0" in (ROOT / STEERING).read_text().splitlines()
+    benches = sorted((ROOT / "benches" / "tia").glob("*.sp"))
+    assert [bench.name for bench in benches] == ["ac.sp", "noise.sp", "psrr.sp", "supply.sp", "tran.sp"]
+    for bench in benches:
+        lines = bench.read_text().splitlines()
+        assert f".include {STEERING}" in lines, bench.name
+        assert not any(line.lower().startswith(".nodeset") for line in lines), bench.name

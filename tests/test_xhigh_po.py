@@ -392,6 +392,34 @@ def test_figure_missing():
         figure({"error": math.nan}, "error")
 
 
+# the body's voltage coefficient
+def voltage_factor(card: str, width: float, length: float, volts: float) -> float:
+    """The card's factor on the body's resistance at a voltage across the body, with the substrate term left at its zero-bias value."""
+    bp2, bq2, bp22, bp23 = (float(parameter(card, name, "the card")) for name in ("bp2", "bq2", "bp22", "bp23"))
+    leff = length - LENGTH_OFFSET
+    efac = 1 / leff * (1 + bp22 / width + bp23 * min(0.2, leff - 0.5) * math.log(leff / width))
+    return 1 - bp2 + bp2 * math.sqrt(1 + (bq2 * volts * efac) ** 2)
+
+
+@pytest.mark.parametrize("length, volts", [(0.675, 5.75), (3.34, 25.8)])
+def test_body_resistance_turns_negative_by_hand(card, length, volts):
+    assert voltage_factor(card, 1.41, length, volts - 0.05) > 0
+    assert voltage_factor(card, 1.41, length, volts + 0.05) < 0
+
+
+def test_body_resistance_falls_with_its_voltage_in_ngspice(card, tmp_path):
+    lines = ["one of R1's segments at 1 mA and at 20 mA", ngspice.model_lines("tt"), ".options seed=1", ".temp 27"]
+    lines += ["I1 0 t0 1m", "X1 t0 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=0.675"]
+    lines += [".control", "set num_threads=1", "set numdgt=10"]
+    for label, current in (("low", "1m"), ("high", "20m")):
+        lines += [f"alter I1 dc = {current}", "op", f"let {label}_volts = v(x1.x0.t1) - v(x1.x0.t2)", f"print {label}_volts"]
+    values = ngspice.run("\n".join([*lines, ".endc", ".end", ""]), tmp_path)
+    low, high = figure(values, "low_volts"), figure(values, "high_volts")
+    simulated = (high / 20e-3) / (low / 1e-3)
+    assert simulated == pytest.approx(voltage_factor(card, 1.41, 0.675, high) / voltage_factor(card, 1.41, 0.675, low), rel=0.01)
+    assert simulated < 0.3
+
+
 # ngspice at the resistor corners
 def corner_deck(corner: str, temperature: float) -> str:
     """One segment of R1 under the model lines of a resistor corner, with typical transistors."""

@@ -16,7 +16,7 @@ XD0 B B B sky130_fd_pr__res_xhigh_po_1p41 L=0.675
 XD1 B B B sky130_fd_pr__res_xhigh_po_1p41 L=0.675
 .ends
 
-.param r2_fraction=0.9727 r2_current=2.948e-05
+.param r2_fraction=0.9727 r2_current=2.95e-05
 .subckt rgc_tia_r2 T0 T3 B
 XR1 T0 T1 B sky130_fd_pr__res_xhigh_po_1p41 L=3.34
 XR2 T1 T2 B sky130_fd_pr__res_xhigh_po_1p41 L=3.34

@@ -7,7 +7,7 @@ CIN in 0 10p
 COUT out 0 2p
 XDUT vdd 0 in out ibias rgc_tia
 
-.include views/rgc_tia.nodeset.spice
+.include benches/common/source_stepping.sp
 
 .control
 op

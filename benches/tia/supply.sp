@@ -7,10 +7,7 @@ CIN in 0 10p
 COUT out 0 2p
 XDUT vdd 0 in out ibias rgc_tia
 
-* with the res_xhigh_po card ngspice can settle where R2's inner nodes sit near
-* 1e15 V and the supply reads milliamperes, so the solve starts from the sizing
-* model's operating point and rail_excess flags any false solution
-.include views/rgc_tia.nodeset.spice
+.include benches/common/source_stepping.sp
 
 .control
 op

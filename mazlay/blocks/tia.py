@@ -80,8 +80,7 @@ class RgcTia:
         temperature. Here each segment becomes its body and its two heads in
         series, each at its value at tnom at the resistor corner `corner`,
         with the card's coefficients, so that ngspice applies the drift. The
-        strings keep their instance and junction names, which the benches'
-        nodesets steer.
+        strings keep their instance and junction names.
         """
         check_corner("RgcTia.drifted", corner)
         first, second = body_temperature_coefficients(corner)

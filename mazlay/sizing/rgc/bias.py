@@ -38,12 +38,13 @@ class OperatingPoint:
         )
 
     def nodeset(self, r1_segments: int, r2_segments: int) -> str:
-        """`.nodeset` lines for a bench that names its nets after the TIA's ports and the TIA XDUT.
+        """`.nodeset` lines at this point for a deck that names its nets after the TIA's ports and the TIA XDUT.
 
         IN and IBIAS are held at their distance from VSS, and M1's gate and
-        OUT at their drop below the bench's supply parameter, so that one
-        set steers every corner and supply. The junctions of R1 and R2 are
-        spread evenly over each string's drop.
+        OUT at their drop below the deck's supply parameter. The junctions of
+        R1 and R2 are spread evenly over each string's drop. The lines steer
+        only a deck at this point's own corner. From the typical corner's
+        lines, Newton at ss, -40 C and 1.62 V can run away in a string.
         """
         lines = [
             f".nodeset v(in)={self.v_in:.3f} v(ibias)={self.v_bias:.3f}",

@@ -4,9 +4,8 @@ from pathlib import Path
 from ...sky130.xhigh_po import string_resistance
 from ..specification import Corner, Requirement, supply_vdd, worst
 from .bias import operating_point, predict
-from .search import Design, Search, r1_window
+from .search import Search, r1_window
 
-NODESET = Path("views") / "rgc_tia.nodeset.spice"
 REPORT = Path("views") / "rgc_tia.sizing.txt"
 
 
@@ -75,15 +74,6 @@ def report(found: Search, tables, corners: list[Corner], rows: list[Requirement]
     lines.append("noise terms at the typical corner and 5 MHz (pA/√Hz)")
     lines.append(" ".join(f"{name} {math.sqrt(value) * 1e12:.2f}" for name, value in terms.items()))
     return "\n".join(lines) + "\n"
-
-
-def nodeset_file(chosen: Design) -> str:
-    typical = next(prediction for prediction in chosen.predictions if prediction.corner.process == "tt")
-    return (
-        "* written by python -m mazlay size from the gm/ID tables, the operating point that the\n"
-        "* sizing model predicts at the typical corner, for the TIA's benches to start from\n"
-        + typical.point.nodeset(chosen.sizing.r1.segments, chosen.sizing.r2.segments)
-    )
 
 
 def report_file(text: str) -> str:

@@ -51,7 +51,7 @@ make gmid
 | `make check-layout` | builds the views and checks rings, dummies and centroids on every built cell |
 | `make views` | writes the views of every cell that the configurations list to `build/` |
 | `make gmid` | sweeps the gm/ID tables of both devices at the locked corners' processes and temperatures into `build/gmid` |
-| `make size` | sizes the TIA from the tables, prints its predicted rows at every locked corner, writes `views/rgc_tia.sizing.toml`, the benches' starting point `views/rgc_tia.nodeset.spice` and a copy of the report `views/rgc_tia.sizing.txt`, and compares both models with ngspice |
+| `make size` | sizes the TIA from the tables, prints its predicted rows at every locked corner, writes `views/rgc_tia.sizing.toml` and a copy of the report `views/rgc_tia.sizing.txt`, and compares both models with ngspice |
 | `make mc` | runs the mismatch rows of the TIA on the schematic with 200 samples each, outside CI, into `build/mc/tia`, and prints the spread of each figure; `N=50` sets the samples and `JOBS=4` the cores |
 | `make crossings` | runs the TIA's ac, noise and supply benches at each process and passive corner at both ends of the supply and temperature ranges, outside CI, into `build/crossings/tia` |
 | `make drift` | runs the TIA's ac, supply and noise benches at `ss_cold` and `ss_hot` on a study netlist whose R1 and R2 drift with temperature as the kit's card says, into `build/drift` |
@@ -67,7 +67,7 @@ The project needs the sign-off command `signoff`, which runs DRC with the kit's 
 | Tool | Used for | Source |
 |---|---|---|
 | signoff | sign-off of every configuration | the machine's installation on PATH |
-| ngspice | benches | the machine's EDA installation on PATH |
+| ngspice | benches, the gm/ID sweep and the sizing comparison, all in the kit's compatibility mode | the machine's EDA installation on PATH |
 | Magic | DRC, extraction | the machine's EDA installation on PATH |
 | netgen | LVS | the machine's EDA installation on PATH |
 | KLayout | DRC deck, GDS reading and writing | the machine's EDA installation on PATH, and the klayout package from PyPI |
