@@ -204,9 +204,9 @@ Mismatch at every corner
 ------------------------
 
 The mismatch twins of the specification sample the typical corner only.
-The TIA's configuration adds rows of its own that sample the corner where
-each binding row is least on the schematic, 20 samples each, and the ac
-and noise benches' operating points at ``ss_cold``.
+The TIA's configuration adds rows of its own, of 20 samples each, at the
+corner where each binding row comes closest to its limit on the schematic,
+and for the ac and noise benches' operating points at ``ss_cold``.
 
 ``signoff sim signoff/tia.toml ac noise supply --schematic --samples 100
 --corner C`` ran at each of the six corners on 2026-12-23 from 01:00 to

@@ -284,8 +284,8 @@ Findings
      - major
      - The TIA's benches ramp their sources up from zero with
        ``.option noopiter gminsteps=0`` and carry no nodeset. Mismatch rows
-       of the project's own hold each binding row at the corner where it is
-       least. mazlay's own ngspice runs load the kit's start-up file, so
+       of the project's own hold each binding row at the corner where it
+       comes closest to its limit. mazlay's own ngspice runs load the kit's start-up file, so
        they run in the mode that signoff runs in. See the chapter Benches.
      - ``signoff sim signoff/tia.toml ac noise supply --schematic
        --samples 100`` at each of the six corners, recorded in the chapter

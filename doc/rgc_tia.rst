@@ -142,10 +142,10 @@ Mismatch
 
 The mismatch twins of the binding rows run 20 samples at the typical
 corner in every ``signoff run``. The configuration adds a twin of each
-binding row at the corner where that row is least on the schematic, also
-of 20 samples, and every sample of every twin holds. ``make mc`` ran 200
-samples of each twin on 2026-12-23 from 01:03 to 01:04 UTC and printed the
-spread below.
+binding row, also of 20 samples, at the corner where that row comes
+closest to its limit on the schematic, and every sample of every twin
+holds. ``make mc`` ran 200 samples of each twin on 2026-12-23 from 01:03
+to 01:04 UTC and printed the spread below.
 
 ===============  ===========  ======  =======  ======  ========  ==========  ==========
 Figure           Corner       Mean    Sigma    Least   Greatest  Mean − 3σ   Mean + 3σ
