@@ -65,6 +65,13 @@ A nodeset at each corner's own point would serve too, but a bench cannot
 tell at which corner it runs. Source stepping needs no guess, so it is the
 mend kept.
 
+Each start ends within ngspice's default tolerances of the solution, and
+the figures at the six corners moved by at most 0.2 % when the benches
+changed from one start to the other, in the bandwidth at ``ff_hot_high``.
+That deck, run on 2026-12-23 with ``reltol=1e-6``, ``vntol=1e-9`` and
+``abstol=1e-15``, read 8.5363 MHz from either start. At the default
+tolerances source stepping read 8.5367 MHz and the nodeset 8.5538 MHz.
+
 The primitives' benches solve a mirror or a lone string whose operating
 point hardly moves between corners. They keep a ``.nodeset``, and their 100
 mismatch samples at each corner of their configuration void no run.
