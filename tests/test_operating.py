@@ -98,16 +98,28 @@ def test_command_without_its_inputs(tmp_path, monkeypatch, capsys):
     assert "line 2: not a vector and its value" in err
 
 
+# the schematic's benches at a locked corner
+AC_BENCH = ROOT / "benches" / "tia" / "ac.sp"
+
+
+def locked(name: str):
+    return next(corner for corner in locked_corners(ROOT / "signoff" / "tia.limits.toml") if corner.name == name)
+
+
+def run_schematic_bench(folder: Path, bench: Path, corner, vdd: float, steered: bool, steering: str = "", sample: int | None = None) -> dict[str, float]:
+    schematic = RgcTia.from_record(ROOT / RECORD).write_schematic(folder)
+    options = dict(process=corner.process, passives=corner.resistor, temperature=corner.temperature, vdd=vdd, steered=steered, sample=sample)
+    return run_bench(folder, bench, f'.include "{schematic}"\n{steering}', **options)
+
+
 # ngspice's false solution at the slow, hot corner
 @pytest.fixture(scope="module")
 def slow_hot():
-    return next(corner for corner in locked_corners(ROOT / "signoff" / "tia.limits.toml") if corner.name == "ss_hot")
+    return locked("ss_hot")
 
 
 def run_supply_bench(folder: Path, corner, vdd: float, steered: bool) -> tuple[float, float]:
-    schematic = RgcTia.from_record(ROOT / RECORD).write_schematic(folder)
-    options = dict(process=corner.process, passives=corner.resistor, temperature=corner.temperature, vdd=vdd, steered=steered)
-    idd = run_bench(folder, SUPPLY_BENCH, f'.include "{schematic}"', **options)["idd"]
+    idd = run_schematic_bench(folder, SUPPLY_BENCH, corner, vdd, steered)["idd"]
     return idd, read_excess(folder / "op.txt", 0.0, vdd)
 
 
@@ -134,22 +146,13 @@ def test_unsteered_supply_bench_finds_a_false_solution(tmp_path, slow_hot, vdd):
 
 
 # the mismatch sample that once stopped the ac bench at the slow, cold corner
-AC_BENCH = ROOT / "benches" / "tia" / "ac.sp"
-
-
 @pytest.fixture(scope="module")
 def slow_cold():
-    return next(corner for corner in locked_corners(ROOT / "signoff" / "tia.limits.toml") if corner.name == "ss_cold")
-
-
-def run_ac_sample(folder: Path, corner, steering: str, steered: bool) -> dict[str, float]:
-    schematic = RgcTia.from_record(ROOT / RECORD).write_schematic(folder)
-    options = dict(process=corner.process, passives=corner.resistor, temperature=corner.temperature, vdd=corner.vdd, steered=steered, sample=3)
-    return run_bench(folder, AC_BENCH, f'.include "{schematic}"\n{steering}', **options)
+    return locked("ss_cold")
 
 
 def test_stepped_ac_bench_runs_sample_3_at_the_slow_cold_corner_without_an_error(tmp_path, slow_cold):
-    figures = run_ac_sample(tmp_path, slow_cold, "", steered=True)
+    figures = run_schematic_bench(tmp_path, AC_BENCH, slow_cold, slow_cold.vdd, steered=True, sample=3)
     assert "Starting source stepping" in (tmp_path / "run.log").read_text()
     assert figures["zt_10k"] == pytest.approx(81.439, abs=0.01)
     assert read_excess(tmp_path / "op.txt", 0.0, slow_cold.vdd) < 1e-6
@@ -157,7 +160,7 @@ def test_stepped_ac_bench_runs_sample_3_at_the_slow_cold_corner_without_an_error
 
 def test_typical_nodeset_stops_sample_3_at_the_slow_cold_corner(tmp_path, slow_cold):
     sizing = RgcTia.from_record(ROOT / RECORD).sizing
-    typical = next(corner for corner in locked_corners(ROOT / "signoff" / "tia.limits.toml") if corner.name == "tt")
-    point = operating_point(sizing, typical, table_source(ROOT / "build" / "gmid"))
+    point = operating_point(sizing, locked("tt"), table_source(ROOT / "build" / "gmid"))
+    steering = point.nodeset(sizing.r1.segments, sizing.r2.segments)
     with pytest.raises(SimulationError, match=r"out of range for \^"):
-        run_ac_sample(tmp_path, slow_cold, point.nodeset(sizing.r1.segments, sizing.r2.segments), steered=False)
+        run_schematic_bench(tmp_path, AC_BENCH, slow_cold, slow_cold.vdd, steered=False, steering=steering, sample=3)
