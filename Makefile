@@ -9,7 +9,7 @@ RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all views test check-layout signoff $(RUNS) gmid size bench clean
+.PHONY: all views test check-layout signoff $(RUNS) gmid size bench figures clean
 
 all: views signoff
 
@@ -33,6 +33,10 @@ $(RUNS): signoff-%: views
 	signoff run signoff/$*.toml
 
 gmid: build/gmid/stamp
+
+# the datasheet's layout image, committed
+figures: views
+	$(PYTHON) doc/layout_png.py build/gds/rgc_tia.gds rgc_tia doc/figures/rgc_tia.png
 
 KIT_MODELS := $(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/*.spice)
 
@@ -89,6 +93,19 @@ $(DRIFT_RUNS): drift-%: views
 	$(PYTHON) -m mazlay drift $* --output build/drift
 	signoff sim signoff/tia.toml ac supply --schematic --samples 0 --corner $* -D netlist=build/drift/rgc_tia.drift_$*.spice --out build/drift/$*
 	signoff sim signoff/tia.toml noise --schematic --samples 0 --corner $* -D netlist=build/drift/rgc_tia.drift_$*.spice $(DRIFT_PAIRS) --out build/drift/$*_noise
+
+# Magic's resistance extraction counts the strings' head contacts again, on
+# top of the card's own head resistance, so a run on capacitance alone
+# splits the cost of the wires from that excess
+CAPACITANCE_BENCHES_tia := ac noise supply
+CAPACITANCE_RUNS := capacitance-tia
+
+.PHONY: capacitance $(CAPACITANCE_RUNS)
+
+capacitance: $(CAPACITANCE_RUNS)
+
+$(CAPACITANCE_RUNS): capacitance-%: views
+	signoff sim signoff/$*.toml $(CAPACITANCE_BENCHES_$*) --samples 0 -D parasitics=c --out build/capacitance/$* $(if $(JOBS),-j $(JOBS))
 
 clean:
 	rm -rf build

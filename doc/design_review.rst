@@ -8,7 +8,8 @@ scale of critical, major and minor, and row R2-1 comes from a later review of
 the plan in which nothing was simulated. Rows 12 and 13 were found when a
 second bench, written apart from the project's, ran the sized schematic at
 every locked corner, and row 14 when the TIA's mismatch samples were run at
-every corner and not only at the typical one. A row marked pending is not built yet
+every corner and not only at the typical one. Rows 15 and 16 came from
+simulating the TIA's extracted netlist. A row marked pending is not built yet
 and keeps the fix and the coverage that the plan gives.
 
 Findings
@@ -44,9 +45,10 @@ Findings
        signoff/tia.toml`` of 2026-12-23 the supply bench reads 48.4 µA to
        77.5 µA over the six corners, at most 61.3 µA over 20 samples at the
        typical corner and at most 79.0 µA over 20 samples at
-       ``ff_hot_high``, and the drift study reads 82.7 µA at ``ss_hot``. See the TIA's datasheet,
-       sections Results and Drift study. The rows stay pending until the
-       layout is signed off.
+       ``ff_hot_high``, and the drift study reads 82.7 µA at ``ss_hot``.
+       After extraction, ``signoff run signoff/tia.toml`` of 2026-12-23 at
+       02:30 UTC reads 48.1 µA to 76.8 µA over the six corners, and the rows
+       hold. See the TIA's datasheet, sections Results and Drift study.
    * - 2
      - ngspice gives the body of ``res_xhigh_po`` no thermal noise, because the
        body is a voltage-dependent expression. The noise row would leave out
@@ -59,7 +61,7 @@ Findings
        plan, section Budgets.
      - A unit test that holds a lone string with its pair to 4kT/R within
        5 %, and the ``noise_5m`` rows.
-     - Done on the schematic. The pair is in
+     - Done. The pair is in
        ``benches/common/noise_pair.sp``, and ``tests/test_noise_pair.py``
        holds R1's string with its pair to 4kT/R within 5 %, and fails a case
        just outside 5 % and a missing string value. The heads of the card
@@ -68,8 +70,9 @@ Findings
        string's value divided by the body's share. The noise bench puts a
        pair across R1 and R2, each from the value of a copy of its string
        measured in the same run, and reads 3.28 to 4.42 pA/√Hz over the six
-       corners in ``signoff run signoff/tia.toml`` of 2026-12-23. See the
-       TIA's datasheet, section Benches.
+       corners on the schematic, and 3.30 to 4.45 pA/√Hz on the extracted
+       netlist in ``signoff run signoff/tia.toml`` of 2026-12-23 at
+       02:30 UTC. See the TIA's datasheet, section Benches.
    * - 3
      - The thesis's noise sum, equations A.32 to A.38, gives 8.45 pA/√Hz
        where ngspice gives 3.35 pA/√Hz for the same sizing. A.36 and A.37
@@ -214,8 +217,9 @@ Findings
        The row stays, is measured and printed, and the datasheet states the
        reason. See the plan, section Budgets.
      - The ``psrr_100k`` stretch row.
-     - Done on the schematic. The psrr bench reads 0.003 dB to 0.008 dB over
-       the six corners in ``signoff run signoff/tia.toml`` of 2026-12-23.
+     - Done. The psrr bench reads 0.003 dB to 0.008 dB over the six
+       corners on the schematic, and 0.003 dB to 0.009 dB after extraction,
+       in the runs of ``signoff run signoff/tia.toml`` of 2026-12-23.
        The TIA's datasheet gives the reason, and ``signoff/pending`` lists
        the stretch row with its figure.
    * - R2-1
@@ -292,11 +296,41 @@ Findings
        Benches. The rows ``*_mismatch_ss_hot``, ``*_mismatch_ss_cold``,
        ``*_mismatch_ff_hot_low`` and ``*_mismatch_ff_hot_high`` in every
        ``signoff run``. ``tests/test_operating.py`` runs the failing sample.
-     - Done on the schematic. The six runs of 2026-12-23 voided none of their
-       1830 runs, and the new rows hold. The gm/ID tables were swept again in
+     - Done. The six runs of 2026-12-23 voided none of their 1830 runs on
+       the schematic, and the new rows hold there and after extraction. The gm/ID tables were swept again in
        the kit's mode, and the sizing record moved by 0.09 % in M2's current
        alone. See the chapter Benches, sections Simulator mode and Mismatch
        at every corner.
+   * - 15
+     - On the netlist that Magic extracts with wire resistance, R1 reads
+       5.7 % above the schematic's string at the typical corner. Magic adds
+       61.9 Ω at each junction of two segments for its own poly contacts and
+       the local interconnect over the heads, while the card's head
+       resistance already holds the contact. The signed-off transimpedance
+       reads 0.48 dB to 0.57 dB high and the bandwidth about 5 % low.
+     - minor
+     - The rows stay on the R+C netlist, as the specification asks, and
+       the datasheet gives the figures on the capacitance-only netlist
+       beside them, where the least transimpedance is the schematic's
+       78.80 dBΩ. ``make capacitance`` runs that netlist.
+     - The run of ``make capacitance`` recorded in the TIA's datasheet,
+       section Cost of extraction.
+     - Done. The capacitance-only netlist reads within 0.3 % of the
+       schematic at every corner, so the whole cost of the R+C netlist is
+       the strings' added resistance, and every row holds on both.
+   * - 16
+     - On the R+C netlist, with about 11,000 resistors, one transient run
+       of the TIA took 226 s with ngspice's default solver, and the whole
+       ``signoff run signoff/tia.toml`` took 37 minutes of processor time,
+       which on 2 cores would take about half of the CI budget.
+     - minor
+     - The ac, tran and psrr benches use the KLU solver. The noise bench
+       keeps the default, under which alone ngspice's noise analysis works.
+     - Two whole sign-off runs, before and after the change, compared figure
+       by figure. The CI log's time stamps.
+     - Done. The runs gave the same 335 figures, and the sign-off run takes
+       15 minutes of processor time. See the chapter Benches, section
+       Solver.
 
 Found while building the primitives
 -----------------------------------
@@ -328,17 +362,21 @@ Cases that held
 ---------------
 
 The design review also worked the cases below, and each of them held. The
-TIA's benches on the schematic have run the slew and peaking cases again,
-and the others wait for the TIA's layout and faults.
+TIA's benches have run all of them again but the MIM case, which waits for
+the MIM array.
 
 * Cutting the load resistor to six of its ten segments gives 76.0 dBΩ, which
-  fails ``zt_10k``.
+  fails ``zt_10k``. Drawn so in the layout, as the fault ``load_cut`` of
+  ``signoff/tia.toml`` plants it, it gives 74.92 to 77.51 dBΩ after
+  extraction and fails at four of the six corners.
 * Widening the input current source eightfold gives 13.7 to 17 pA/√Hz, which
-  fails ``noise_5m``.
+  fails ``noise_5m``. Drawn so in the layout, as the fault ``source_wide``
+  plants it, it gives 13.01 to 14.85 pA/√Hz after extraction and fails at
+  every corner.
 * Cutting the MIM unit spacing to 0.84 µm breaks rule capm.2a.
 * A step that cuts M1 off still slews at 1.12 V/µs. The transient bench
   reads 1.14 V/µs at the typical corner, and 0.80 V/µs at ``ss_hot``.
 * Equation A.28 of the thesis matches ngspice to within 0.02 dB.
 * The TIA has no state with zero current, and it showed no peaking at any
   corner. The ac bench reads no peaking at any corner or crossing.
-* The area of the TIA comes to about 1000 µm².
+* The area of the TIA comes to about 1000 µm². As drawn it is 1027.4 µm².

@@ -12,7 +12,8 @@ Running the checks
 ------------------
 
 ``make check-layout`` builds the views and runs ``python -m mazlay check``
-on every cell that a configuration in ``signoff/`` lists with a layout.
+on every cell and block that a configuration in ``signoff/`` lists with a
+layout.
 ``make test`` runs it after the unit tests. Single cells can be named on the
 command line.
 
@@ -36,7 +37,7 @@ Contents table
 --------------
 
 The table states what every cell must contain. It is written from each
-primitive's parameters, one entry per cell.
+primitive's parameters, or from a block's netlist, one entry per cell.
 
 ============  ===========================================================
 Key           Meaning
@@ -77,10 +78,14 @@ Dummies present
   the table's supplies and its source and drain on one net.
 
 Centroids coincident
-  The members of a group are the devices, dummies aside, that have their
-  source or drain on the member's net. Each member's centroid is the
-  gate-area weighted mean of its gate centres. All members of a group must
-  agree with the first to less than one grid step, 5 nm, in x and in y.
+  A group is looked for in the rows that hold an active device on every
+  one of its nets. The members of a group are the devices of those rows,
+  dummies aside, that have their source or drain on the member's net, so
+  that in a block a member's net may also reach devices elsewhere, as the
+  TIA's IN reaches M1's source. Each member's centroid is the gate-area
+  weighted mean of its gate centres. All members of a group must agree
+  with the first to less than one grid step, 5 nm, in x and in y. A group
+  that no row holds whole fails.
 
 The ring and dummy checks report ``not applicable`` only when the table
 lists no ring or no row and the layout holds none. The centroid check is not

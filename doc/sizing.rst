@@ -25,8 +25,9 @@ Command                                       Effect
 ``python -m mazlay size --compare``           also runs ngspice on the sizing at the typical
                                               corner and prints it beside both models
 ``make size``                                 the last two together
-``python -m mazlay build``                    writes ``build/spice/rgc_tia.spice`` from the
-                                              committed record
+``python -m mazlay build``                    draws the TIA from the committed record and
+                                              writes its GDS, schematic and LEF into
+                                              ``build/``
 ============================================  =================================================
 
 

@@ -36,7 +36,7 @@ def listed_cells(paths: list[str]) -> list[str]:
 
 
 def build(arguments) -> int:
-    names = listed_cells(arguments.config)
+    names = [name for name in listed_cells(arguments.config) if name not in BLOCKS]
     blocks = []
     for configuration in configurations(arguments.config):
         blocks += [name for name in configured_blocks(configuration) if name in BLOCKS and name not in blocks]
@@ -58,14 +58,14 @@ def build(arguments) -> int:
             print(f"{time.perf_counter() - began:8.3f} s  {name}")
     total = time.perf_counter() - start
     print(f"{total:8.3f} s  {len(names)} cells written to {arguments.output}")
-    # a block whose layout is not drawn yet still gets its schematic
     for name in blocks:
+        began = time.perf_counter()
         try:
-            path = BLOCKS[name]().write_schematic(arguments.output)
+            BLOCKS[name]().write(arguments.output)
         except ValueError as error:
             print(f"python -m mazlay build: {error}", file=sys.stderr)
             return 1
-        print(f"{'':10}{name} schematic written to {path}")
+        print(f"{time.perf_counter() - began:8.3f} s  {name} written to {arguments.output}")
     return 0
 
 

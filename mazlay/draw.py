@@ -11,6 +11,13 @@ MET1_END = nm(rules.MET1_ENCLOSE_MCON_ONE_WAY)
 MET1_SPACE = nm(rules.MET1_SPACE)
 LI_END = nm(rules.LI_ENCLOSE_LICON_ONE_WAY)
 
+# via stack from metal1 to metal3, in nm
+VIA = nm(rules.VIA_SIZE)
+VIA2 = nm(rules.VIA2_SIZE)
+MET1_PAD = VIA + 2 * nm(rules.MET1_ENCLOSE_VIA_ONE_WAY)
+MET2_PAD = max(VIA + 2 * nm(rules.MET2_ENCLOSE_VIA_ONE_WAY), VIA2 + 2 * nm(rules.MET2_ENCLOSE_VIA2_ONE_WAY))
+MET3_PAD = max(VIA2 + 2 * nm(rules.MET3_ENCLOSE_VIA2), nm(rules.MET3_WIDTH))
+
 
 def floor_grid(units: int) -> int:
     return units // GRID_NM * GRID_NM
@@ -79,8 +86,26 @@ class Canvas:
                 placed.append(self.box(pair, left, bottom, left + size, bottom + size))
         return placed
 
+    def via(self, x: int, y: int) -> None:
+        """A via from metal1 to metal2 centred on the point, with square pads on both metals."""
+        for pair, size in ((layers.MET1, MET1_PAD), (layers.VIA, VIA), (layers.MET2, MET2_PAD)):
+            self.box(pair, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+    def stack(self, x: int, y: int) -> None:
+        """Vias from metal1 to metal3 stacked on the point; the caller's metal3 must cover the via2 pad."""
+        self.via(x, y)
+        self.via2(x, y)
+
+    def via2(self, x: int, y: int) -> None:
+        for pair, size in ((layers.MET2, MET2_PAD), (layers.VIA2, VIA2), (layers.MET3, MET3_PAD)):
+            self.box(pair, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
     def pin(self, metal, text: str, box: kdb.Box) -> None:
         self.cell.shapes(self.layer(layers.PIN_OF[metal])).insert(box)
+        self.label(metal, text, box)
+
+    def label(self, metal, text: str, box: kdb.Box) -> None:
+        """A net name at the middle of a shape, without a pin."""
         x = floor_grid((box.left + box.right) // 2)
         y = floor_grid((box.bottom + box.top) // 2)
         self.cell.shapes(self.layer(layers.LABEL_OF[metal])).insert(kdb.Text(text, kdb.Trans(x, y)))

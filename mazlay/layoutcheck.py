@@ -158,10 +158,10 @@ def extract(layout: kdb.Layout, name: str) -> Extraction:
     met1 = drawn(layers.MET1, "met1")
     via = drawn(layers.VIA, "via")
     met2 = drawn(layers.MET2, "met2")
-    texts = [
-        l2n.make_text_layer(layout.layer(*layers.LABEL_OF[metal]), f"{label}_label")
-        for metal, label in ((layers.LI, "li"), (layers.MET1, "met1"), (layers.MET2, "met2"))
-    ]
+    via2 = drawn(layers.VIA2, "via2")
+    met3 = drawn(layers.MET3, "met3")
+    metals = ((li, layers.LI, "li"), (met1, layers.MET1, "met1"), (met2, layers.MET2, "met2"), (met3, layers.MET3, "met3"))
+    texts = [l2n.make_text_layer(layout.layer(*layers.LABEL_OF[pair]), f"{label}_label") for _, pair, label in metals]
 
     # resistor bodies are cut out, so that the heads of a poly resistor stay two nets
     conductor = poly - polyres
@@ -175,14 +175,14 @@ def extract(layout: kdb.Layout, name: str) -> Extraction:
     l2n.extract_devices(kdb.DeviceExtractorMOS3Transistor("NMOS"), {"SD": nsd, "G": ngate, "P": conductor})
     l2n.extract_devices(kdb.DeviceExtractorMOS3Transistor("PMOS"), {"SD": psd, "G": pgate, "P": conductor})
 
-    for region in (nsd, psd, conductor, tap, licon, li, mcon, met1, via, met2):
+    for region in (nsd, psd, conductor, tap, licon, li, mcon, met1, via, met2, via2, met3):
         l2n.connect(region)
     for lower, upper in (
         (nsd, licon), (psd, licon), (conductor, licon), (tap, licon),
-        (licon, li), (li, mcon), (mcon, met1), (met1, via), (via, met2),
+        (licon, li), (li, mcon), (mcon, met1), (met1, via), (via, met2), (met2, via2), (via2, met3),
     ):
         l2n.connect(lower, upper)
-    for metal, text in zip((li, met1, met2), texts):
+    for (metal, _, _), text in zip(metals, texts):
         l2n.connect(metal, text)
     l2n.extract_netlist()
 
@@ -358,13 +358,23 @@ def check_centroids(name: str, contents: Contents, found: Extraction) -> Result:
         raise LayoutCheckError(f"{name}: group nets {unknown} match no net of the layout, whose nets are {sorted(found.nets)}")
     problems = []
     worst = 0.0
+    rows = rows_of(found.transistors)
     for group in contents.groups:
+        # a net of the group may also reach devices outside the matched
+        # rows, as a mirror's output reaches the device that it feeds
+        matched = [
+            row for row in rows
+            if all(any(not device.is_dummy and net in (device.source, device.drain) for device in row) for net in group)
+        ]
+        if not matched:
+            problems.append(f"no device row holds active devices on every one of {', '.join(group)}")
+            continue
         centres = {}
         for net in group:
-            members = [device for device in found.transistors if not device.is_dummy and net in (device.source, device.drain)]
-            if not members:
-                problems.append(f"no active device has its source or drain on {net}")
-                continue
+            members = [
+                device for row in matched for device in row
+                if not device.is_dummy and net in (device.source, device.drain)
+            ]
             area = sum(device.area for device in members)
             centres[net] = (
                 sum(device.area * device.x for device in members) / area,

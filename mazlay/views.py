@@ -5,7 +5,7 @@ import klayout.db as kdb
 from .draw import new_layout
 from .sky130 import layers
 
-METALS = (layers.LI, layers.MET1, layers.MET2)
+METALS = (layers.LI, layers.MET1, layers.MET2, layers.MET3)
 
 
 def _um(units: int) -> str:
@@ -84,8 +84,11 @@ def spice(item) -> str:
     return f"* {item.name}, written by mazlay from its parameters\n" + item.subckt()
 
 
-def write(item, folder) -> dict[str, Path]:
-    """Write the item's GDS, SPICE and LEF views under folder/gds, folder/spice and folder/lef."""
+def write(item, folder, netlist: str | None = None) -> dict[str, Path]:
+    """Write the item's GDS, SPICE and LEF views under folder/gds, folder/spice and folder/lef.
+
+    The SPICE view is the item's own subcircuit unless a whole netlist is given.
+    """
     folder = Path(folder)
     paths = {kind: folder / kind / f"{item.name}.{kind}" for kind in ("gds", "spice", "lef")}
     for path in paths.values():
@@ -93,6 +96,6 @@ def write(item, folder) -> dict[str, Path]:
     layout = new_layout()
     cell = item.draw(layout)
     layout.write(str(paths["gds"]))
-    paths["spice"].write_text(spice(item))
+    paths["spice"].write_text(netlist or spice(item))
     paths["lef"].write_text(item.lef(cell))
     return paths

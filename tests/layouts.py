@@ -49,15 +49,22 @@ class Sketch:
             self.contact(x - 400, middle, source)
             self.contact(x + LENGTH + 230, middle, drain)
 
-    def row(self, roles: list[str], y: int = 0, shifts: dict[int, tuple[int, int]] | None = None, polarity: str = "n") -> None:
-        """A row of transistors at PITCH: 'dummy' is gate, source and drain on S, any other role is a drain net."""
+    def row(
+        self, roles: list[str], y: int = 0, shifts: dict[int, tuple[int, int]] | None = None, polarity: str = "n",
+        sources: dict[int, str] | None = None,
+    ) -> None:
+        """A row of transistors at PITCH: 'dummy' is gate, source and drain on S, any other role is a drain net.
+
+        sources puts the source of the transistor in a slot on another net than S.
+        """
         shifts = shifts or {}
+        sources = sources or {}
         for slot, role in enumerate(roles):
             dx, dy = shifts.get(slot, (0, 0))
             if role == "dummy":
                 self.transistor(slot * PITCH + dx, y + dy, "S", "S", "S", polarity)
             else:
-                self.transistor(slot * PITCH + dx, y + dy, "G", "S", role, polarity)
+                self.transistor(slot * PITCH + dx, y + dy, "G", sources.get(slot, "S"), role, polarity)
 
     def ring(
         self, kind: str, left: int, bottom: int, right: int, top: int, band: int = 500,

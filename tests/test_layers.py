@@ -23,7 +23,10 @@ ORDER = [
 ]
 
 # what every layer may use
-FOUNDATION = ("mazlay.units", "mazlay.sky130", "mazlay.primitives", "mazlay.cells", "mazlay.ngspice", "mazlay.operating")
+FOUNDATION = (
+    "mazlay.units", "mazlay.sky130", "mazlay.draw", "mazlay.views", "mazlay.primitives", "mazlay.cells",
+    "mazlay.ngspice", "mazlay.operating",
+)
 
 
 def module_name(path: Path) -> str:

@@ -1,8 +1,9 @@
 import pytest
 
 from layouts import PITCH, Sketch
-from mazlay.__main__ import main
-from mazlay.cells import configured_cells, from_name
+from mazlay.__main__ import main, listed_cells
+from mazlay.blocks import BLOCKS, RgcTia
+from mazlay.cells import from_name
 from mazlay.layoutcheck import (
     CONTACT_GAP, Contents, LayoutCheckError, check_cell, load_table, read_cell,
 )
@@ -156,6 +157,24 @@ def test_worst_member_of_three_is_found(tmp_path, moved):
     assert f"the centroid of {moved} lies (+5.0, +0.0) nm" in detail
 
 
+def test_group_net_on_another_row_is_left_out(tmp_path):
+    # as a mirror's output also reaches the source of the device that it feeds
+    sketch = Sketch()
+    sketch.row(ROW)
+    sketch.row(["dummy", "X", "X", "dummy"], y=5000, sources={1: "A", 2: "A"})
+    state, detail = verdicts(tmp_path, sketch, Contents({}, 2, ("S", "A"), (("A", "B"),)))["centroids coincident"]
+    assert state == "pass", detail
+
+
+def test_group_split_over_two_rows_fails(tmp_path):
+    sketch = Sketch()
+    sketch.row(["dummy", "A", "A", "dummy"])
+    sketch.row(["dummy", "B", "B", "dummy"], y=5000)
+    state, detail = verdicts(tmp_path, sketch, Contents({}, 2, ("S",), (("A", "B"),)))["centroids coincident"]
+    assert state == "fail"
+    assert "no device row holds active devices on every one of A, B" in detail
+
+
 def test_unknown_group_net_is_an_error(tmp_path):
     sketch = Sketch()
     sketch.row(ROW)
@@ -271,8 +290,7 @@ def test_command_refuses_a_stale_table_entry(tmp_path, capsys):
 # the project's table and cells
 def test_table_covers_every_configured_cell():
     table = load_table(TABLE)
-    built = configured_cells("signoff/primitives.toml")
-    assert sorted(table) == sorted(built)
+    assert sorted(table) == sorted(listed_cells([]))
 
 
 def test_guarded_mirror_passes_every_check(tmp_path):
@@ -285,4 +303,12 @@ def test_guarded_mirror_passes_every_check(tmp_path):
 
 def test_table_entries_parse_as_cells():
     for name in load_table(TABLE):
-        assert from_name(name).name == name
+        if name not in BLOCKS:
+            assert from_name(name).name == name
+
+
+def test_tia_passes_every_check(tmp_path):
+    tia = RgcTia.from_record()
+    tia.write(tmp_path)
+    results = check_cell(tmp_path / "gds" / "rgc_tia.gds", tia.name, load_table(TABLE)[tia.name])
+    assert [result.state for result in results] == ["pass"] * 3, [str(result) for result in results]

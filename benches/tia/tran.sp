@@ -12,6 +12,7 @@ COUT out 0 2p
 XDUT vdd 0 in out ibias rgc_tia
 
 .include benches/common/source_stepping.sp
+.include benches/common/klu.sp
 
 .control
 op

@@ -1,7 +1,14 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as kdb
+
+from .. import views
+from ..draw import MET1_PAD, MET3_PAD, Canvas, floor_grid
+from ..primitives.ring import draw_ring
 from ..sizing.rgc.record import RECORD, RgcSizing
+from ..sky130 import layers, rules
+from ..units import Micron, nm
 from ..sky130.xhigh_po import (
     BODY_NOMINAL_TEMPERATURE,
     HEAD_NOMINAL_TEMPERATURE,
@@ -12,6 +19,11 @@ from ..sky130.xhigh_po import (
     check_corner,
     head_resistance,
 )
+
+# gap between neighbouring primitives, and the substrate ring's width
+ROW_SPACE = Micron(0.5)
+RING_WIDTH = Micron(0.5)
+PIN_LENGTH = nm(1.0)
 
 
 @dataclass(frozen=True)
@@ -52,7 +64,7 @@ class RgcTia:
 
     def schematic(self) -> str:
         """The block and every part's subcircuit, in one file that a deck can include."""
-        text = f"* {self.name}, written by mazlay from its sizing record\n"
+        text = f"* {self.name}, written by python -m mazlay build from the sizing record\n"
         for part in self.parts:
             text += "\n" + part.subckt()
         return text + "\n" + self.subckt()
@@ -110,9 +122,213 @@ class RgcTia:
         lines += ["", f".subckt {self.name} {' '.join(self.ports)}", *elements, ".ends"]
         return "\n".join(lines) + "\n"
 
+    def draw(self, layout: kdb.Layout) -> kdb.Cell:
+        """The block as one flat cell of the layout, its lower left corner at the origin."""
+        canvas = Canvas(layout, self.name)
+        _Floorplan(canvas, self).draw()
+        canvas.to_origin()
+        return canvas.cell
+
+    def lef(self, cell: kdb.Cell) -> str:
+        return "# written by python -m mazlay build from the sizing record\n" + views.lef_macro(cell, self.ports)
+
+    def write(self, folder) -> dict[str, Path]:
+        """GDS, schematic and LEF under folder/gds, folder/spice and folder/lef, and the strings' copies beside the schematic."""
+        paths = views.write(self, folder, self.schematic())
+        paths["spice"].with_suffix(".strings.spice").write_text(self.strings())
+        return paths
+
     def write_schematic(self, folder) -> Path:
         path = Path(folder) / "spice" / f"{self.name}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(self.schematic())
         path.with_suffix(".strings.spice").write_text(self.strings())
         return path
+
+
+class _Part:
+    """A primitive drawn into the block's layout, placed at most once, with its met1 port boxes."""
+
+    def __init__(self, canvas: Canvas, item):
+        self.canvas = canvas
+        self.item = item
+        self.cell = item.draw(canvas.layout)
+        self.width = self.cell.bbox().width()
+        self.height = self.cell.bbox().height()
+        self.local = {}
+        for port, metals in views.port_shapes(self.cell).items():
+            boxes = metals.get(layers.MET1, [])
+            if len(boxes) != 1 or len(metals) != 1:
+                raise ValueError(f"{item.name}: port {port} is not one met1 shape")
+            self.local[port] = boxes[0]
+        self.trans = kdb.Trans()
+
+    def place(self, x: int, y: int, flip: bool = False) -> None:
+        """Put the cell's lower left corner at (x, y), mirrored top to bottom when flip is set."""
+        self.trans = kdb.Trans(kdb.Trans.M0, x, y + self.height) if flip else kdb.Trans(x, y)
+        self.canvas.cell.insert(kdb.CellInstArray(self.cell.cell_index(), self.trans))
+
+    def port(self, name: str) -> kdb.Box:
+        return self.trans * self.local[name]
+
+
+def _centre(low: int, high: int) -> int:
+    return floor_grid((low + high) // 2)
+
+
+class _Floorplan:
+    """Rows stacked from the bottom: the M3/M4 mirror, M2, M1, then R1 beside R2 turned upside down.
+
+    Nets run between the rows on metal3 spines, one for each of IBIAS, IN,
+    G1, OUT and VDD, with stacked vias down to the primitives' met1 buses.
+    A bus with another bus right above it has no room for a via pad, so
+    such a bus is extended past its end and takes its via there.
+    """
+
+    def __init__(self, canvas: Canvas, tia: RgcTia):
+        self.canvas = canvas
+        sizing = tia.sizing
+        self.mirror = _Part(canvas, sizing.mirror)
+        self.m2 = _Part(canvas, sizing.m2)
+        self.m1 = _Part(canvas, sizing.m1)
+        self.r1 = _Part(canvas, sizing.r1)
+        self.r2 = _Part(canvas, sizing.r2)
+        self.r1_end = f"T{self.r1.item.segments}"
+        self.r2_end = f"T{self.r2.item.segments}"
+
+    def draw(self) -> None:
+        canvas = self.canvas
+        space = nm(ROW_SPACE)
+        half_pad = MET1_PAD // 2
+        beyond_end = nm(rules.MET1_SPACE) + half_pad
+
+        # rows
+        mirror_y = 0
+        m2_y = mirror_y + self.mirror.height + space
+        m1_y = m2_y + self.m2.height + space
+        top_y = m1_y + self.m1.height + space
+
+        # columns: OUT where R1 ends, G1 just past the end of M1's gate bus, R2 under G1
+        self.r1.place(0, top_y)
+        out_x = _centre(self.r1.local[self.r1_end].left, self.r1.local[self.r1_end].right)
+        m1_gate, m1_drain = self.m1.local["G"], self.m1.local["D"]
+        r2_end = self.r2.local[self.r2_end]
+        r2_end_x = _centre(r2_end.left, r2_end.right)
+        # both strings' urpm reaches their cells' edges
+        strings_apart = max(space, nm(rules.URPM_SPACE))
+        m1_x = max(
+            self.r1.width + strings_apart + r2_end_x - m1_gate.right - beyond_end,
+            out_x - m1_drain.right + half_pad,
+        )
+        if out_x + half_pad > m1_x + m1_drain.right or out_x - half_pad < m1_x + m1_drain.left:
+            raise ValueError("R1's output head lies beyond M1's drain bus")
+        self.m1.place(m1_x, m1_y)
+        g1_x = m1_x + m1_gate.right + beyond_end
+        self.r2.place(g1_x - r2_end_x, top_y, flip=True)
+
+        # IN just before the start of M2's gate bus, over M1's source bus and the mirror's output bus
+        self.mirror.place(0, mirror_y)
+        reference = self.mirror.port("REF")
+        bias_x = reference.left - beyond_end
+        m2_gate = self.m2.local["G"]
+        m1_source = self.m1.port("S")
+        in_x = max(
+            m1_source.left + half_pad,
+            self.mirror.port("OUT").left + half_pad,
+            bias_x + MET3_PAD + nm(rules.MET3_SPACE),
+        )
+        m2_x = in_x - m2_gate.left + beyond_end
+        self.m2.place(m2_x, m2_y)
+
+        for name, x, bus in (
+            ("IN", in_x, self.mirror.port("OUT")),
+            ("IN", in_x, m1_source),
+            ("G1", g1_x, self.m2.port("D")),
+        ):
+            if not bus.left + half_pad <= x <= bus.right - half_pad:
+                raise ValueError(f"the {name} spine at x = {x} nm misses the bus {bus}")
+        canvas.flatten()
+        for metal in layers.PIN_OF:
+            canvas.cell.shapes(canvas.layer(layers.PIN_OF[metal])).clear()
+            canvas.cell.shapes(canvas.layer(layers.LABEL_OF[metal])).clear()
+
+        # vias; a bus with room above takes its pad there
+        def above(bus: kdb.Box) -> int:
+            return bus.bottom + half_pad
+
+        def extend(bus: kdb.Box, x: int) -> int:
+            canvas.box(layers.MET1, min(x - half_pad, bus.left), bus.bottom, max(x + half_pad, bus.right), bus.top)
+            return above(bus)
+
+        m1_source_y = m1_source.top - half_pad
+        if m1_source_y - half_pad - self.m1.port("B").top < nm(rules.MET1_SPACE):
+            raise ValueError("M1's source bus has no room for a via pad")
+        t0 = self.r1.port("T0")
+        vdd_x = _centre(t0.left, t0.right)
+        r2_end = self.r2.port(self.r2_end)
+        stacks = {
+            "IBIAS": [(bias_x, extend(reference, bias_x))],
+            "IN": [(in_x, above(self.mirror.port("OUT"))), (in_x, extend(self.m2.port("G"), in_x)), (in_x, m1_source_y)],
+            "G1": [(g1_x, above(self.m2.port("D"))), (g1_x, extend(self.m1.port("G"), g1_x)), (g1_x, _centre(r2_end.bottom, r2_end.top))],
+            "OUT": [(out_x, above(self.m1.port("D"))), (out_x, _centre(self.r1.port(self.r1_end).bottom, self.r1.port(self.r1_end).top))],
+            "VDD": [(vdd_x, _centre(t0.bottom, t0.top))],
+        }
+        for points in stacks.values():
+            for x, y in points:
+                canvas.stack(x, y)
+
+        # R2's supply head, joined on metal2 to the VDD spine
+        supply = self.r2.port("T0")
+        trunk_y = _centre(supply.bottom, supply.top)
+        supply_x = _centre(supply.left, supply.right)
+        canvas.via(supply_x, trunk_y)
+        canvas.via2(vdd_x, trunk_y)
+        half = MET3_PAD // 2
+        canvas.box(layers.MET2, vdd_x - half, trunk_y - half, supply_x + half, trunk_y + half)
+
+        # substrate ring, joined to every VSS bus on met1
+        content = canvas.cell.bbox()
+        clearance = nm(rules.IMPLANT_SPACE) + nm(rules.IMPLANT_ENCLOSE_DIFF)
+        left, bottom = content.left - clearance, content.bottom - clearance
+        right, top = content.right + clearance, content.top + clearance
+        band = nm(RING_WIDTH)
+        side = draw_ring(canvas, "substrate", left, bottom, right, top, band)
+        canvas.pin(layers.MET1, "VSS", side)
+        for bus, sides in (
+            (self.mirror.port("S"), "both"), (self.mirror.port("B"), "both"),
+            (self.m2.port("S"), "both"), (self.m2.port("B"), "both"),
+            (self.m1.port("B"), "both"), (self.r1.port("B"), "left"), (self.r2.port("B"), "right"),
+        ):
+            if sides in ("both", "left"):
+                canvas.box(layers.MET1, left, bus.bottom, bus.left, bus.top)
+            if sides in ("both", "right"):
+                canvas.box(layers.MET1, bus.right, bus.bottom, right, bus.top)
+
+        # spines, the ports' ones running out to the cell's edge
+        edge = canvas.cell.bbox()
+        spines = {
+            "IBIAS": (bias_x, edge.bottom, stacks["IBIAS"][-1][1] + half),
+            "IN": (in_x, edge.bottom, stacks["IN"][-1][1] + half),
+            "G1": (g1_x, stacks["G1"][0][1] - half, stacks["G1"][-1][1] + half),
+            "OUT": (out_x, stacks["OUT"][0][1] - half, edge.top),
+            "VDD": (vdd_x, stacks["VDD"][0][1] - half, edge.top),
+        }
+        for net, (x, low, high) in spines.items():
+            spine = canvas.box(layers.MET3, x - half, low, x + half, high)
+            if net == "G1":
+                canvas.label(layers.MET3, net, spine)
+                continue
+            end = spine.bottom if low == edge.bottom else spine.top - PIN_LENGTH
+            canvas.pin(layers.MET3, net, kdb.Box(spine.left, end, spine.right, end + PIN_LENGTH))
+        self._check_spines(spines)
+
+    @staticmethod
+    def _check_spines(spines: dict) -> None:
+        least = MET3_PAD + nm(rules.MET3_SPACE)
+        nets = list(spines)
+        for index, first in enumerate(nets):
+            for second in nets[index + 1:]:
+                x, low, high = spines[first]
+                other, other_low, other_high = spines[second]
+                if low < other_high and other_low < high and abs(x - other) < least:
+                    raise ValueError(f"the {first} and {second} spines are closer than {least} nm")

@@ -41,6 +41,7 @@ XPC_CONTACT_LENGTH = 2.0           # licon.1c
 XPC_EXTEND_RESISTOR = 2.16         # licon.1c + li.5
 XPC_CONTACT_SPACE = 0.51           # licon.2c
 URPM_WIDTH = 1.27                  # urpm.1a
+URPM_SPACE = 0.84                  # urpm.2
 URPM_ENCLOSE_RESISTOR = 0.2        # rpm.3
 PSDM_ENCLOSE_RESISTOR = 0.11       # rpm.4
 NPC_ENCLOSE_RESISTOR = 0.095       # rpm.5
@@ -58,5 +59,21 @@ MET1_SPACE = 0.14                  # m1.2
 MET1_ENCLOSE_MCON = 0.03           # 791_m1.4
 MET1_ENCLOSE_MCON_ONE_WAY = 0.06   # m1.5
 MET1_AREA = 0.083                  # m1.6
+
+VIA_SIZE = 0.15                    # via.1a
+VIA_SPACE = 0.17                   # via.2
+MET1_ENCLOSE_VIA_ONE_WAY = 0.085   # via.5a
+MET2_WIDTH = 0.14                  # m2.1
+MET2_SPACE = 0.14                  # m2.2
+MET2_ENCLOSE_VIA_ONE_WAY = 0.085   # m2.5
+MET2_AREA = 0.0676                 # m2.6
+
+VIA2_SIZE = 0.2                    # via2.1a
+VIA2_SPACE = 0.2                   # via2.2
+MET2_ENCLOSE_VIA2_ONE_WAY = 0.085  # via2.5
+MET3_WIDTH = 0.3                   # m3.1
+MET3_SPACE = 0.3                   # m3.2
+MET3_ENCLOSE_VIA2 = 0.065          # m3.4
+MET3_AREA = 0.24                   # m3.6
 
 LATCHUP_TAP_DISTANCE = 15.0        # LU.2, LU.3

@@ -181,3 +181,10 @@ rings = {}
 rows = 0
 supplies = []
 groups = []
+
+# M1's dummies sit on its source bus, which is IN
+[cell.rgc_tia]
+rings = {substrate = 1}
+rows = 3
+supplies = ["VSS", "IN"]
+groups = [["IBIAS", "IN"]]

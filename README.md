@@ -2,7 +2,7 @@
 
 mazlay is a Python library of typed SKY130 analog layout primitives and of the blocks built from them. A primitive is a frozen dataclass whose fields are checked when it is made, and one call writes its SPICE subcircuit, its GDS and its LEF abstract. The library draws every device itself with `klayout.db`. The first blocks are the regulated-cascode transimpedance amplifier of the reference thesis and a fully differential OTA.
 
-The primitives built so far are the current mirror (`Mirror`), the device row (`Row`) and the common-centroid differential pair (`DiffPair`), all for nfet_01v8 and pfet_01v8, the res_xhigh_po string (`ResistorString`) and the guard ring (`GuardRing`, substrate and n-well kinds). The regulated-cascode TIA (`RgcTia`) is sized from mazlay's own gm/ID tables and exists as a schematic, which its benches measure at every corner of its specification. Its datasheet is `doc/rgc_tia.rst`. The project's own layout checker proves what extraction cannot see: closed rings, dummies at every row end and coincident centroids. The reference manual is in `doc/`.
+The primitives built so far are the current mirror (`Mirror`), the device row (`Row`) and the common-centroid differential pair (`DiffPair`), all for nfet_01v8 and pfet_01v8, the res_xhigh_po string (`ResistorString`) and the guard ring (`GuardRing`, substrate and n-well kinds). The regulated-cascode TIA (`RgcTia`) is sized from mazlay's own gm/ID tables, drawn from the primitives in one cell inside a substrate ring, and signed off on its R+C extracted netlist at every corner of its specification. Its datasheet is `doc/rgc_tia.rst`. The project's own layout checker proves what extraction cannot see: closed rings, dummies at every row end and coincident centroids. The reference manual is in `doc/`.
 
 ## Getting started
 
@@ -34,6 +34,10 @@ Guarded(source).write("build")   # the same mirror inside its substrate ring
 DiffPair("nfet_01v8", w=2.0, l=0.5, units=4).write("build")
 load = ResistorString(1.41, 0.68, segments=10)
 load.resistance()                # 10530.4 ohm predicted at the typical corner
+
+from mazlay.blocks import RgcTia
+
+RgcTia.from_record().write("build")   # the TIA from views/rgc_tia.sizing.toml
 ```
 
 The chapter Sizing of the reference manual describes how the TIA is sized:
@@ -49,12 +53,14 @@ make gmid
 | `make test` | sweeps the gm/ID tables if they are missing, and runs the unit tests and the layout checks |
 | `make signoff` | runs `signoff run` on every configuration, and `make signoff-NAME` on `signoff/NAME.toml` alone |
 | `make check-layout` | builds the views and checks rings, dummies and centroids on every built cell |
-| `make views` | writes the views of every cell that the configurations list to `build/` |
+| `make views` | writes the views of every cell and block that the configurations list to `build/` |
 | `make gmid` | sweeps the gm/ID tables of both devices at the locked corners' processes and temperatures into `build/gmid` |
 | `make size` | sizes the TIA from the tables, prints its predicted rows at every locked corner, writes `views/rgc_tia.sizing.toml` and a copy of the report `views/rgc_tia.sizing.txt`, and compares both models with ngspice |
 | `make mc` | runs the mismatch rows of the TIA on the schematic with 200 samples each, outside CI, into `build/mc/tia`, and prints the spread of each figure; `N=50` sets the samples and `JOBS=4` the cores |
 | `make crossings` | runs the TIA's ac, noise and supply benches at each process and passive corner at both ends of the supply and temperature ranges, outside CI, into `build/crossings/tia` |
 | `make drift` | runs the TIA's ac, supply and noise benches at `ss_cold` and `ss_hot` on a study netlist whose R1 and R2 drift with temperature as the kit's card says, into `build/drift` |
+| `make capacitance` | runs the TIA's ac, noise and supply benches at every corner on a netlist extracted with capacitance only, outside CI, into `build/capacitance/tia` |
+| `make figures` | draws the datasheet's layout image `doc/figures/rgc_tia.png` from the built GDS |
 | `make bench` | prints the build time of each cell and of the whole grid, and the time of 10,000 table lookups against one ngspice operating point |
 | `make clean` | removes `build/` |
 
