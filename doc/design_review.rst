@@ -206,9 +206,12 @@ Findings
        primitive grid to about 30 cells. See the plan, section Sign-off and
        CI.
      - The time stamps of the CI log.
-     - Open. The primitives configuration runs in CI. The TIA and OTA
-       configurations have no cells yet, so the budget is judged from the
-       time stamps once the blocks exist.
+     - Open for the OTA. With the TIA laid out and signed off on its
+       extracted netlist, ``.ci/run`` on a clean clone of commit 4f2164d,
+       held to 2 cores, ran from 02:34:58 to 02:46:27 UTC on 2026-12-23, in
+       11 min 29 s. The tests and the table sweep took 4 min 7 s, and the
+       three sign-off runs together 7 min 5 s. The OTA has no cells yet, so
+       its share is judged once it exists.
    * - 11
      - OUT follows VDD through R1, so the supply rejection of this topology
        is about 0 dB at the typical corner, far below the stretch row.
