@@ -310,7 +310,7 @@ Findings
        61.9 Ω at each junction of two segments for its own poly contacts and
        the local interconnect over the heads, while the card's head
        resistance already holds the contact. The signed-off transimpedance
-       reads 0.48 dB to 0.57 dB high and the bandwidth about 5 % low.
+       reads 0.48 dB to 0.57 dB high and the bandwidth about 4 % low.
      - minor
      - The rows stay on the R+C netlist, as the specification asks, and
        the datasheet gives the figures on the capacitance-only netlist
