@@ -216,8 +216,7 @@ default sparse solver took 226 s for one transient run at the typical
 corner and 8 s for one ac run. The ac, tran and psrr benches therefore
 include ``benches/common/klu.sp``, which selects the KLU solver, and the
 same runs took 36 s and 2.4 s. The noise bench keeps the default solver,
-because ngspice's noise analysis leaves its noise vectors undefined under
-KLU. Two whole runs of ``signoff run signoff/tia.toml`` on 2026-12-23, at
+because ngspice refuses a noise analysis under KLU. Two whole runs of ``signoff run signoff/tia.toml`` on 2026-12-23, at
 02:21 UTC with the default solver in the ac and psrr benches and at
 02:25 UTC with KLU in them, gave the same 335 figures to every digit that
 signoff records. The transient run at the typical corner gave the same

@@ -328,7 +328,8 @@ Findings
        which on 2 cores would take about half of the CI budget.
      - minor
      - The ac, tran and psrr benches use the KLU solver. The noise bench
-       keeps the default, under which alone ngspice's noise analysis works.
+       keeps the default, because ngspice refuses a noise analysis under
+       KLU.
      - Two whole sign-off runs, before and after the change, compared figure
        by figure. The CI log's time stamps.
      - Done. The runs gave the same 335 figures, and the sign-off run takes
