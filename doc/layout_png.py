@@ -4,13 +4,17 @@ import struct
 import zlib
 from pathlib import Path
 
-import klayout.db as kdb
 import klayout.lay as lay
+
+from mazlay.sky130 import layers
 
 LAYER_PROPERTIES = Path("sky130A") / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 
 # drawn layers only, so that markers and implants do not hide the devices
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20), (66, 44), (67, 44), (68, 44), (69, 44)}
+SHOWN = {
+    layers.NWELL, layers.DIFF, layers.TAP, layers.POLY, layers.POLYRES, layers.LICON, layers.LI,
+    layers.MCON, layers.MET1, layers.VIA, layers.MET2, layers.VIA2, layers.MET3,
+}
 
 
 def draw(gds: Path, cell: str, png: Path, width: int) -> None:

@@ -135,15 +135,18 @@ class RgcTia:
     def write(self, folder) -> dict[str, Path]:
         """GDS, schematic and LEF under folder/gds, folder/spice and folder/lef, and the strings' copies beside the schematic."""
         paths = views.write(self, folder, self.schematic())
-        paths["spice"].with_suffix(".strings.spice").write_text(self.strings())
+        self._write_strings(paths["spice"])
         return paths
 
     def write_schematic(self, folder) -> Path:
         path = Path(folder) / "spice" / f"{self.name}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(self.schematic())
-        path.with_suffix(".strings.spice").write_text(self.strings())
+        self._write_strings(path)
         return path
+
+    def _write_strings(self, schematic: Path) -> None:
+        schematic.with_suffix(".strings.spice").write_text(self.strings())
 
 
 class _Part:
