@@ -84,6 +84,8 @@ Bench                               Operating point
 ``benches/primitives/source.sp``    the same
 ``benches/primitives/resistor.sp``  nodeset with T0 at the predicted drop
                                     across the string
+``benches/primitives/mim.sp``       none, since every node is held at 0 V
+                                    by a source
 ``benches/tia/*.sp``                source stepping from zero
 ==================================  ==========================================
 
@@ -111,6 +113,8 @@ Row                             Configuration  Mismatch twins, 20 samples each
 mirror_operating_point          primitives     ``..._mismatch`` at ``tt``
 source_operating_point          primitives     ``..._mismatch`` at ``tt``
 resistor_operating_point        primitives     none
+mim_operating_point             primitives     ``..._mismatch`` at ``tt``, ``ss_cold``
+                                               and ``ff_hot_high``
 ac_operating_point              tia            ``..._mismatch`` at ``tt``, and
                                                ``..._mismatch_ss_cold``
 noise_operating_point           tia            ``..._mismatch`` at ``tt``, and

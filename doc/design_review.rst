@@ -9,7 +9,7 @@ the plan in which nothing was simulated. Rows 12 and 13 were found when a
 second bench, written apart from the project's, ran the sized schematic at
 every locked corner, and row 14 when the TIA's mismatch samples were run at
 every corner and not only at the typical one. Rows 15 and 16 came from
-simulating the TIA's extracted netlist. A row marked pending is not built yet
+simulating the TIA's extracted netlist, and row 17 from the MIM array's. A row marked pending is not built yet
 and keeps the fix and the coverage that the plan gives.
 
 Findings
@@ -174,7 +174,9 @@ Findings
        on every configured cell. A check with nothing to judge says why in
        words. The planted gap opens only the substrate ring, so in the
        two-ring cell the n-well ring stays closed and the check still fails
-       on the count of closed substrate rings.
+       on the count of closed substrate rings. The three MIM arrays of the
+       grid have entries of their own, with their unit count, plate nets and
+       dummy net, and pass all four checks.
    * - 8
      - The OTA's common-mode loop lies wholly inside the cell. A signoff deck
        can probe inner nets but cannot split them, so the ``cm.pm`` figure
@@ -335,6 +337,23 @@ Findings
      - Done. The runs gave the same 335 figures, and the sign-off run takes
        15 minutes of processor time. See the chapter Benches, section
        Solver.
+   * - 17
+     - On the netlist that Magic extracts, the 1 : 1 MIM array reads 4.6 %
+       above the card between TOP1 and BOT1. Magic counts the metal4 over
+       metal3 across every unit's capm at 84.03 aF/µm², because its
+       extraction style keeps capm on a plane outside the order of planes
+       that shield one metal from another. In the part the capm plate lies
+       between the two metals.
+     - minor
+     - The prediction that the row ``mim_capacitance`` holds is the card's
+       value plus this overlap, both read from the kit's files, and the
+       bench prints the error against the card alone beside it. A block
+       that sizes a capacitor from the card must allow for the extra 4 %
+       in its extracted netlist.
+     - ``tests/test_cap_mim.py`` and ``tests/test_capacitance.py``, and the
+       MIM bench in every ``signoff run signoff/primitives.toml``.
+     - Done. The remaining wiring reads about 0.5 %. See the chapter
+       Primitives, section Capacitance prediction.
 
 Found while building the primitives
 -----------------------------------
@@ -366,8 +385,8 @@ Cases that held
 ---------------
 
 The design review also worked the cases below, and each of them held. The
-TIA's benches have run all of them again but the MIM case, which waits for
-the MIM array.
+benches and sign-off runs of the TIA and the primitives have run all of
+them again.
 
 * Cutting the load resistor to six of its ten segments gives 76.0 dBΩ, which
   fails ``zt_10k``. Drawn so in the layout, as the fault ``load_cut`` of
@@ -377,7 +396,9 @@ the MIM array.
   fails ``noise_5m``. Drawn so in the layout, as the fault ``source_wide``
   plants it, it gives 13.01 to 14.85 pA/√Hz after extraction and fails at
   every corner.
-* Cutting the MIM unit spacing to 0.84 µm breaks rule capm.2a.
+* Cutting the MIM unit spacing below 0.84 µm breaks rule capm.2a. Drawn at
+  0.80 µm, as the fault ``mim_space`` of ``signoff/primitives.toml`` plants
+  it, both of signoff's DRC decks report capm.2a.
 * A step that cuts M1 off still slews at 1.12 V/µs. The transient bench
   reads 1.14 V/µs at the typical corner, and 0.80 V/µs at ``ss_hot``.
 * Equation A.28 of the thesis matches ngspice to within 0.02 dB.

@@ -16,8 +16,8 @@ View          Contents
 ``gds/``      the drawn cell, lower left corner at the origin
 ``spice/``    the subcircuit in the kit's device names, one instance per
               finger and no ``m=``, written from the parameters alone
-``lef/``      size, a pin for each port from its labelled metal1 shape,
-              and obstructions over all other li1 and metal1
+``lef/``      size, a pin for each port from its labelled metal shape,
+              and obstructions over all other metal from li1 to metal4
 ============  ==========================================================
 
 
@@ -371,6 +371,141 @@ fails, because of the heads, and that case stays in the tests as a known
 failure. At 1 V the pair alone carried no current.
 
 
+MIM capacitor array
+-------------------
+
+``MimArray(width, length, rows=1, columns=1, units=(1,), dummies=True)``
+places ``sky130_fd_pr__cap_mim_m3_1`` units of one size in a grid, gives
+each unit to one of one or two terminals, and surrounds the grid with a
+ring of dummy units. Two terminals make a matched pair, such as the OTA's
+two Miller capacitors.
+
+==========  =====================================  ================================
+Field       Meaning                                Bounds
+==========  =====================================  ================================
+width       side of one unit's capm along x        1 µm to 50 µm
+length      side of one unit's capm along y        1 µm to 50 µm
+rows        rows of active units                   1 to 16
+columns     columns of active units                1 to 16
+units       active units of each terminal          one or two counts adding up to
+                                                   rows × columns
+dummies     a ring of dummy units                  ``True`` or ``False``
+==========  =====================================  ================================
+
+Neither side may exceed 20 times the other. Magic extracts width as ``w``
+and length as ``l``.
+
+Every active unit and its mirror image through the grid's centre belong to
+the same terminal, so the centroid of each terminal is the centre of the
+grid. The pairs of units are handed out in raster order, each to the
+terminal that is furthest from its count, which gives a checkerboard for
+equal counts. In a grid with an odd number of rows and columns the centre
+unit goes to the terminal with the odd count. Two odd counts in a grid of
+an even number of places cannot share a centre and are refused.
+
+Ports
+~~~~~
+
+=========  ================================================================
+Port       Function
+=========  ================================================================
+TOP1       top plates of terminal 1, metal4 pin at the bottom edge, left
+BOT1       bottom plates of terminal 1, metal2 pin at the bottom edge, left
+TOP2       top plates of terminal 2, metal4 pin at the bottom edge, right
+BOT2       bottom plates of terminal 2, metal2 pin at the bottom edge, right
+DUMMY      both plates of every dummy, metal3 pin at the lower left corner
+=========  ================================================================
+
+An array of one terminal has no TOP2 or BOT2, and one without dummies has
+no DUMMY. DUMMY should be tied to a quiet net such as VSS.
+
+Drawing
+~~~~~~~
+
+Each active unit has a metal3 bottom plate of its own around its capm. The
+top plate is reached through a via3 array inside the capm under a metal4
+pad of the unit's size. The via2 of a bottom plate sits in a lane along its
+left side. The table gives the rules that set the drawing and the values
+that ``mazlay/sky130/rules.py`` holds for them.
+
+=================  ========  ==================================================
+Rule               Value     Use
+=================  ========  ==================================================
+capm.1             1.0 µm    least side of a unit
+capm.2a            0.84 µm   least gap between two units
+capm.2b            1.2 µm    gap between two bottom plates
+capm.3             0.14 µm   metal3 around the capm
+capm.4             0.14 µm   capm around a via3
+capm.5             0.14 µm   a via3 outside the capm to the capm
+capm.6             20        greatest ratio of a unit's sides
+capm.8             0.14 µm   a via2 to the capm
+capm.11 (Magic)    1.34 µm   capm to any metal3 of another plate
+m4.5ab             0.4 µm    metal4 beside a pad wider than 3 µm
+via3.5             0.09 µm   metal3 around a via3 on two adjacent sides
+=================  ========  ==================================================
+
+Magic's full rules ask 1.34 µm under the name capm.11 where the KLayout deck
+asks 0.5 µm, and the drawing keeps the larger. The gap between columns is
+therefore the lane of 0.405 µm, the plate spacing and the plate's margin,
+1.745 µm in all. The gap between rows is the plate spacing and two margins,
+1.48 µm.
+
+The bottom plates of terminal 1 join a metal2 bus along the bottom of each
+row, which runs left to a metal2 trunk. Those of terminal 2 join a bus
+along the top of each row, which runs right to a trunk on the other side.
+The top plates are joined by metal4 wires in the gaps between rows,
+counting the gap below the first row as gap 0. Terminal 1 takes the odd
+gaps and terminal 2 the even ones. Each unit extends its pad into the gap
+above or below it that belongs to its terminal, so the wires of the two
+terminals never cross. They end on metal4 trunks, on the left for TOP1 and
+on the right for TOP2. All four trunks leave the grid downwards through the
+gaps between the dummies, and the pins are at the cell's bottom edge.
+
+The dummies are units of the same size at the same pitch. Their bottom
+plates merge into one metal3 frame, and the pad of each dummy reaches
+through via3 to that frame on its outer side, so both plates are on DUMMY.
+The subcircuit lists every dummy as a device with both terminals on DUMMY,
+and signoff's LVS matches 35 devices for the 7 : 8 array of the grid. In a
+scratch LVS run with the dummies left out of the subcircuit, it still
+matched, with 15 devices, because it drops shorted devices. The layout
+checker proves the dummies instead.
+
+Capacitance prediction
+~~~~~~~~~~~~~~~~~~~~~~
+
+``mazlay.sky130.cap_mim`` reads the card ``sky130_fd_pr__cap_mim_m3_1`` of
+the kit's combined library, which is the library that signoff simulates.
+The card widens each side of the capm by ``sw_cap_mim_dw`` and multiplies
+the widened area by ``sw_cap_mim_ca``. It has no perimeter term of its own,
+and the widening takes its place. The older library's card has an area term
+of 2.0 fF/µm² and a perimeter term of 0.19 fF/µm, and mazlay does not use
+it. Both coefficients are read from the kit's files at each use, at the
+capacitor corner of the run.
+
+=========  ==============  ============  ====================
+Corner     Area term       Widening      Unit of 11 µm square
+=========  ==============  ============  ====================
+low        1.78 fF/µm²     0.055 µm      217.54 fF
+typical    2.00 fF/µm²     0.15 µm       248.65 fF
+high       2.23 fF/µm²     0.245 µm      281.98 fF
+=========  ==============  ============  ====================
+
+By hand, a unit of 11 µm square at the typical corner is 2.00 fF/µm² times
+11.15 µm squared, 248.645 fF, and four of them give 994.58 fF.
+``tests/test_cap_mim.py`` holds the prediction to this figure, to 51.045 fF
+for a unit of 4 by 6 µm, and to 2.645 fF for the smallest unit, where the
+widening is a quarter of the value.
+
+Magic counts the metal4 over metal3 across each unit's whole capm as wiring
+between the two plates, at the 84.03 aF/µm² of its nominal extraction
+style, because it keeps the capm layer on a plane outside the order of
+planes that shield one metal from another. In the part the capm plate lies
+between the two metals. For a unit of 11 µm square this adds 10.17 fF, or
+4.1 % of the card's value, to every extracted netlist. The bench's row
+therefore compares the measured value with the card's value plus this
+overlap, which is also read from Magic's technology file, and prints the
+error against the card alone beside it.
+
 Guard ring
 ----------
 
@@ -437,6 +572,15 @@ Two device rows cover an nfet of four 2 µm fingers at L = 0.5 µm and a
 pfet of four 1 µm fingers at L = 1 µm with two dummies inside its n-well
 ring.
 
+Three MIM arrays cover the smallest unit of 1 µm square alone and without
+dummies, the matched pair at the unit that the OTA's Miller capacitors use,
+and an array with an odd number of rows and columns. The pair has units of
+11 µm square in two rows of four, a checkerboard of four units a terminal,
+each terminal 994.58 fF by the card at the typical corner, with its ring of
+dummies. The third array has three rows of five units of 4 by 6 µm split
+7 : 8 about the centre unit, with dummies, so that an oblong unit and an
+odd count are signed off.
+
 One cell holds the 1 : 4 nfet mirror in its substrate ring beside the
 1 : 4 pfet mirror in its n-well ring, so that a cell with two rings of
 different kinds is signed off and checked.
@@ -485,12 +629,15 @@ source_ratio_0v9     ``source.ratio_error``      −1 % to +1 %         binding
 source_rout          ``source.rout``             at least 2 MΩ        binding
 source_mismatch      ``source.ratio_error``      −4 % to +4 %         binding
 string_resistance    ``resistor.error``          −0.05 % to +0.05 %   binding
+mim_capacitance      ``mim.error_1``             −1 % to +1 %         binding
+mim_mismatch         ``mim.difference``          −0.15 % to +0.15 %   binding
 ===================  ==========================  ===================  =======
 
-Each of the three benches also prints ``rail_excess``, which shows whether
+Each of the four benches also prints ``rail_excess``, which shows whether
 its operating point is physical. The rows ``mirror_operating_point``,
-``source_operating_point`` and ``resistor_operating_point``, with mismatch
-twins for the two mirrors, hold it as the chapter Benches describes.
+``source_operating_point``, ``resistor_operating_point`` and
+``mim_operating_point``, with mismatch twins for the two mirrors and the
+MIM array, hold it as the chapter Benches describes.
 
 The ratio and output-resistance limits are round figures beyond the worst
 corner of the first run, with 23 % to 55 % of margin. The mismatch limits are 1.5 times the three
@@ -579,10 +726,77 @@ Extraction with wire resistance would read R1 about 6 % high, because Magic
 then adds the head contacts that the card already holds. A block that
 extracts its strings with resistance must allow for this.
 
+MIM capacitance
+~~~~~~~~~~~~~~~
+
+``benches/primitives/mim.sp`` measures the 1 : 1 MIM array at 1 MHz. It
+drives TOP1 with 1 V and holds every other port at ground through a source
+of its own, and it takes the capacitance from the imaginary part of the
+current that returns through BOT1's source. It then drives TOP2 alone in the
+same way. Whatever couples a driven top plate to other nets returns through
+their sources and stays out of the figure. ``python3 -m mazlay.capacitance``
+reads the two values and the run's capacitor corner and prints the figures
+below, for each terminal *n*.
+
+==================  ==========================================================
+Figure              Meaning
+==================  ==========================================================
+``capacitance_n``   capacitance between TOPn and BOTn, in fF
+``card_n``          the card's value for the terminal's units, in fF
+``predicted_n``     the card's value plus Magic's overlap inside the units,
+                    in fF
+``error_n``         ``capacitance_n`` against ``predicted_n``, in %
+``card_error_n``    ``capacitance_n`` against ``card_n``, in %
+``difference``      capacitance of a unit of terminal 1 against one of
+                    terminal 2, in %
+==================  ==========================================================
+
+The row ``mim_capacitance`` holds terminal 1 at every corner. Beyond the
+overlap, the metal4 wires that reach into the gaps and run over other units'
+bottom plates add about 0.5 % between TOP1 and BOT1. The limit of 1 % holds
+that with room, and still catches a unit left out, which costs 25 %, or a
+prediction without the card's widening, which reads 2.7 % high. The row
+``mim_mismatch`` takes 20 samples at each of the three corners, because
+the capacitor corners move the units by 11 % to 13 %, and judges the mean
+plus and minus three standard deviations.
+
+The card gives each unit its own mismatch, with a standard deviation of
+``sw_mm_cmim`` = 0.0047 divided by the square root of the widened area in
+µm². For a unit of 11 µm square that is 0.0047 / 11.15 = 0.0422 %, for a
+terminal of four units half of it, 0.0211 %, and for the difference of two
+such terminals √2 times that, 0.0298 %. Three standard deviations are
+0.089 %, and the limit is 1.5 times that, rounded up to 0.05 %.
+
+The tables give the figures of ``signoff run signoff/primitives.toml`` on
+the extracted netlists, run on 2026-12-23 at 04:00 UTC in the change that
+added the array.
+
+=========================  ========  =========  =============
+Figure                     tt        ss_cold    ff_hot_high
+=========================  ========  =========  =============
+``capacitance_1`` (fF)     1040.22   1173.58    915.80
+``card_1`` (fF)            994.58    1127.93    870.16
+``error_1`` (%)            0.48      0.43       0.55
+``card_error_1`` (%)       4.59      4.05       5.25
+``difference`` (%)         0.017     0.015      0.019
+=========================  ========  =========  =============
+
+=============  ===========  ============  ==========================
+Corner         Mean (%)     3σ (%)        Mean − 3σ to mean + 3σ (%)
+=============  ===========  ============  ==========================
+tt             0.026        0.094         −0.068 to 0.119
+ss_cold        0.024        0.093         −0.070 to 0.117
+ff_hot_high    0.028        0.094         −0.066 to 0.122
+=============  ===========  ============  ==========================
+
+The simulated standard deviation is 1.05 times the hand figure at every
+corner. The mean of about 0.02 % is the wiring, which the two terminals do
+not share alike, as the difference without mismatch shows.
+
 Planted faults
 ~~~~~~~~~~~~~~
 
-Three planted faults guard the primitives.
+Four planted faults guard the primitives.
 
 =====================================  ==========================================
 Fault                                  Caught by
@@ -591,9 +805,16 @@ Fault                                  Caught by
 ``tests/faults/ring_gap``              ``make check-layout``, on the 1 : 4 nfet
                                        mirror in its ring and on the cell with
                                        two rings
+``tests/faults/mim_space``             signoff's DRC
 =====================================  ==========================================
 
 The finger-width fault widens one finger of every mirror in the drawing code
 alone. The ring-gap fault leaves a gap of one grid step in the tap of every
 substrate ring, while the n-well rings stay closed. It is listed twice, once
 for each cell, because each entry names the line that must fail.
+
+The MIM-spacing fault draws the columns of every MIM array 0.80 µm apart,
+below the 0.84 µm of capm.2a, in the layout code alone. In a scratch run of
+signoff's DRC on the patched copy, both the KLayout deck and Magic reported
+capm.2a on the two arrays with dummies, beside the plate-spacing and
+metal3 rules that the overlapping plates break.

@@ -148,7 +148,7 @@ def main(argv=None) -> int:
     command.add_argument("--output", default="build", help="folder for gds/, spice/ and lef/")
     command.add_argument("--times", action="store_true", help="print the time taken by each cell")
     command.set_defaults(run=build)
-    command = commands.add_parser("check", help="prove rings, dummies and centroids on the built GDS of every listed cell")
+    command = commands.add_parser("check", help="prove rings, dummies, centroids and MIM top plates on the built GDS of every listed cell")
     command.add_argument("cells", nargs="*", help="cell names instead of every cell that the configurations list")
     command.add_argument("--config", action="append", default=[], help="a configuration instead of all of signoff/*.toml")
     command.add_argument("--gds", default="build/gds", help="folder that holds NAME.gds")

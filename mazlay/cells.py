@@ -2,7 +2,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from .primitives import Beside, DiffPair, GuardRing, Guarded, Mirror, ResistorString, Row
+from .primitives import Beside, DiffPair, GuardRing, Guarded, MimArray, Mirror, ResistorString, Row
 from .sky130.devices import MOS
 from .units import parse_length
 from .primitives.ring import KINDS
@@ -12,6 +12,7 @@ MIRROR = re.compile(rf"mirror_([a-z]+)_w{LENGTH}_l{LENGTH}_u(\d+(?:x\d+)+)_f(\d+
 DIFFPAIR = re.compile(rf"diffpair_([a-z]+)_w{LENGTH}_l{LENGTH}_u(\d+)_f(\d+)_d(\d+)")
 ROW = re.compile(rf"row_([a-z]+)_w{LENGTH}_l{LENGTH}_f(\d+)_d(\d+)")
 RSTRING = re.compile(rf"rstring_w{LENGTH}_l{LENGTH}_s(\d+)(?:_t(\d+(?:x\d+)*))?")
+MIM = re.compile(rf"mim_w{LENGTH}_l{LENGTH}_r(\d+)_c(\d+)_u(\d+(?:x\d+)?)_d([01])")
 RING = re.compile(rf"ring_([a-z]+)_{LENGTH}x{LENGTH}_w{LENGTH}")
 GUARDED = re.compile(rf"(.+)_ring{LENGTH}")
 BESIDE = re.compile(r"beside_(.+?)__(.+)")
@@ -49,6 +50,9 @@ def _parse(name: str):
     if match := RSTRING.fullmatch(name):
         taps = tuple(int(tap) for tap in match[4].split("x")) if match[4] else ()
         return ResistorString(parse_length(match[1]), parse_length(match[2]), int(match[3]), taps)
+    if match := MIM.fullmatch(name):
+        units = tuple(int(count) for count in match[5].split("x"))
+        return MimArray(parse_length(match[1]), parse_length(match[2]), int(match[3]), int(match[4]), units, match[6] == "1")
     if match := RING.fullmatch(name):
         kinds = [kind for kind, token in KINDS.items() if token == match[1]]
         if not kinds:

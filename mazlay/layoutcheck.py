@@ -7,7 +7,7 @@ import klayout.db as kdb
 from .sky130 import layers, rules
 from .units import GRID_NM, NM_PER_UM
 
-CHECKS = ("ring closed", "dummies present", "centroids coincident")
+CHECKS = ("ring closed", "dummies present", "centroids coincident", "top plates reached")
 RING_KINDS = ("substrate", "nwell")
 
 # a ring's contacts may leave no stretch longer than one contact pitch bare
@@ -17,10 +17,20 @@ CONTACT_GAP = round((rules.LICON_SIZE + rules.MCON_SPACE) * NM_PER_UM)
 ROW_GAP = 2000
 
 ENTRY_KEYS = {"rings", "rows", "supplies", "groups"}
+MIM_KEYS = {"units", "plates"}
 
 
 class LayoutCheckError(Exception):
     """The check cannot run: a file, cell, table entry or net is missing or garbled."""
+
+
+@dataclass(frozen=True)
+class Mim:
+    """A MIM array's units, dummies included, with the nets of its top plates and of its dummies."""
+
+    units: int
+    plates: tuple[str, ...]
+    dummy: str | None = None
 
 
 @dataclass(frozen=True)
@@ -31,6 +41,7 @@ class Contents:
     rows: int
     supplies: tuple[str, ...]
     groups: tuple[tuple[str, ...], ...]
+    mim: Mim | None = None
 
 
 @dataclass
@@ -69,15 +80,48 @@ class Transistor:
 
 
 @dataclass
+class Unit:
+    """One MIM capacitor, a merged capm shape, with the nets of its plates."""
+
+    box: kdb.Box
+    area: int
+    rectangle: bool
+    top_net: str
+    top_id: int
+    bottom_net: str
+    bottom_id: int
+
+    @property
+    def x(self) -> float:
+        return (self.box.left + self.box.right) / 2
+
+    @property
+    def y(self) -> float:
+        return (self.box.bottom + self.box.top) / 2
+
+    @property
+    def is_dummy(self) -> bool:
+        return self.top_id == self.bottom_id != -1
+
+    def describe(self) -> str:
+        return f"top plate {self.top_net}, bottom plate {self.bottom_net} at ({um(self.x)}, {um(self.y)}) um"
+
+
+@dataclass
 class Extraction:
     transistors: list[Transistor]
     nets: set[str]
     taps: dict[str, list[kdb.Polygon]] = field(default_factory=dict)
     contacts: list[kdb.Box] = field(default_factory=list)
+    units: list[Unit] = field(default_factory=list)
 
 
 def um(units: float) -> str:
     return f"{units / NM_PER_UM:.3f}"
+
+
+def counted(number: int, noun: str, plural: str | None = None) -> str:
+    return f"{number} {noun}" if number == 1 else f"{number} {plural or noun + 's'}"
 
 
 def load_table(path) -> dict[str, Contents]:
@@ -96,9 +140,9 @@ def load_table(path) -> dict[str, Contents]:
 
 def _contents(path: Path, name: str, entry) -> Contents:
     where = f"{path}: cell {name}"
-    if not isinstance(entry, dict) or set(entry) != ENTRY_KEYS:
+    if not isinstance(entry, dict) or set(entry) - {"mim"} != ENTRY_KEYS:
         keys = sorted(entry) if isinstance(entry, dict) else entry
-        raise LayoutCheckError(f"{where}: needs exactly the keys {sorted(ENTRY_KEYS)}, has {keys}")
+        raise LayoutCheckError(f"{where}: needs exactly the keys {sorted(ENTRY_KEYS)}, and mim for a MIM array, has {keys}")
     rings = entry["rings"]
     if not isinstance(rings, dict) or any(
         kind not in RING_KINDS or isinstance(count, bool) or not isinstance(count, int) or count < 1
@@ -114,7 +158,23 @@ def _contents(path: Path, name: str, entry) -> Contents:
     groups = entry["groups"]
     if not isinstance(groups, list) or any(not _names(group) or len(group) < 2 for group in groups):
         raise LayoutCheckError(f"{where}: groups must be lists of two or more net names, has {groups!r}")
-    return Contents(dict(rings), rows, tuple(supplies), tuple(tuple(group) for group in groups))
+    mim = _mim(where, entry["mim"]) if "mim" in entry else None
+    return Contents(dict(rings), rows, tuple(supplies), tuple(tuple(group) for group in groups), mim)
+
+
+def _mim(where: str, entry) -> Mim:
+    if not isinstance(entry, dict) or not MIM_KEYS <= set(entry) <= MIM_KEYS | {"dummy"}:
+        raise LayoutCheckError(f"{where}: mim needs the keys units and plates, and dummy for an array with dummies, has {entry!r}")
+    units = entry["units"]
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise LayoutCheckError(f"{where}: mim units must be a count of at least 1, has {units!r}")
+    plates = entry["plates"]
+    if not _names(plates) or not plates:
+        raise LayoutCheckError(f"{where}: mim plates must list one or more net names, has {plates!r}")
+    dummy = entry.get("dummy")
+    if "dummy" in entry and (not isinstance(dummy, str) or not dummy or dummy in plates):
+        raise LayoutCheckError(f"{where}: mim dummy must name a net that is not a plate, has {dummy!r}")
+    return Mim(units, tuple(plates), dummy)
 
 
 def _names(value) -> bool:
@@ -138,7 +198,7 @@ def read_cell(path, name: str) -> kdb.Layout:
 
 
 def extract(layout: kdb.Layout, name: str) -> Extraction:
-    """MOS devices and named nets of a flat cell, from its drawn layers alone."""
+    """MOS devices, MIM units and named nets of a flat cell, from its drawn layers alone."""
     cell = layout.cell(name)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
 
@@ -160,7 +220,13 @@ def extract(layout: kdb.Layout, name: str) -> Extraction:
     met2 = drawn(layers.MET2, "met2")
     via2 = drawn(layers.VIA2, "via2")
     met3 = drawn(layers.MET3, "met3")
-    metals = ((li, layers.LI, "li"), (met1, layers.MET1, "met1"), (met2, layers.MET2, "met2"), (met3, layers.MET3, "met3"))
+    via3 = drawn(layers.VIA3, "via3")
+    met4 = drawn(layers.MET4, "met4")
+    capm = drawn(layers.CAPM, "capm")
+    metals = (
+        (li, layers.LI, "li"), (met1, layers.MET1, "met1"), (met2, layers.MET2, "met2"),
+        (met3, layers.MET3, "met3"), (met4, layers.MET4, "met4"),
+    )
     texts = [l2n.make_text_layer(layout.layer(*layers.LABEL_OF[pair]), f"{label}_label") for _, pair, label in metals]
 
     # resistor bodies are cut out, so that the heads of a poly resistor stay two nets
@@ -169,17 +235,25 @@ def extract(layout: kdb.Layout, name: str) -> Extraction:
     pgate = poly & diff & psdm & nwell
     nsd = (diff & nsdm) - nwell - poly
     psd = (diff & psdm & nwell) - poly
-    for region, label in ((conductor, "conductor"), (ngate, "ngate"), (pgate, "pgate"), (nsd, "nsd"), (psd, "psd")):
+    # capm is the top plate, insulated from the metal3 below it, so a via3
+    # on capm lands on the plate and only a via3 beside capm reaches metal3
+    plate_via = via3 & capm
+    metal_via = via3 - capm
+    for region, label in (
+        (conductor, "conductor"), (ngate, "ngate"), (pgate, "pgate"), (nsd, "nsd"), (psd, "psd"),
+        (plate_via, "plate_via"), (metal_via, "metal_via"),
+    ):
         l2n.register(region, label)
 
     l2n.extract_devices(kdb.DeviceExtractorMOS3Transistor("NMOS"), {"SD": nsd, "G": ngate, "P": conductor})
     l2n.extract_devices(kdb.DeviceExtractorMOS3Transistor("PMOS"), {"SD": psd, "G": pgate, "P": conductor})
 
-    for region in (nsd, psd, conductor, tap, licon, li, mcon, met1, via, met2, via2, met3):
+    for region in (nsd, psd, conductor, tap, licon, li, mcon, met1, via, met2, via2, met3, metal_via, capm, plate_via, met4):
         l2n.connect(region)
     for lower, upper in (
         (nsd, licon), (psd, licon), (conductor, licon), (tap, licon),
         (licon, li), (li, mcon), (mcon, met1), (met1, via), (via, met2), (met2, via2), (via2, met3),
+        (met3, metal_via), (metal_via, met4), (capm, plate_via), (plate_via, met4),
     ):
         l2n.connect(lower, upper)
     for (metal, _, _), text in zip(metals, texts):
@@ -203,7 +277,21 @@ def extract(layout: kdb.Layout, name: str) -> Extraction:
         "nwell": list((shapes(layers.TAP) & shapes(layers.NSDM) & well).merged().each()),
     }
     contacts = [polygon.bbox() for polygon in shapes(layers.LICON).each()]
-    return Extraction(transistors, nets, taps, contacts)
+    units = [_unit(l2n, capm, met3, polygon) for polygon in shapes(layers.CAPM).merged().each()]
+    return Extraction(transistors, nets, taps, contacts, units)
+
+
+def _unit(l2n: kdb.LayoutToNetlist, capm: kdb.Region, met3: kdb.Region, polygon: kdb.Polygon) -> Unit:
+    # the centre of a shape other than a rectangle may lie outside it, so probe inside its first trapezoid
+    inside = polygon.decompose_trapezoids()[0].bbox().center()
+
+    def net(region):
+        found = l2n.probe_net(region, inside)
+        return (found.name or f"unnamed net {found.cluster_id}", found.cluster_id) if found else ("no net", -1)
+
+    top, top_id = net(capm)
+    bottom, bottom_id = net(met3)
+    return Unit(polygon.bbox(), polygon.area(), polygon.is_box(), top, top_id, bottom, bottom_id)
 
 
 def _transistor(device: kdb.Device) -> Transistor:
@@ -325,13 +413,51 @@ def _contact_gap(ring: kdb.Polygon, hole: kdb.Polygon, contacts: list[kdb.Box]) 
     return widest, trouble
 
 
+def unit_lines(units: list[Unit], axis: int) -> list[list[Unit]]:
+    """Units joined into rows (axis 0) or columns (axis 1), each ordered along its length.
+
+    Units share a row when their y spans overlap and a column when their x
+    spans overlap, directly or through other units.
+    """
+    def span(unit: Unit) -> tuple[int, int]:
+        return (unit.box.bottom, unit.box.top) if axis == 0 else (unit.box.left, unit.box.right)
+
+    lines: list[list[Unit]] = []
+    reach = None
+    for unit in sorted(units, key=span):
+        low, high = span(unit)
+        if reach is None or low >= reach:
+            lines.append([])
+            reach = high
+        lines[-1].append(unit)
+        reach = max(reach, high)
+    return [sorted(line, key=lambda unit: unit.x if axis == 0 else unit.y) for line in lines]
+
+
+def _irregular(units: list[Unit]) -> list[str]:
+    return [f"the capm shape at {unit.box} is not a rectangle, which this check cannot follow" for unit in units if not unit.rectangle]
+
+
+def _verdict(name: str, check: str, sides: list[tuple[str, str] | None]) -> Result:
+    """One result from the MOS and the MIM side of a check: any failure fails, any pass passes."""
+    sides = [side for side in sides if side]
+    for state in ("fail", "pass"):
+        details = [detail for found, detail in sides if found == state]
+        if details:
+            return Result(name, check, state, "; ".join(details))
+    return Result(name, check, "not applicable", "; ".join(detail for _, detail in sides))
+
+
 def check_dummies(name: str, contents: Contents, found: Extraction) -> Result:
-    check = "dummies present"
+    return _verdict(name, "dummies present", [_row_dummies(contents, found), _unit_dummies(contents, found)])
+
+
+def _row_dummies(contents: Contents, found: Extraction) -> tuple[str, str]:
     rows = rows_of(found.transistors)
     if not contents.rows and not rows:
-        return Result(name, check, "not applicable", "the table lists no device row and none is drawn")
+        return "not applicable", "the table lists no device row and none is drawn"
     if len(rows) != contents.rows:
-        return Result(name, check, "fail", f"{len(rows)} device rows found, the table lists {contents.rows}")
+        return "fail", f"{len(rows)} device rows found, the table lists {contents.rows}"
     problems = []
     for row in rows:
         where = f"row at y = {um(row[0].y)} um"
@@ -344,41 +470,76 @@ def check_dummies(name: str, contents: Contents, found: Extraction) -> Result:
             elif not device.is_dummy:
                 problems.append(f"{where}: the {end} end device ({device.describe()}) joins two nets")
     if problems:
-        return Result(name, check, "fail", "; ".join(problems))
+        return "fail", "; ".join(problems)
     rows_found = "1 row ends" if len(rows) == 1 else f"{len(rows)} rows end"
-    return Result(name, check, "pass", f"{rows_found} in a dummy at both ends")
+    return "pass", f"{rows_found} in a dummy at both ends"
+
+
+def _unit_dummies(contents: Contents, found: Extraction) -> tuple[str, str] | None:
+    mim = contents.mim
+    units = found.units
+    if mim is None and not units:
+        return None
+    if mim is None:
+        return "fail", f"{counted(len(units), 'capacitor unit')} found, the table lists no MIM array"
+    dummies = [unit for unit in units if unit.is_dummy]
+    if mim.dummy is None:
+        if dummies:
+            return "fail", f"{counted(len(dummies), 'unit')} with both plates on one net where the table lists no dummy, the first with {dummies[0].describe()}"
+        return "not applicable", "the table lists no dummy for the MIM array and no unit is one"
+
+    problems = _irregular(units)
+    problems += [f"the dummy with {unit.describe()} is not on {mim.dummy}" for unit in dummies if unit.top_net != mim.dummy]
+    held = {}
+    for kind, axis, ends in (("row", 0, ("left", "right")), ("column", 1, ("bottom", "top"))):
+        lines = [line for line in unit_lines(units, axis) if any(not unit.is_dummy for unit in line)]
+        held[kind] = len(lines)
+        for line in lines:
+            where = f"the row at y = {um(line[0].y)} um" if kind == "row" else f"the column at x = {um(line[0].x)} um"
+            for end, unit in zip(ends, (line[0], line[-1])):
+                if not unit.is_dummy:
+                    problems.append(f"{where}: the {end} end unit ({unit.describe()}) is not a dummy")
+    if not held["row"]:
+        problems.append("no unit is active")
+    if problems:
+        return "fail", "; ".join(problems)
+    return "pass", f"{counted(held['row'], 'row')} and {counted(held['column'], 'column')} of active units end in a dummy at both ends"
 
 
 def check_centroids(name: str, contents: Contents, found: Extraction) -> Result:
     check = "centroids coincident"
     if not contents.groups:
         return Result(name, check, "not applicable", "the table lists no matched group")
-    unknown = sorted({net for group in contents.groups for net in group} - found.nets)
-    if unknown:
-        raise LayoutCheckError(f"{name}: group nets {unknown} match no net of the layout, whose nets are {sorted(found.nets)}")
+    _require_nets(name, "group", {net for group in contents.groups for net in group}, found)
     problems = []
     worst = 0.0
     rows = rows_of(found.transistors)
+    active = [unit for unit in found.units if not unit.is_dummy]
+    plates = {unit.top_net for unit in active}
     for group in contents.groups:
-        # a net of the group may also reach devices outside the matched
-        # rows, as a mirror's output reaches the device that it feeds
-        matched = [
-            row for row in rows
-            if all(any(not device.is_dummy and net in (device.source, device.drain) for device in row) for net in group)
-        ]
-        if not matched:
-            problems.append(f"no device row holds active devices on every one of {', '.join(group)}")
+        on_plates = [net for net in group if net in plates]
+        if not on_plates:
+            members = _device_members(group, rows)
+            if members is None:
+                problems.append(f"no device row holds active devices on every one of {', '.join(group)}")
+                continue
+        elif len(on_plates) == len(group):
+            units = {net: [unit for unit in active if unit.top_net == net] for net in group}
+            irregular = _irregular([unit for net in group for unit in units[net]])
+            if irregular:
+                problems += irregular
+                continue
+            members = {net: [(unit.area, unit.x, unit.y) for unit in units[net]] for net in group}
+        else:
+            problems.append(f"the group {', '.join(group)} joins the MIM top plates {', '.join(on_plates)} with other nets")
             continue
+
         centres = {}
-        for net in group:
-            members = [
-                device for row in matched for device in row
-                if not device.is_dummy and net in (device.source, device.drain)
-            ]
-            area = sum(device.area for device in members)
+        for net, weighted in members.items():
+            area = sum(weight for weight, _, _ in weighted)
             centres[net] = (
-                sum(device.area * device.x for device in members) / area,
-                sum(device.area * device.y for device in members) / area,
+                sum(weight * x for weight, x, _ in weighted) / area,
+                sum(weight * y for weight, _, y in weighted) / area,
             )
         first, *others = list(centres)
         for net in others:
@@ -393,7 +554,70 @@ def check_centroids(name: str, contents: Contents, found: Extraction) -> Result:
     return Result(name, check, "pass", f"{groups} agree to {worst:.1f} nm")
 
 
+def _device_members(group: tuple[str, ...], rows: list[list[Transistor]]) -> dict[str, list[tuple[float, float, float]]] | None:
+    """Gate area and centre of each active device on each net of the group, or None when no row holds the group whole."""
+    # a net of the group may also reach devices outside the matched
+    # rows, as a mirror's output reaches the device that it feeds
+    matched = [
+        row for row in rows
+        if all(any(not device.is_dummy and net in (device.source, device.drain) for device in row) for net in group)
+    ]
+    if not matched:
+        return None
+    return {
+        net: [
+            (device.area, device.x, device.y) for row in matched for device in row
+            if not device.is_dummy and net in (device.source, device.drain)
+        ]
+        for net in group
+    }
+
+
+def check_top_plates(name: str, contents: Contents, found: Extraction) -> Result:
+    check = "top plates reached"
+    mim = contents.mim
+    units = found.units
+    if mim is None and not units:
+        return Result(name, check, "not applicable", "the table lists no MIM array and none is drawn")
+    if mim is None:
+        return Result(name, check, "fail", f"{counted(len(units), 'capacitor unit')} found, the table lists no MIM array")
+    _require_nets(name, "MIM", set(mim.plates) | ({mim.dummy} if mim.dummy else set()), found)
+
+    problems = _irregular(units)
+    if len(units) != mim.units:
+        problems.append(f"{counted(len(units), 'capacitor unit')} found, the table lists {mim.units}")
+    floating = [unit for unit in units if unit.top_net not in found.nets]
+    if floating:
+        problems.append(f"{counted(len(floating), 'top plate')} on no labelled net, the first that of the unit with {floating[0].describe()}")
+    reached = [unit for unit in units if unit.top_net in found.nets]
+    active = [unit for unit in reached if not unit.is_dummy]
+    dummies = [unit for unit in reached if unit.is_dummy]
+    astray = [unit for unit in active if unit.top_net not in mim.plates]
+    if astray:
+        problems.append(f"{counted(len(astray), 'active unit')} off the plates {list(mim.plates)}, the first with {astray[0].describe()}")
+    if mim.dummy is None and dummies:
+        problems.append(f"{counted(len(dummies), 'unit')} with both plates on one net where the table lists no dummy, the first with {dummies[0].describe()}")
+    elsewhere = [unit for unit in dummies if mim.dummy and unit.top_net != mim.dummy]
+    if elsewhere:
+        problems.append(f"{counted(len(elsewhere), 'dummy', 'dummies')} off {mim.dummy}, the first with {elsewhere[0].describe()}")
+    empty = [net for net in mim.plates if not any(unit.top_net == net for unit in active)]
+    if empty:
+        problems.append(f"no active unit has its top plate on {', '.join(empty)}")
+    if problems:
+        return Result(name, check, "fail", "; ".join(problems))
+    detail = f"{counted(len(units), 'top plate')} on labelled nets, {len(active)} active on {'/'.join(mim.plates)}"
+    if mim.dummy:
+        detail += f", {counted(len(dummies), 'dummy', 'dummies')} on {mim.dummy}"
+    return Result(name, check, "pass", detail)
+
+
+def _require_nets(name: str, kind: str, nets: set[str], found: Extraction) -> None:
+    unknown = sorted(nets - found.nets)
+    if unknown:
+        raise LayoutCheckError(f"{name}: {kind} nets {unknown} match no net of the layout, whose nets are {sorted(found.nets)}")
+
+
 def check_cell(gds, name: str, contents: Contents) -> list[Result]:
     layout = read_cell(gds, name)
     found = extract(layout, name)
-    return [check(name, contents, found) for check in (check_rings, check_dummies, check_centroids)]
+    return [check(name, contents, found) for check in (check_rings, check_dummies, check_centroids, check_top_plates)]

@@ -5,7 +5,7 @@ import klayout.db as kdb
 from .draw import new_layout
 from .sky130 import layers
 
-METALS = (layers.LI, layers.MET1, layers.MET2, layers.MET3)
+METALS = (layers.LI, layers.MET1, layers.MET2, layers.MET3, layers.MET4)
 
 
 def _um(units: int) -> str:

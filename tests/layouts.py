@@ -7,10 +7,12 @@ WIDTH = 1000
 LENGTH = 500
 PITCH = 2000
 CONTACT = 170
+UNIT = 2000
+UNIT_PITCH = 3000
 
 
 class Sketch:
-    """Bare transistors and rings for the layout checker's tests, in nanometres.
+    """Bare transistors, rings and MIM units for the layout checker's tests, in nanometres.
 
     The shapes carry only what extraction reads, so they are not clean in DRC.
     """
@@ -95,7 +97,55 @@ class Sketch:
             self.canvas.box(layers.LICON, left - band + across, y, left - band + across + CONTACT, y + CONTACT)
             self.canvas.box(layers.LICON, right + across, y, right + across + CONTACT, y + CONTACT)
 
+    def capacitor(self, x: int, y: int, top: str, bottom: str, reached: bool = True) -> None:
+        """A MIM unit of UNIT square at (x, y) with its bottom plate reaching 500 nm out on the left.
+
+        A unit with both plates on one net is a dummy, its top plate tied down to metal3 on the left.
+        """
+        box = self.canvas.box
+        box(layers.CAPM, x, y, x + UNIT, y + UNIT)
+        box(layers.MET4, x, y, x + UNIT, y + UNIT)
+        box(layers.MET3, x - 500, y - 140, x + UNIT + 140, y + UNIT + 140)
+        if reached:
+            box(layers.VIA3, x + 900, y + 900, x + 1100, y + 1100)
+        self.label(layers.MET3_LABEL, bottom, x - 250, y + 200)
+        if top == bottom:
+            box(layers.MET4, x - 500, y, x, y + UNIT)
+            box(layers.VIA3, x - 350, y + 900, x - 150, y + 1100)
+        else:
+            self.label(layers.MET4_LABEL, top, x + 200, y + 200)
+
+    def capacitors(self, roles: list[str], y: int = 0, shifts: dict[int, tuple[int, int]] | None = None) -> None:
+        """A row of MIM units at UNIT_PITCH: 'dummy' has both plates on DUMMY, any other role is a top plate over BOT."""
+        shifts = shifts or {}
+        for slot, role in enumerate(roles):
+            dx, dy = shifts.get(slot, (0, 0))
+            top, bottom = ("DUMMY", "DUMMY") if role == "dummy" else (role, "BOT")
+            self.capacitor(slot * UNIT_PITCH + dx, y + dy, top, bottom)
+
     def write(self, folder) -> str:
         path = f"{folder}/{self.name}.gds"
         self.layout.write(path)
         return path
+
+
+def unit_boxes(path, name: str) -> dict[tuple[int, int], kdb.Box]:
+    """The capm rectangles of a drawn array by row and column, counted from the lower left unit."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    boxes = [shape.box for shape in layout.cell(name).shapes(layout.layer(*layers.CAPM)).each()]
+    lefts = sorted({box.left for box in boxes})
+    bottoms = sorted({box.bottom for box in boxes})
+    return {(bottoms.index(box.bottom), lefts.index(box.left)): box for box in boxes}
+
+
+def erase(path, name: str, box: kdb.Box, pairs) -> None:
+    """Delete the shapes of these layers that lie within the box, and write the GDS back."""
+    layout = kdb.Layout(True)
+    layout.read(str(path))
+    cell = layout.cell(name)
+    for pair in pairs:
+        shapes = cell.shapes(layout.layer(*pair))
+        for shape in [shape for shape in shapes.each_overlapping(box) if shape.bbox().inside(box)]:
+            shapes.erase(shape)
+    layout.write(str(path))

@@ -60,6 +60,8 @@ def test_rule_value_is_the_kits(kit_texts, constant, value, names):
     for name in names.split(", "):
         if name == "the npc that Magic writes":
             found = magic_npc_growth(magic)
+        elif name.startswith("Magic's "):
+            found = magic_values(magic, name.removeprefix("Magic's "))
         else:
             found = deck_values(deck, name) or magic_values(magic, name)
         assert found, f"{constant}: rule {name} is in neither the KLayout deck nor the Magic technology file"
@@ -70,3 +72,9 @@ def test_a_wrong_value_is_caught(kit_texts):
     deck, magic = kit_texts
     assert 0.22 not in deck_values(deck, "poly.2")
     assert 0.12 not in magic_values(magic, "poly.8")
+
+
+def test_the_decks_disagree_on_capm_11(kit_texts):
+    deck, magic = kit_texts
+    assert 1.34 not in deck_values(deck, "capm.11")
+    assert 1.34 in magic_values(magic, "capm.11")

@@ -75,5 +75,26 @@ MET3_WIDTH = 0.3                   # m3.1
 MET3_SPACE = 0.3                   # m3.2
 MET3_ENCLOSE_VIA2 = 0.065          # m3.4
 MET3_AREA = 0.24                   # m3.6
+MET3_WIDE_SPACE = 0.4              # m3.3cd
+
+VIA3_SIZE = 0.2                    # via3.1_a
+VIA3_SPACE = 0.2                   # via3.2
+MET3_ENCLOSE_VIA3 = 0.06           # via3.4
+MET3_ENCLOSE_VIA3_ONE_WAY = 0.09   # via3.5
+MET4_WIDTH = 0.3                   # m4.1
+MET4_SPACE = 0.3                   # m4.2
+MET4_WIDE_SPACE = 0.4              # m4.5ab
+MET4_ENCLOSE_VIA3 = 0.065          # m4.3
+MET4_AREA = 0.24                   # m4.4a
+
+CAPM_WIDTH = 1.0                   # capm.1
+CAPM_SPACE = 0.84                  # capm.2a
+CAPM_PLATE_SPACE = 1.2             # capm.2b
+MET3_ENCLOSE_CAPM = 0.14           # capm.3
+CAPM_ENCLOSE_VIA3 = 0.14           # capm.4
+CAPM_SPACE_VIA3 = 0.14             # capm.5
+CAPM_ASPECT_MAX = 20.0             # capm.6
+CAPM_SPACE_VIA2 = 0.14             # capm.8
+CAPM_SPACE_MET3 = 1.34             # Magic's capm.11
 
 LATCHUP_TAP_DISTANCE = 15.0        # LU.2, LU.3

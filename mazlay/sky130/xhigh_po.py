@@ -2,7 +2,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import KitError, kit_root
+from . import kit_file
 from ..units import Micron, Ohm, ParameterError, check_count, check_length, format_length, snap
 
 # the prediction follows the combined library's card, which is the one that
@@ -59,12 +59,7 @@ CARD_FILES = {
 
 def card_path(part: str = "model") -> Path:
     """A file of the kit's combined library that the prediction rests on."""
-    if part not in CARD_FILES:
-        raise ValueError(f"no card file {part!r}, only {', '.join(CARD_FILES)}")
-    path = kit_root() / CARD_FILES[part]
-    if not path.is_file():
-        raise KitError(f"the kit has no model file {path}")
-    return path
+    return kit_file(CARD_FILES, part)
 
 
 def width_token(width: float) -> str:

@@ -1,6 +1,8 @@
 # What each built cell must contain, written from its parameters: closed rings
 # by kind, MOS rows, the nets that a dummy's gate may sit on, and the matched
-# groups by the nets of their drains.
+# groups by the nets of their drains, or of their top plates in a MIM array.
+# A MIM array also has mim: its capm units with the dummies counted, the nets
+# of the active top plates, and the dummy net when it has dummies.
 
 [cell.mirror_nfet_w0p84_l0p15_u1x2_f2_d1]
 rings = {}
@@ -188,3 +190,24 @@ rings = {substrate = 1}
 rows = 3
 supplies = ["VSS", "IN"]
 groups = [["IBIAS", "IN"]]
+
+[cell.mim_w1_l1_r1_c1_u1_d0]
+rings = {}
+rows = 0
+supplies = []
+groups = []
+mim = {units = 1, plates = ["TOP1"]}
+
+[cell.mim_w11_l11_r2_c4_u4x4_d1]
+rings = {}
+rows = 0
+supplies = []
+groups = [["TOP1", "TOP2"]]
+mim = {units = 24, dummy = "DUMMY", plates = ["TOP1", "TOP2"]}
+
+[cell.mim_w4_l6_r3_c5_u7x8_d1]
+rings = {}
+rows = 0
+supplies = []
+groups = [["TOP1", "TOP2"]]
+mim = {units = 35, dummy = "DUMMY", plates = ["TOP1", "TOP2"]}

@@ -2,7 +2,7 @@
 
 mazlay is a Python library of typed SKY130 analog layout primitives and of the blocks built from them. A primitive is a frozen dataclass whose fields are checked when it is made, and one call writes its SPICE subcircuit, its GDS and its LEF abstract. The library draws every device itself with `klayout.db`. The first blocks are the regulated-cascode transimpedance amplifier of the reference thesis and a fully differential OTA.
 
-The primitives built so far are the current mirror (`Mirror`), the device row (`Row`) and the common-centroid differential pair (`DiffPair`), all for nfet_01v8 and pfet_01v8, the res_xhigh_po string (`ResistorString`) and the guard ring (`GuardRing`, substrate and n-well kinds). The regulated-cascode TIA (`RgcTia`) is sized from mazlay's own gm/ID tables, drawn from the primitives in one cell inside a substrate ring, and signed off on its R+C extracted netlist at every corner of its specification. Its datasheet is `doc/rgc_tia.rst`. The project's own layout checker proves what extraction cannot see: closed rings, dummies at every row end and coincident centroids. The reference manual is in `doc/`.
+The primitives built so far are the current mirror (`Mirror`), the device row (`Row`) and the common-centroid differential pair (`DiffPair`), all for nfet_01v8 and pfet_01v8, the res_xhigh_po string (`ResistorString`), the cap_mim_m3_1 array of one terminal or a common-centroid pair (`MimArray`) and the guard ring (`GuardRing`, substrate and n-well kinds). The regulated-cascode TIA (`RgcTia`) is sized from mazlay's own gm/ID tables, drawn from the primitives in one cell inside a substrate ring, and signed off on its R+C extracted netlist at every corner of its specification. Its datasheet is `doc/rgc_tia.rst`. The project's own layout checker proves what extraction cannot see: closed rings, dummies at every row end and around every MIM array, coincident centroids and top plates that are reached. The reference manual is in `doc/`.
 
 ## Getting started
 
@@ -25,7 +25,7 @@ python3 -m venv .venv
 ## Use
 
 ```python
-from mazlay.primitives import DiffPair, Guarded, Mirror, ResistorString
+from mazlay.primitives import DiffPair, Guarded, MimArray, Mirror, ResistorString
 
 source = Mirror("nfet_01v8", w=8.0, l=4.0, units=(1, 1), fingers=4)
 source.write("build")            # build/gds, build/spice and build/lef
@@ -34,6 +34,9 @@ Guarded(source).write("build")   # the same mirror inside its substrate ring
 DiffPair("nfet_01v8", w=2.0, l=0.5, units=4).write("build")
 load = ResistorString(1.41, 0.68, segments=10)
 load.resistance()                # 10530.4 ohm predicted at the typical corner
+
+miller = MimArray(11.0, 11.0, rows=2, columns=4, units=(4, 4))
+miller.capacitance()             # 0.995 pF a terminal by the card at the typical corner
 
 from mazlay.blocks import RgcTia
 
@@ -52,7 +55,7 @@ make gmid
 | `make` | creates `.venv` when needed, builds every view and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | sweeps the gm/ID tables if they are missing, and runs the unit tests and the layout checks |
 | `make signoff` | runs `signoff run` on every configuration, and `make signoff-NAME` on `signoff/NAME.toml` alone |
-| `make check-layout` | builds the views and checks rings, dummies and centroids on every built cell |
+| `make check-layout` | builds the views and checks rings, dummies, centroids and MIM top plates on every built cell |
 | `make views` | writes the views of every cell and block that the configurations list to `build/` |
 | `make gmid` | sweeps the gm/ID tables of both devices at the locked corners' processes and temperatures into `build/gmid` |
 | `make size` | sizes the TIA from the tables, prints its predicted rows at every locked corner, writes `views/rgc_tia.sizing.toml` and a copy of the report `views/rgc_tia.sizing.txt`, and compares both models with ngspice |
