@@ -212,8 +212,11 @@ Findings
        extracted netlist, ``.ci/run`` on a clean clone of commit 4f2164d,
        held to 2 cores, ran from 02:34:58 to 02:46:27 UTC on 2026-12-23, in
        11 min 29 s. The tests and the table sweep took 4 min 7 s, and the
-       three sign-off runs together 7 min 5 s. The OTA has no cells yet, so
-       its share is judged once it exists.
+       three sign-off runs together 7 min 5 s. With the three MIM arrays
+       added to the grid, the same run on a clean clone of commit 70e6854
+       took 13 min 48 s, from 04:04:51 to 04:18:39 UTC, of which the
+       sign-off runs took 8 min 31 s. The OTA has no cells yet, so its share
+       is judged once it exists.
    * - 11
      - OUT follows VDD through R1, so the supply rejection of this topology
        is about 0 dB at the typical corner, far below the stretch row.

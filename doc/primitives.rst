@@ -494,7 +494,7 @@ By hand, a unit of 11 µm square at the typical corner is 2.00 fF/µm² times
 11.15 µm squared, 248.645 fF, and four of them give 994.58 fF.
 ``tests/test_cap_mim.py`` holds the prediction to this figure, to 51.045 fF
 for a unit of 4 by 6 µm, and to 2.645 fF for the smallest unit, where the
-widening is a quarter of the value.
+widening is about a quarter of the value.
 
 Magic counts the metal4 over metal3 across each unit's whole capm as wiring
 between the two plates, at the 84.03 aF/µm² of its nominal extraction
