@@ -139,7 +139,7 @@ class MimArray(Primitive):
             for index in range(1, count + 1)
         ]
         # a dummy's plates are both on DUMMY, so it adds nothing but a shorted device
-        lines += [f"XD{index} DUMMY DUMMY {MODEL} {size}" for index, _ in enumerate(self.dummy_places(), 1)]
+        lines += [f"XD{index} DUMMY DUMMY {MODEL} {size}" for index in range(1, len(self.dummy_places()) + 1)]
         return lines
 
     def paint(self, canvas: Canvas) -> None:
@@ -195,9 +195,7 @@ def _draw_array(canvas: Canvas, array: MimArray) -> None:
         tops[terminal] = max(tops[terminal], high)
     trunks = {0: met2_left, 1: met2_right}
     for terminal in range(len(array.units)):
-        left, right = trunks[terminal]
-        trunk = canvas.box(layers.MET2, left, bottom, right, tops[terminal])
-        canvas.pin(layers.MET2, f"BOT{terminal + 1}", kdb.Box(left, bottom, right, bottom + (right - left)))
+        _trunk(canvas, layers.MET2, f"BOT{terminal + 1}", trunks[terminal], bottom, tops[terminal])
 
     # metal4 buses in the gaps between rows: TOP1 in the odd gaps and TOP2
     # in the even ones, each unit joined to the gap above or below it so that
@@ -226,12 +224,17 @@ def _draw_array(canvas: Canvas, array: MimArray) -> None:
             else:
                 canvas.box(layers.MET4, 0, low, met4_right[1], high)
             highest = max(highest, high)
-        left, right = trunks[terminal]
-        canvas.box(layers.MET4, left, bottom, right, highest)
-        canvas.pin(layers.MET4, f"TOP{terminal + 1}", kdb.Box(left, bottom, right, bottom + (right - left)))
+        _trunk(canvas, layers.MET4, f"TOP{terminal + 1}", trunks[terminal], bottom, highest)
 
     if array.dummies:
         _draw_dummy_frame(canvas, array, pitch_x, pitch_y)
+
+
+def _trunk(canvas: Canvas, metal, port: str, span: tuple[int, int], bottom: int, top: int) -> None:
+    """A vertical trunk from the cell's bottom edge, with its port's pin on a square at that edge."""
+    left, right = span
+    canvas.box(metal, left, bottom, right, top)
+    canvas.pin(metal, port, kdb.Box(left, bottom, right, bottom + right - left))
 
 
 def _draw_dummy_frame(canvas: Canvas, array: MimArray, pitch_x: int, pitch_y: int) -> None:
