@@ -65,6 +65,22 @@ $(MC_RUNS): mc-%: views
 	signoff sim signoff/$*.toml $(MC_BENCHES_$*) --schematic --samples $(N) --out build/mc/$* $(if $(JOBS),-j $(JOBS))
 	$(PYTHON) -m mazlay.spread build/mc/$*/spec/values.csv
 
+# the same benches with N samples at every locked corner, on the schematic
+# and on the R+C netlist; the spread fails on a sample that gave no value
+MC_CORNERS_tia := tt,ss_cold,ss_hot,ff_hot_low,ff_cold_high,ff_hot_high
+MC_ROWS_tia := zt_10k_mismatch,bw_3db_mismatch,noise_5m_mismatch,idd_mismatch,ac_operating_point_mismatch,ac_analysis_point_mismatch,noise_operating_point_mismatch,noise_analysis_point_mismatch,supply_operating_point_mismatch
+MC_CORNER_RUNS := mc-corners-tia
+
+.PHONY: mc-corners $(MC_CORNER_RUNS)
+
+mc-corners: $(MC_CORNER_RUNS)
+
+$(MC_CORNER_RUNS): mc-corners-%: views
+	signoff sim signoff/$*.toml $(MC_BENCHES_$*) --schematic --samples $(N) --corner $(MC_CORNERS_$*) --out build/mc-corners/$*/schematic $(if $(JOBS),-j $(JOBS))
+	signoff sim signoff/$*.toml $(MC_BENCHES_$*) --samples $(N) --corner $(MC_CORNERS_$*) --out build/mc-corners/$*/rc $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) -m mazlay.spread build/mc-corners/$*/schematic/spec/values.csv --rows $(MC_ROWS_$*) --samples $(N)
+	$(PYTHON) -m mazlay.spread build/mc-corners/$*/rc/spec/values.csv --rows $(MC_ROWS_$*) --samples $(N)
+
 # each process and passive corner of the specification at both ends of its
 # supply and temperature ranges; ff_cold_high shares ff_hot_high's process
 # and passives, so it adds nothing here

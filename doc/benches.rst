@@ -128,6 +128,87 @@ Two more rows of the TIA hold a bench's operating point at a crossing of
 the specification's ranges where a false solution was once found. They are
 described with the TIA's crossings in its datasheet.
 
+Analyses on the guarded point
+-----------------------------
+
+ngspice solves the operating point again at the start of every ac, noise
+and transient analysis, from whatever solution the circuit holds at that
+moment. Under source stepping that second solve can end on a solution that
+the bench's ``op`` never reached. Mismatch sample 11 of the ac bench at
+``ss_cold`` did so. Its ``op`` was right, with IN at 0.644 V, G1 at
+1.441 V and OUT at 1.500 V, and its ``rail_excess`` was 0. The ac analysis
+that followed, solved again from that solution, settled with G1 at
+−0.954 V, IN at 0 V and OUT at VDD, and the bench read a transimpedance of
+−48 dB and found no bandwidth. A false solution that gave a plausible
+figure would have passed. The bench then ran under KLU, and the same deck
+with the default solver reached the physical solution in both solves.
+
+Every bench therefore runs ``reset`` before each analysis that follows its
+``op``. The circuit returns to the state in which its ``op`` started, keeps
+its mismatch draw, and solves again by the same steps. The benches with an
+ac or noise analysis include ``benches/common/analysis_point.sp``, which sets
+``.option keepopinfo``, so that ngspice keeps each analysis's own solution
+as a plot named after it, such as ``AC Operating Point``. Right after the
+analysis the bench writes that plot's name and its ``print all`` to a file
+of its own. A transient's own solution is the initial transient solution
+that ngspice prints in the run's log.
+
+The post-processing command takes the guarded ``op``'s file first and the
+analyses' files after it, as in ``python3 -m mazlay.operating op.txt
+ac.op.txt``. It prints ``rail_excess`` over every file, and ``op_shift``,
+the greatest difference in mV between a node of the guarded ``op`` and the
+same node of any later analysis. The run fails on an analysis's file whose
+first line names no analysis's plot, on a node that one file holds and the
+other lacks, and on a log that holds no initial transient solution or more
+than one. A plain ``Operating Point`` on the first line is the bench's own
+``op``, which is what the bench reaches when ``keepopinfo`` is missing.
+
+================================  ==========================  ===================================
+Bench                             Guarded ``op``              Each later analysis's own solution
+================================  ==========================  ===================================
+``benches/tia/ac.sp``             ``op.txt``                  ``ac.op.txt``
+``benches/tia/noise.sp``          ``op.txt``                  ``noise.op.txt``
+``benches/tia/psrr.sp``           ``op.txt``                  ``ac.op.txt``
+``benches/tia/tran.sp``           ``op.txt``                  ``run.log``
+``benches/primitives/mirror.sp``  ``op.txt``, ``op_0v9.txt``  ``gm.op.txt``, ``rout.op.txt``
+``benches/primitives/source.sp``  ``op.txt``, ``op_0v9.txt``  ``gm.op.txt``, ``rout.op.txt``
+``benches/primitives/mim.sp``     ``op.txt``                  ``first.op.txt``, ``second.op.txt``
+================================  ==========================  ===================================
+
+The mirror and source benches solve two operating points, at equal drains
+and at 0.9 V, and run the command once for each, so that each ac analysis
+is held to the ``op`` before it. They used to append both prints to one
+``op.txt``, of which the command read only the later one.
+
+Each bench with an analysis after its ``op`` has a row ``*_analysis_point``
+that holds ``op_shift`` to at most 10 mV wherever its ``*_operating_point``
+row holds ``rail_excess``, with the same twins. The ac and noise analyses
+repeat the ``op`` node for node and read 0. A transient solves its initial
+point in ngspice's transient mode, which ends elsewhere within ngspice's
+relative tolerance of 10⁻³, and the log gives six significant digits. The
+transient bench read 0.005 mV to 0.384 mV over the six corners on the
+schematic, at 08:31 UTC on 2026-12-23, and 0.007 mV to 0.229 mV on the R+C
+netlist in the sign-off run of 08:28 UTC. The limit of 10 mV stays clear of
+that, while a false solution lies volts away.
+
+``tests/cases/ac_ss_cold`` holds the ac bench's decks of samples 11 and 102
+at ``ss_cold`` with the schematic that they ran on, written by
+``python3 tests/sample_case.py``, and ``tests/test_operating.py`` runs them.
+
+===============================  ===========================  ================================
+Case                             The bench as it is           ``tests/faults/ac_klu_no_reset.patch``,
+                                                              KLU and no ``reset``
+===============================  ===========================  ================================
+sample 11                        81.62 dBΩ and 6.19 MHz,      the ``ac`` on G1 at −0.954 V, no
+                                 both guards 0                bandwidth, ``op_shift`` fails
+sample 102                       81.59 dBΩ and 6.20 MHz,      the ``op`` on G1 at −0.956 V and
+                                 both guards 0                the ``ac`` on the physical point,
+                                                              plausible figures, both guards fail
+a stand-in with two solutions,   ``op_shift`` 0 from either   an ``alterparam`` of the nodeset
+one chosen by a nodeset          start                        before the ``reset`` moves the
+                                                              ``ac`` to the other, 1000 mV
+===============================  ===========================  ================================
+
 The comparison of ``python -m mazlay size --compare`` runs at the typical
 corner only, and starts Newton from a ``.nodeset`` at the operating point
 that the sizing model predicts there. It refuses a run in which a node lies more than
@@ -217,14 +298,26 @@ Solver
 The TIA's netlist extracted with wire resistance holds about 11,000
 resistors, most of them in the VSS ring and tap strips. On it ngspice's
 default sparse solver took 226 s for one transient run at the typical
-corner and 8 s for one ac run. The ac, tran and psrr benches therefore
-include ``benches/common/klu.sp``, which selects the KLU solver, and the
-same runs took 36 s and 2.4 s. The noise bench keeps the default solver,
-because ngspice refuses a noise analysis under KLU. Two whole runs of ``signoff run signoff/tia.toml`` on 2026-12-23, at
-02:21 UTC with the default solver in the ac and psrr benches and at
-02:25 UTC with KLU in them, gave the same 335 figures to every digit that
-signoff records. The transient run at the typical corner gave the same
-slew and settling time with both solvers.
+corner and 8 s for one ac run, and the KLU solver took 36 s and 2.4 s. Two
+whole runs of ``signoff run signoff/tia.toml`` on 2026-12-23, at 02:21 UTC
+with the default solver in the ac and psrr benches and at 02:25 UTC with
+KLU in them, gave the same 335 figures to every digit that signoff records.
+The run of 08:28 UTC with the default solver in the ac and psrr benches
+gave the same 441 figures as the run of 08:16 UTC with KLU in them, but for
+one mismatch sample of the bandwidth, which moved in its sixth digit.
+
+Only the transient bench includes ``benches/common/klu.sp`` now. ngspice
+refuses a noise analysis under KLU, and KLU's source stepping proved less
+robust on the strings than the default solver's. In 200 mismatch samples
+of the ac bench at ``ss_cold`` under KLU, from ``make mc`` on 2026-12-23 at
+08:19 UTC, 8 runs gave no figure. In sample 102 source stepping ended on a
+false solution, with G1 at −0.956 V and R2's inner nodes near
+3·10¹⁵ V, and in samples 104, 120, 131, 134, 136, 156 and 170 it stopped on
+``out of range for ^`` in a body of R2. The default solver ran all eight
+clean in a scratch run the same day. The ac and psrr benches therefore went
+back to the default solver, at a cost of about 6 s for each ac run on the
+R+C netlist. The transient bench runs once at each corner without mismatch
+samples, and its operating point is guarded like every other bench's.
 
 Mismatch at every corner
 ------------------------
@@ -234,28 +327,13 @@ The TIA's configuration adds rows of its own, of 20 samples each, at the
 corner where each binding row comes closest to its limit on the schematic,
 and for the ac and noise benches' operating points at ``ss_cold``.
 
-``signoff sim signoff/tia.toml ac noise supply --schematic --samples 100
---corner C`` ran at each of the six corners on 2026-12-23 from 01:00 to
-01:03 UTC, 305 runs a corner, and no run was voided. The table gives the
-worst of the 100 samples at each corner, and ``rail_excess`` was 0 in
-every run.
-
-==============  ==============  ============  ===============  =============
-Corner          zt_10k, least   bw_3db,       in_5meg,         idd at 1.98 V,
-                dBΩ             least, MHz    most, pA/√Hz     most, µA
-==============  ==============  ============  ===============  =============
-tt              80.04           7.07          3.75             61.8
-ss_cold         81.20           6.01          3.67             49.6
-ss_hot          78.46           7.41          4.42             73.4
-ff_hot_low      81.04           6.15          4.44             65.5
-ff_cold_high    78.63           8.46          3.30             64.7
-ff_hot_high     78.46           8.25          4.12             79.6
-==============  ==============  ============  ===============  =============
-
-Every sample holds every binding row at every corner. The least
-transimpedance and the greatest supply current fall at the low-resistor
-corners, the least bandwidth at ``ss_cold`` and the greatest noise at
-``ff_hot_low``, where the rows of the configuration sample them.
+``make mc-corners N=100`` runs 100 samples of the ac, noise and supply
+benches at each of the six corners, on the schematic and on the R+C
+netlist, and the TIA's datasheet gives the least and greatest of each
+figure in its section Mismatch. The same draw on the schematic, run on
+2026-12-23 at 01:00 UTC, voided none of its runs. Once the ac bench had
+taken the KLU solver it voided 8 of 100 ac runs at ``ss_cold``, sample 11
+among them, as the section Analyses on the guarded point describes.
 
 The primitives' mirror, source and resistor benches ran 100 mismatch
 samples at each of ``tt``, ``ss_cold`` and ``ff_hot_high``, the corners of
@@ -271,8 +349,8 @@ to show how far each figure spreads. For
 each configuration that has a bench list ``MC_BENCHES_NAME`` in the
 Makefile, it runs ``signoff sim`` on those benches with ``N`` samples, 200
 unless given, into ``build/mc/NAME``, and then ``python3 -m mazlay.spread``
-on the run's ``spec/values.csv``. The rows at the corners run as well, and
-the spread leaves them out. The seeds are fixed, so a second run with the
+on the run's ``spec/values.csv``. The rows at other corners run with
+``N`` samples as well, and the spread prints them too. The seeds are fixed, so a second run with the
 same ``N`` prints the same table.
 
 The command prints one line for each sampled row and place.
@@ -283,7 +361,8 @@ Column                 Content
 Row, Where, Unit       the row, its corner and conditions, and its unit
 Samples                the number of samples
 Mean, Sigma            the mean and the standard deviation (n − 1)
-Least, Greatest        the smallest and the largest sample
+Least, Greatest        the smallest and the largest sample, with every
+                       digit that signoff stored
 Mean − 3σ, Mean + 3σ   the mean less and plus three deviations
 =====================  ==================================================
 
@@ -292,3 +371,13 @@ signoff's ``values.csv``, on a line that does not parse, on a value that is
 not a finite number and on a row whose samples disagree on the unit. A
 sample that holds two values, a row with a single sample and a file without
 sampled rows fail it too.
+
+``--rows`` prints only the rows named, and fails on a name that has no
+samples. ``--samples N`` fails unless every row holds a value for each of
+samples 1 to N at each place. signoff writes no value for a run that it
+voided, so without it a voided run would only narrow the spread.
+``make mc-corners`` runs ``signoff sim`` at every locked corner on both
+netlists and prints the spread of the rows ``MC_ROWS_NAME`` with
+``--samples N``. A datasheet rounds the least and greatest from the
+printed figures, which keep the stored digits, so that each is rounded
+once.

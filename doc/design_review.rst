@@ -9,8 +9,11 @@ the plan in which nothing was simulated. Rows 12 and 13 were found when a
 second bench, written apart from the project's, ran the sized schematic at
 every locked corner, and row 14 when the TIA's mismatch samples were run at
 every corner and not only at the typical one. Rows 15 and 16 came from
-simulating the TIA's extracted netlist, and row 17 from the MIM array's. A row marked pending is not built yet
-and keeps the fix and the coverage that the plan gives.
+simulating the TIA's extracted netlist, and row 17 from the MIM array's.
+Row 23 came from a mismatch draw of the signed-off TIA at every corner.
+Rows 18 to 22 of the plan's review belong to the revision of the TIA for
+the resistors' drift and are not in this table yet. A row marked pending
+is not built yet and keeps the fix and the coverage that the plan gives.
 
 Findings
 --------
@@ -304,11 +307,14 @@ Findings
        Benches. The rows ``*_mismatch_ss_hot``, ``*_mismatch_ss_cold``,
        ``*_mismatch_ff_hot_low`` and ``*_mismatch_ff_hot_high`` in every
        ``signoff run``. ``tests/test_operating.py`` runs the failing sample.
-     - Done. The six runs of 2026-12-23 voided none of their 1830 runs on
-       the schematic, and the new rows hold there and after extraction. The gm/ID tables were swept again in
-       the kit's mode, and the sizing record moved by 0.09 % in M2's current
-       alone. See the chapter Benches, sections Simulator mode and Mismatch
-       at every corner.
+     - Done. The six runs of 2026-12-23 at 01:00 UTC voided none of their
+       1830 runs on the schematic, and the new rows hold there and after
+       extraction. The gm/ID tables were swept again in the kit's mode, and
+       the sizing record moved by 0.09 % in M2's current alone. The ac
+       bench later took the KLU solver, and the same draw at ``ss_cold``
+       then voided 8 of 100 ac runs for another reason, which row 23
+       covers. See the chapter Benches, sections Simulator mode and
+       Mismatch at every corner.
    * - 15
      - On the netlist that Magic extracts with wire resistance, R1 reads
        5.7 % above the schematic's string at the typical corner. Magic adds
@@ -357,6 +363,45 @@ Findings
        MIM bench in every ``signoff run signoff/primitives.toml``.
      - Done. The remaining wiring reads about 0.5 %. See the chapter
        Primitives, section Capacitance prediction.
+   * - 23
+     - On the schematic at ``ss_cold``, 8 of 100 ac runs gave no figure.
+       In sample 11 the bench's ``op`` was right and its rail guard
+       passed, but the ``ac`` solved its operating point again from the
+       ``op``'s solution and landed on a false one, with G1 at −0.954 V,
+       IN at 0 V and OUT at VDD, so ``zt_10k`` read −48 dB. With ``reset``
+       before the ``ac`` the same draw gave 81.62 dBΩ and 6.19 MHz. The
+       guard checked a different solution from the one that the figures
+       came from, and a false solution with a plausible figure would have
+       passed.
+     - major
+     - Every bench runs ``reset`` before each analysis, so that the
+       analysis solves from the state in which its ``op`` started. The ac
+       and noise benches keep each analysis's own solution with
+       ``.option keepopinfo`` and print it, and the transient's is read
+       from ngspice's log. ``python3 -m mazlay.operating`` prints
+       ``op_shift``, the greatest difference from the guarded ``op``, and a
+       row ``*_analysis_point`` holds it to at most 10 mV beside every rail
+       row. With the ``reset`` alone, 200 samples at ``ss_cold`` under KLU
+       still gave no figure in 8 runs, because KLU's source stepping ended
+       on a false solution in the ``op`` itself or stopped on an error. The
+       ac and psrr benches therefore run on ngspice's default solver again,
+       as the noise bench always did. See the chapter Benches, sections
+       Analyses on the guarded point and Solver.
+     - Samples 11 and 102 as cases in ``tests/cases/ac_ss_cold``, run in
+       ``tests/test_operating.py`` with the bench as it is and with the
+       patch ``tests/faults/ac_klu_no_reset.patch``, which puts KLU back and
+       takes the ``reset`` out. A stand-in with two solutions, one chosen
+       by a nodeset, on which a planted ``alterparam`` moves the analysis to
+       the other. ``make mc`` with 200 samples and ``make mc-corners
+       N=100``.
+     - Done. On both cases the bench reads the physical point and both
+       guards read 0. With the patch, sample 11's ``ac`` lands on G1 at
+       −0.954 V and ``op_shift`` fails, and sample 102's ``op`` lands on
+       G1 at −0.956 V while its ``ac`` gives plausible figures, and both
+       guards fail. ``make mc`` on 2026-12-23 at 08:31 UTC voided none of
+       its 200 samples at any of its corners, and ``make mc-corners
+       N=100`` none of its 1830 runs on either netlist. See the TIA's
+       datasheet, section Mismatch.
 
 Found while building the primitives
 -----------------------------------

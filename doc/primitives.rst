@@ -637,7 +637,11 @@ Each of the four benches also prints ``rail_excess``, which shows whether
 its operating point is physical. The rows ``mirror_operating_point``,
 ``source_operating_point``, ``resistor_operating_point`` and
 ``mim_operating_point``, with mismatch twins for the two mirrors and the
-MIM array, hold it as the chapter Benches describes.
+MIM array, hold it as the chapter Benches describes. The mirror, source
+and MIM benches also print ``op_shift``, how far the operating point of
+each ac analysis lies from the ``op`` before it, and the rows
+``mirror_analysis_point``, ``source_analysis_point`` and
+``mim_analysis_point`` hold it beside the rail rows.
 
 The ratio and output-resistance limits are round figures beyond the worst
 corner of the first run, with 23 % to 55 % of margin. The mismatch limits are 1.5 times the three

@@ -104,6 +104,31 @@ def read_samples(path: Path) -> list[Sampled]:
     return list(groups.values())
 
 
+def select(groups: list[Sampled], rows: list[str] | None = None, samples: int | None = None) -> list[Sampled]:
+    """The groups of the named rows, in the order of the file, each holding samples 1 to `samples` when that is given.
+
+    A run that signoff voided leaves no value, so a sample that is missing
+    fails here rather than narrowing the spread unseen.
+    """
+    if rows is not None:
+        missing = [row for row in rows if not any(group.row == row for group in groups)]
+        if missing:
+            raise SpreadError(f"no mismatch samples of row {missing[0]}")
+        groups = [group for group in groups if group.row in rows]
+    if samples is not None:
+        if samples < 2:
+            raise SpreadError(f"{samples} samples are asked for, and a deviation needs 2 or more")
+        for group in groups:
+            absent = [sample for sample in range(1, samples + 1) if sample not in group.values]
+            if absent:
+                raise SpreadError(f"{group.row} at {group.where}: sample {absent[0]} of {samples} has no value, "
+                                  f"{len(absent)} in all")
+            extra = sorted(sample for sample in group.values if sample > samples)
+            if extra:
+                raise SpreadError(f"{group.row} at {group.where}: sample {extra[0]} lies past the {samples} asked for")
+    return groups
+
+
 def table(groups: list[Sampled]) -> str:
     lines = [COLUMNS]
     for group in groups:
@@ -111,8 +136,10 @@ def table(groups: list[Sampled]) -> str:
             found = spread(list(group.values.values()))
         except SpreadError as error:
             raise SpreadError(f"{group.row} at {group.where}: {error}") from None
-        numbers = (found.mean, found.sigma, found.least, found.greatest, found.low, found.high)
-        lines.append([group.row, group.where, group.unit, str(found.count), *(f"{number:.5g}" for number in numbers)])
+        # the least and greatest keep every digit of the samples, so that a
+        # datasheet that rounds them rounds the stored value once
+        derived = [f"{number:.5g}" for number in (found.mean, found.sigma, found.low, found.high)]
+        lines.append([group.row, group.where, group.unit, str(found.count), *derived[:2], f"{found.least:.10g}", f"{found.greatest:.10g}", *derived[2:]])
 
     widths = [max(len(line[column]) for line in lines) for column in range(len(COLUMNS))]
     # text columns to the left, numbers to the right
@@ -128,10 +155,15 @@ def main(arguments: list[str] | None = None) -> int:
         description="Print the spread of each figure over its mismatch samples in signoff's values.csv.",
     )
     parser.add_argument("file", help="the spec/values.csv of a signoff sim run")
+    parser.add_argument("--rows", help="only these rows, with commas between them")
+    parser.add_argument("--samples", type=int, help="fail unless every row holds a value for each of samples 1 to this")
     options = parser.parse_args(arguments)
 
     try:
-        text = table(read_samples(Path(options.file)))
+        rows = None if options.rows is None else [row for row in options.rows.split(",") if row]
+        if rows == []:
+            raise SpreadError("--rows names no row")
+        text = table(select(read_samples(Path(options.file)), rows, options.samples))
     except SpreadError as error:
         print(f"python3 -m mazlay.spread: error: {error}", file=sys.stderr)
         return 1

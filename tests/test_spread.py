@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from mazlay.spread import SpreadError, main, read_samples, spread, table
+from mazlay.spread import SpreadError, main, read_samples, select, spread, table
 
 VALUES = Path(__file__).resolve().parent / "cases" / "spread_values.csv"
 LARGEST = sys.float_info.max
@@ -162,3 +162,65 @@ def test_command_fails_on_a_bad_file(tmp_path, capsys):
     assert "python3 -m mazlay.spread: error: zt_10k_mismatch at tt: 1 sample" in output.err
     assert main([str(tmp_path / "missing.csv")]) == 1
     assert "there is no values file" in capsys.readouterr().err
+
+
+# the rows and samples asked for
+def test_rows_in_the_order_of_the_file():
+    groups = select(read_samples(VALUES), ["bw_3db_mismatch", "idd_mismatch"])
+    assert [(group.row, group.where) for group in groups] == [
+        ("idd_mismatch", "tt vdd=1.98"), ("bw_3db_mismatch", "tt vdd=1.62"), ("bw_3db_mismatch", "tt vdd=1.98"),
+    ]
+
+
+def test_row_without_samples_fails():
+    with pytest.raises(SpreadError, match="no mismatch samples of row idd"):
+        select(read_samples(VALUES), ["idd_mismatch", "idd"])
+
+
+def test_every_sample_present():
+    assert [group.row for group in select(read_samples(VALUES), ["idd_mismatch"], 4)] == ["idd_mismatch"]
+    assert [group.row for group in select(read_samples(VALUES), ["zt_10k_mismatch", "bw_3db_mismatch"], 2)] == [
+        "zt_10k_mismatch", "bw_3db_mismatch", "bw_3db_mismatch",
+    ]
+
+
+@pytest.mark.parametrize("dropped, words", [
+    ("idd_mismatch,tt vdd=1.98 sample 1,58.0,µA,schematic\n", "idd_mismatch at tt vdd=1.98: sample 1 of 4 has no value, 1 in all"),
+    ("idd_mismatch,tt vdd=1.98 sample 4,60.0,µA,schematic\n", "idd_mismatch at tt vdd=1.98: sample 4 of 4 has no value, 1 in all"),
+])
+def test_missing_sample_fails(tmp_path, dropped, words):
+    with pytest.raises(SpreadError, match=words):
+        select(read_samples(variant(tmp_path, dropped, "")), ["idd_mismatch"], 4)
+
+
+def test_sample_past_the_count_fails():
+    with pytest.raises(SpreadError, match="idd_mismatch at tt vdd=1.98: sample 4 lies past the 3 asked for"):
+        select(read_samples(VALUES), ["idd_mismatch"], 3)
+    with pytest.raises(SpreadError, match="sample 3 of 3 has no value"):
+        select(read_samples(VALUES), ["zt_10k_mismatch"], 3)
+
+
+def test_too_few_samples_asked_for():
+    with pytest.raises(SpreadError, match="1 samples are asked for"):
+        select(read_samples(VALUES), None, 1)
+
+
+def test_command_with_rows_and_samples(tmp_path, capsys):
+    assert main([str(VALUES), "--rows", "zt_10k_mismatch", "--samples", "2"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[0] for line in lines] == ["Row", "zt_10k_mismatch"]
+
+    path = variant(tmp_path, "zt_10k_mismatch,tt sample 2,79.5,dBΩ,schematic\n", "")
+    assert main([str(path), "--rows", "zt_10k_mismatch", "--samples", "2"]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "zt_10k_mismatch at tt: sample 2 of 2 has no value" in output.err
+
+    assert main([str(VALUES), "--rows", ","]) == 1
+    assert "--rows names no row" in capsys.readouterr().err
+
+
+def test_least_and_greatest_keep_their_digits(tmp_path):
+    path = variant(tmp_path, "zt_10k_mismatch,tt sample 1,80.5,", "zt_10k_mismatch,tt sample 1,80.66512,")
+    line = table(select(read_samples(path), ["zt_10k_mismatch"])).splitlines()[1].split()
+    assert line[6:8] == ["79.5", "80.66512"]

@@ -203,7 +203,7 @@ def test_bench_on_a_slewing_stand_in(tmp_path, rise_current, fall_current):
 
     assert run_bench(tmp_path, TRAN, cells, printing=False, models=False, steered=False) == {}
 
-    assert run_post(tmp_path, ["-m", "mazlay.operating"], 1.8) == {"rail_excess": 0.0}
+    assert run_post(tmp_path, ["-m", "mazlay.operating", "op.txt", "run.log"], 1.8) == {"rail_excess": 0.0, "op_shift": 0.0}
     result = run_post(tmp_path, ["-m", "mazlay.transient"], 1.8)
     least, load, swing = min(rise_current, fall_current), 2e-12, 1.0
     assert result["slew"] == pytest.approx(least / load * 1e-6, rel=0.01)

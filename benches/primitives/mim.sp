@@ -11,11 +11,18 @@ VBOT1 bot1 0 0
 VBOT2 bot2 0 0
 XDUT top1 bot1 top2 bot2 0 mim_w11_l11_r2_c4_u4x4_d1
 
+.include benches/common/analysis_point.sp
+
 .control
 op
 print all > op.txt
 
+reset
 ac lin 1 1meg 1meg
+setplot previous
+echo "$curplotname" > first.op.txt
+print all >> first.op.txt
+setplot next
 let capacitance_1 = imag(i(vbot1)) / (2 * pi * 1e6)
 print capacitance_1 > capacitance.txt
 
@@ -23,6 +30,10 @@ alterparam first = 0
 alterparam second = 1
 reset
 ac lin 1 1meg 1meg
+setplot previous
+echo "$curplotname" > second.op.txt
+print all >> second.op.txt
+setplot next
 let capacitance_2 = imag(i(vbot2)) / (2 * pi * 1e6)
 print capacitance_2 >> capacitance.txt
 .endc

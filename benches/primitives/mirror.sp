@@ -15,6 +15,7 @@ VSENSE force out 0
 * ngspice can settle on a false operating point, so the solve starts near the
 * reference diode's VGS at 10 uA
 .nodeset v(ref)=0.75
+.include benches/common/analysis_point.sp
 
 .control
 op
@@ -24,8 +25,13 @@ let vgs = v(ref)
 echo "ratio_equal = $&ratio_equal"
 echo "vgs = $&vgs"
 
+reset
 * under a 1 A test current the reference diode shows 1/(gm + gds), about 1/gm
 ac lin 1 1 1
+setplot previous
+echo "$curplotname" > gm.op.txt
+print all >> gm.op.txt
+setplot next
 let gm_id = 1 / (real(v(ref)) * 10u)
 echo "gm_id = $&gm_id"
 
@@ -35,11 +41,16 @@ alterparam iac = 0
 alterparam vac = 1
 reset
 op
-print all >> op.txt
+print all > op_0v9.txt
 let ratio_error = 100 * (i(vsense) / 40u - 1)
 echo "ratio_error = $&ratio_error"
 
+reset
 ac lin 1 1 1
+setplot previous
+echo "$curplotname" > rout.op.txt
+print all >> rout.op.txt
+setplot next
 let rout = 1e-6 / real(i(vsense))
 echo "rout = $&rout"
 .endc

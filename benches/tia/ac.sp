@@ -8,12 +8,20 @@ COUT out 0 2p
 XDUT vdd 0 in out ibias rgc_tia
 
 .include benches/common/source_stepping.sp
-.include benches/common/klu.sp
+.include benches/common/analysis_point.sp
 
 .control
 op
 print all > op.txt
+
+* the analysis starts from the same state as the op above
+reset
 ac dec 100 10k 1g
+setplot previous
+echo "$curplotname" > ac.op.txt
+print all >> ac.op.txt
+setplot next
+
 meas ac zt_10k find vdb(out) at=10k
 meas ac zt_peak max vdb(out)
 let threshold = zt_10k - 3

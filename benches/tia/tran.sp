@@ -17,6 +17,10 @@ XDUT vdd 0 in out ibias rgc_tia
 .control
 op
 print all > op.txt
+
+* the analysis starts from the same state as the op above, and ngspice's
+* log keeps its initial solution for the guard
+reset
 tran 1n 10.5u
 set wr_singlescale
 set wr_vecnames

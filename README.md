@@ -60,6 +60,7 @@ make gmid
 | `make gmid` | sweeps the gm/ID tables of both devices at the locked corners' processes and temperatures into `build/gmid` |
 | `make size` | sizes the TIA from the tables, prints its predicted rows at every locked corner, writes `views/rgc_tia.sizing.toml` and a copy of the report `views/rgc_tia.sizing.txt`, and compares both models with ngspice |
 | `make mc` | runs the mismatch rows of the TIA on the schematic with 200 samples each, outside CI, into `build/mc/tia`, and prints the spread of each figure; `N=50` sets the samples and `JOBS=4` the cores |
+| `make mc-corners` | runs the same mismatch rows with `N` samples at every locked corner, on the schematic and on the R+C netlist, outside CI, into `build/mc-corners/tia`, and fails on a sample that gave no figure |
 | `make crossings` | runs the TIA's ac, noise and supply benches at each process and passive corner at both ends of the supply and temperature ranges, outside CI, into `build/crossings/tia` |
 | `make drift` | runs the TIA's ac, supply and noise benches at `ss_cold` and `ss_hot` on a study netlist whose R1 and R2 drift with temperature as the kit's card says, into `build/drift` |
 | `make capacitance` | runs the TIA's ac, noise and supply benches at every corner on a netlist extracted with capacitance only, outside CI, into `build/capacitance/tia` |
