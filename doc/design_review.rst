@@ -218,8 +218,11 @@ Findings
        three sign-off runs together 7 min 5 s. With the three MIM arrays
        added to the grid, the same run on a clean clone of commit 70e6854
        took 13 min 48 s, from 04:04:51 to 04:18:39 UTC, of which the
-       sign-off runs took 8 min 31 s. The OTA has no cells yet, so its share
-       is judged once it exists.
+       sign-off runs took 8 min 31 s. With the ac and psrr benches back on
+       the default solver, the same run on a clean clone of commit 7ec9911
+       took 15 min 56 s, from 08:53:53 to 09:09:49 UTC, of which the
+       sign-off runs took 11 min 42 s. The OTA has no cells yet, so its
+       share is judged once it exists.
    * - 11
      - OUT follows VDD through R1, so the supply rejection of this topology
        is about 0 dB at the typical corner, far below the stretch row.
@@ -303,8 +306,9 @@ Findings
        comes closest to its limit. mazlay's own ngspice runs load the kit's start-up file, so
        they run in the mode that signoff runs in. See the chapter Benches.
      - ``signoff sim signoff/tia.toml ac noise supply --schematic
-       --samples 100`` at each of the six corners, recorded in the chapter
-       Benches. The rows ``*_mismatch_ss_hot``, ``*_mismatch_ss_cold``,
+       --samples 100`` at each of the six corners, now ``make mc-corners
+       N=100`` on both netlists, recorded in the TIA's datasheet, section
+       Mismatch. The rows ``*_mismatch_ss_hot``, ``*_mismatch_ss_cold``,
        ``*_mismatch_ff_hot_low`` and ``*_mismatch_ff_hot_high`` in every
        ``signoff run``. ``tests/test_operating.py`` runs the failing sample.
      - Done. The six runs of 2026-12-23 at 01:00 UTC voided none of their
