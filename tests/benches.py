@@ -60,7 +60,12 @@ def bench_deck(
 
 def run_bench(folder: Path, bench: Path, cells: str, printing: bool = True, **options) -> dict[str, float]:
     """A bench run through mazlay's runner, which starts ngspice in the kit's mode as signoff does."""
-    figures = ngspice.run(bench_deck(bench, cells, **options), folder, printing)
+    return run_deck(folder, bench_deck(bench, cells, **options), printing)
+
+
+def run_deck(folder: Path, deck: str, printing: bool = True) -> dict[str, float]:
+    """A whole deck run through mazlay's runner; what it prints and what its measures found."""
+    figures = ngspice.run(deck, folder, printing)
     for line in (folder / "run.log").read_text().splitlines():
         match = MEASURED.match(line.strip())
         if match:

@@ -23,7 +23,7 @@ from mazlay.sizing.rgc.record import RECORD
 from mazlay.sizing.rgc.search import table_source
 from mazlay.sizing.specification import locked_corners
 import sample_case
-from benches import MEASURED, run_bench, run_post
+from benches import run_bench, run_deck, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 SUPPLY_BENCH = ROOT / "benches" / "tia" / "supply.sp"
@@ -332,12 +332,7 @@ def run_case(folder: Path, deck: str) -> dict[str, float]:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / sample_case.MODELS).write_text(ngspice.model_lines(sample_case.PROCESS, sample_case.PASSIVES) + "\n")
     shutil.copy(sample_case.CASE / sample_case.NETLIST, folder)
-    figures = ngspice.run(deck, folder)
-    for line in (folder / "run.log").read_text().splitlines():
-        match = MEASURED.match(line.strip())
-        if match:
-            figures.setdefault(match[1].lower(), float(match[2]))
-    return figures
+    return run_deck(folder, deck)
 
 
 def guard(folder: Path) -> dict[str, float]:
