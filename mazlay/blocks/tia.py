@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import views
-from ..draw import MET1_PAD, MET3_PAD, Canvas, floor_grid
+from ..draw import MET1_PAD, MET3_PAD, Canvas, floor_grid, new_layout
 from ..primitives.ring import draw_ring
 from ..sizing.rgc.record import RECORD, RgcSizing
 from ..sky130 import layers, rules
@@ -124,10 +124,17 @@ class RgcTia:
 
     def draw(self, layout: kdb.Layout) -> kdb.Cell:
         """The block as one flat cell of the layout, its lower left corner at the origin."""
-        canvas = Canvas(layout, self.name)
-        _Floorplan(canvas, self).draw()
-        canvas.to_origin()
-        return canvas.cell
+        return self._floorplan(layout).canvas.cell
+
+    def rows(self) -> dict[str, kdb.Box]:
+        """Each row's name and box in the drawn cell, and the substrate ring's."""
+        return self._floorplan(new_layout()).rows()
+
+    def _floorplan(self, layout: kdb.Layout) -> "_Floorplan":
+        floorplan = _Floorplan(Canvas(layout, self.name), self)
+        floorplan.draw()
+        floorplan.to_origin()
+        return floorplan
 
     def lef(self, cell: kdb.Cell) -> str:
         return "# written by python -m mazlay build from the sizing record\n" + views.lef_macro(cell, self.ports)
@@ -156,8 +163,9 @@ class _Part:
         self.canvas = canvas
         self.item = item
         self.cell = item.draw(canvas.layout)
-        self.width = self.cell.bbox().width()
-        self.height = self.cell.bbox().height()
+        self.extent = self.cell.bbox()
+        self.width = self.extent.width()
+        self.height = self.extent.height()
         self.local = {}
         for port, metals in views.port_shapes(self.cell).items():
             boxes = metals.get(layers.MET1, [])
@@ -173,6 +181,9 @@ class _Part:
 
     def port(self, name: str) -> kdb.Box:
         return self.trans * self.local[name]
+
+    def box(self) -> kdb.Box:
+        return self.trans * self.extent
 
 
 def _centre(low: int, high: int) -> int:
@@ -198,64 +209,106 @@ class _Floorplan:
         self.r2 = _Part(canvas, sizing.r2)
         self.r1_end = f"T{self.r1.item.segments}"
         self.r2_end = f"T{self.r2.item.segments}"
+        self.space = nm(ROW_SPACE)
+        self.half_pad = MET1_PAD // 2
+        self.beyond_end = nm(rules.MET1_SPACE) + self.half_pad
+        self.shift = kdb.Trans()
 
     def draw(self) -> None:
-        canvas = self.canvas
-        space = nm(ROW_SPACE)
-        half_pad = MET1_PAD // 2
-        beyond_end = nm(rules.MET1_SPACE) + half_pad
+        mirror_y, m2_y, m1_y, top_y = self._row_bottoms()
+        self._place_strings(m1_y, top_y)
+        self._place_input(mirror_y, m2_y)
+        self._check_columns()
+        self._flatten()
+        stacks = self._stacks()
+        self._supply_trunk()
+        self._ring()
+        spines = self._spines(stacks)
+        self._pins(spines)
+        self._check_spines(spines)
 
-        # rows
+    def to_origin(self) -> None:
+        box = self.canvas.cell.bbox()
+        self.shift = kdb.Trans(-box.left, -box.bottom)
+        self.canvas.to_origin()
+
+    def rows(self) -> dict[str, kdb.Box]:
+        """Each row's name and box in the drawn cell, R1 and R2 side by side, and the ring round them all."""
+        boxes = {
+            "M3/M4 mirror": self.mirror.box(),
+            "M2": self.m2.box(),
+            "M1": self.m1.box(),
+            "R1": self.r1.box(),
+            "R2": self.r2.box(),
+            "substrate ring": self.ring,
+        }
+        return {name: self.shift * box for name, box in boxes.items()}
+
+    def _row_bottoms(self) -> tuple[int, int, int, int]:
+        """The bottoms of the mirror's row, M2's, M1's and the strings'."""
         mirror_y = 0
-        m2_y = mirror_y + self.mirror.height + space
-        m1_y = m2_y + self.m2.height + space
-        top_y = m1_y + self.m1.height + space
+        m2_y = mirror_y + self.mirror.height + self.space
+        m1_y = m2_y + self.m2.height + self.space
+        top_y = m1_y + self.m1.height + self.space
+        return mirror_y, m2_y, m1_y, top_y
 
-        # columns: OUT where R1 ends, G1 just past the end of M1's gate bus, R2 under G1
+    def _place_strings(self, m1_y: int, top_y: int) -> None:
+        """R1 at the top left, M1 under R1's output head, and R2 under the G1 column just past the end of M1's gate bus."""
+        half_pad, beyond_end = self.half_pad, self.beyond_end
         self.r1.place(0, top_y)
-        out_x = _centre(self.r1.local[self.r1_end].left, self.r1.local[self.r1_end].right)
+        self.out_x = _centre(self.r1.local[self.r1_end].left, self.r1.local[self.r1_end].right)
         m1_gate, m1_drain = self.m1.local["G"], self.m1.local["D"]
         r2_end = self.r2.local[self.r2_end]
         r2_end_x = _centre(r2_end.left, r2_end.right)
+
         # both strings' urpm reaches their cells' edges
-        strings_apart = max(space, nm(rules.URPM_SPACE))
+        strings_apart = max(self.space, nm(rules.URPM_SPACE))
         m1_x = max(
             self.r1.width + strings_apart + r2_end_x - m1_gate.right - beyond_end,
-            out_x - m1_drain.right + half_pad,
+            self.out_x - m1_drain.right + half_pad,
         )
-        if out_x + half_pad > m1_x + m1_drain.right or out_x - half_pad < m1_x + m1_drain.left:
+        if self.out_x + half_pad > m1_x + m1_drain.right or self.out_x - half_pad < m1_x + m1_drain.left:
             raise ValueError("R1's output head lies beyond M1's drain bus")
         self.m1.place(m1_x, m1_y)
-        g1_x = m1_x + m1_gate.right + beyond_end
-        self.r2.place(g1_x - r2_end_x, top_y, flip=True)
+        self.g1_x = m1_x + m1_gate.right + beyond_end
+        self.r2.place(self.g1_x - r2_end_x, top_y, flip=True)
+        t0 = self.r1.port("T0")
+        self.vdd_x = _centre(t0.left, t0.right)
 
-        # IN just before the start of M2's gate bus, over M1's source bus and the mirror's output bus
+    def _place_input(self, mirror_y: int, m2_y: int) -> None:
+        """The mirror at the bottom, and M2 with its gate bus starting just past the IN column."""
         self.mirror.place(0, mirror_y)
         reference = self.mirror.port("REF")
-        bias_x = reference.left - beyond_end
-        m2_gate = self.m2.local["G"]
-        m1_source = self.m1.port("S")
-        in_x = max(
-            m1_source.left + half_pad,
-            self.mirror.port("OUT").left + half_pad,
-            bias_x + MET3_PAD + nm(rules.MET3_SPACE),
+        self.bias_x = reference.left - self.beyond_end
+        self.in_x = max(
+            self.m1.port("S").left + self.half_pad,
+            self.mirror.port("OUT").left + self.half_pad,
+            self.bias_x + MET3_PAD + nm(rules.MET3_SPACE),
         )
-        m2_x = in_x - m2_gate.left + beyond_end
+        m2_x = self.in_x - self.m2.local["G"].left + self.beyond_end
         self.m2.place(m2_x, m2_y)
 
+    def _check_columns(self) -> None:
         for name, x, bus in (
-            ("IN", in_x, self.mirror.port("OUT")),
-            ("IN", in_x, m1_source),
-            ("G1", g1_x, self.m2.port("D")),
+            ("IN", self.in_x, self.mirror.port("OUT")),
+            ("IN", self.in_x, self.m1.port("S")),
+            ("G1", self.g1_x, self.m2.port("D")),
         ):
-            if not bus.left + half_pad <= x <= bus.right - half_pad:
+            if not bus.left + self.half_pad <= x <= bus.right - self.half_pad:
                 raise ValueError(f"the {name} spine at x = {x} nm misses the bus {bus}")
+
+    def _flatten(self) -> None:
+        """Flatten the parts into the block's cell and drop their pins and labels."""
+        canvas = self.canvas
         canvas.flatten()
         for metal in layers.PIN_OF:
             canvas.cell.shapes(canvas.layer(layers.PIN_OF[metal])).clear()
             canvas.cell.shapes(canvas.layer(layers.LABEL_OF[metal])).clear()
 
-        # vias; a bus with room above takes its pad there
+    def _stacks(self) -> dict[str, list[tuple[int, int]]]:
+        """Draw the vias from met1 up to each spine, a bus with room above taking its pad there."""
+        canvas, half_pad = self.canvas, self.half_pad
+
         def above(bus: kdb.Box) -> int:
             return bus.bottom + half_pad
 
@@ -263,39 +316,46 @@ class _Floorplan:
             canvas.box(layers.MET1, min(x - half_pad, bus.left), bus.bottom, max(x + half_pad, bus.right), bus.top)
             return above(bus)
 
-        m1_source_y = m1_source.top - half_pad
+        m1_source_y = self.m1.port("S").top - half_pad
         if m1_source_y - half_pad - self.m1.port("B").top < nm(rules.MET1_SPACE):
             raise ValueError("M1's source bus has no room for a via pad")
+        in_x, g1_x, out_x = self.in_x, self.g1_x, self.out_x
         t0 = self.r1.port("T0")
-        vdd_x = _centre(t0.left, t0.right)
+        r1_end = self.r1.port(self.r1_end)
         r2_end = self.r2.port(self.r2_end)
         stacks = {
-            "IBIAS": [(bias_x, extend(reference, bias_x))],
+            "IBIAS": [(self.bias_x, extend(self.mirror.port("REF"), self.bias_x))],
             "IN": [(in_x, above(self.mirror.port("OUT"))), (in_x, extend(self.m2.port("G"), in_x)), (in_x, m1_source_y)],
             "G1": [(g1_x, above(self.m2.port("D"))), (g1_x, extend(self.m1.port("G"), g1_x)), (g1_x, _centre(r2_end.bottom, r2_end.top))],
-            "OUT": [(out_x, above(self.m1.port("D"))), (out_x, _centre(self.r1.port(self.r1_end).bottom, self.r1.port(self.r1_end).top))],
-            "VDD": [(vdd_x, _centre(t0.bottom, t0.top))],
+            "OUT": [(out_x, above(self.m1.port("D"))), (out_x, _centre(r1_end.bottom, r1_end.top))],
+            "VDD": [(self.vdd_x, _centre(t0.bottom, t0.top))],
         }
         for points in stacks.values():
             for x, y in points:
                 canvas.stack(x, y)
+        return stacks
 
-        # R2's supply head, joined on metal2 to the VDD spine
+    def _supply_trunk(self) -> None:
+        """Join R2's supply head to the VDD spine on metal2."""
+        canvas = self.canvas
         supply = self.r2.port("T0")
         trunk_y = _centre(supply.bottom, supply.top)
         supply_x = _centre(supply.left, supply.right)
         canvas.via(supply_x, trunk_y)
-        canvas.via2(vdd_x, trunk_y)
+        canvas.via2(self.vdd_x, trunk_y)
         half = MET3_PAD // 2
-        canvas.box(layers.MET2, vdd_x - half, trunk_y - half, supply_x + half, trunk_y + half)
+        canvas.box(layers.MET2, self.vdd_x - half, trunk_y - half, supply_x + half, trunk_y + half)
 
-        # substrate ring, joined to every VSS bus on met1
+    def _ring(self) -> None:
+        """Draw the substrate ring round everything drawn so far and join every VSS bus to it on met1."""
+        canvas = self.canvas
         content = canvas.cell.bbox()
         clearance = nm(rules.IMPLANT_SPACE) + nm(rules.IMPLANT_ENCLOSE_DIFF)
         left, bottom = content.left - clearance, content.bottom - clearance
         right, top = content.right + clearance, content.top + clearance
         band = nm(RING_WIDTH)
         side = draw_ring(canvas, "substrate", left, bottom, right, top, band)
+        self.ring = kdb.Box(left - band, bottom - band, right + band, top + band)
         canvas.pin(layers.MET1, "VSS", side)
         for bus, sides in (
             (self.mirror.port("S"), "both"), (self.mirror.port("B"), "both"),
@@ -307,23 +367,33 @@ class _Floorplan:
             if sides in ("both", "right"):
                 canvas.box(layers.MET1, bus.right, bus.bottom, right, bus.top)
 
-        # spines, the ports' ones running out to the cell's edge
-        edge = canvas.cell.bbox()
+    def _spines(self, stacks: dict) -> dict[str, tuple[int, int, int]]:
+        """Draw each net's metal3 spine over its vias, the ports' ones running out to the cell's edge."""
+        half = MET3_PAD // 2
+        edge = self.canvas.cell.bbox()
         spines = {
-            "IBIAS": (bias_x, edge.bottom, stacks["IBIAS"][-1][1] + half),
-            "IN": (in_x, edge.bottom, stacks["IN"][-1][1] + half),
-            "G1": (g1_x, stacks["G1"][0][1] - half, stacks["G1"][-1][1] + half),
-            "OUT": (out_x, stacks["OUT"][0][1] - half, edge.top),
-            "VDD": (vdd_x, stacks["VDD"][0][1] - half, edge.top),
+            "IBIAS": (self.bias_x, edge.bottom, stacks["IBIAS"][-1][1] + half),
+            "IN": (self.in_x, edge.bottom, stacks["IN"][-1][1] + half),
+            "G1": (self.g1_x, stacks["G1"][0][1] - half, stacks["G1"][-1][1] + half),
+            "OUT": (self.out_x, stacks["OUT"][0][1] - half, edge.top),
+            "VDD": (self.vdd_x, stacks["VDD"][0][1] - half, edge.top),
         }
+        for x, low, high in spines.values():
+            self.canvas.box(layers.MET3, x - half, low, x + half, high)
+        return spines
+
+    def _pins(self, spines: dict) -> None:
+        """Pin each port at its spine's end on the cell's edge, and label G1, which is no port."""
+        canvas = self.canvas
+        half = MET3_PAD // 2
+        edge = canvas.cell.bbox()
         for net, (x, low, high) in spines.items():
-            spine = canvas.box(layers.MET3, x - half, low, x + half, high)
+            spine = kdb.Box(x - half, low, x + half, high)
             if net == "G1":
                 canvas.label(layers.MET3, net, spine)
                 continue
             end = spine.bottom if low == edge.bottom else spine.top - PIN_LENGTH
             canvas.pin(layers.MET3, net, kdb.Box(spine.left, end, spine.right, end + PIN_LENGTH))
-        self._check_spines(spines)
 
     @staticmethod
     def _check_spines(spines: dict) -> None:
