@@ -2,10 +2,14 @@ import argparse
 import os
 import struct
 import zlib
+from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as kdb
 import klayout.lay as lay
 
+from mazlay.blocks import BLOCKS
+from mazlay.draw import new_layout
 from mazlay.sky130 import layers
 
 LAYER_PROPERTIES = Path("sky130A") / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
@@ -15,6 +19,54 @@ SHOWN = {
     layers.NWELL, layers.DIFF, layers.TAP, layers.POLY, layers.POLYRES, layers.LICON, layers.LI,
     layers.MCON, layers.MET1, layers.VIA, layers.MET2, layers.VIA2, layers.MET3,
 }
+
+# row labels go on layers that the kit leaves unused, and only into the view
+LETTERING = (1000, 0)
+BACKING = (1000, 1)
+
+# label sizes in um
+LINE_HEIGHT = 1.2
+MARGIN = 0.2
+
+
+@dataclass(frozen=True)
+class Label:
+    text: str
+    box: kdb.Box
+
+
+def lettering(text: str, dbu: float) -> kdb.Region:
+    generator = kdb.TextGenerator.default_generator()
+    return generator.text(text, dbu, LINE_HEIGHT / generator.dheight())
+
+
+def place_labels(rows: dict[str, kdb.Box], dbu: float) -> list[Label]:
+    """A label for each row at the middle of its box, and for the ring round them at the right end of its bottom side."""
+    labels = []
+    for name, row in rows.items():
+        size = lettering(name, dbu).bbox()
+        others = [other for other_name, other in rows.items() if other_name != name]
+        if others and all(other.inside(row) for other in others):
+            left, bottom = row.right - 2 * size.height() - size.width(), row.bottom
+        else:
+            left, bottom = row.center().x - size.width() // 2, row.center().y - size.height() // 2
+        labels.append(Label(name, kdb.Box(left, bottom, left + size.width(), bottom + size.height())))
+    return labels
+
+
+def add_labels(view: lay.LayoutView, layout: kdb.Layout, cell: kdb.Cell, labels: list[Label]) -> None:
+    margin = round(MARGIN / layout.dbu)
+    for label in labels:
+        glyphs = lettering(label.text, layout.dbu)
+        cell.shapes(layout.layer(*BACKING)).insert(label.box.enlarged(margin, margin))
+        cell.shapes(layout.layer(*LETTERING)).insert(glyphs.moved(label.box.p1 - glyphs.bbox().p1))
+
+    # the view paints its layers in list order, so the labels go last
+    for pair, fill, frame in ((BACKING, 0xffffff, 0x404040), (LETTERING, 0x000000, 0x000000)):
+        node = lay.LayerPropertiesNode()
+        node.source = f"{pair[0]}/{pair[1]}@1"
+        node.fill_color, node.frame_color, node.dither_pattern = fill, frame, 0
+        view.insert_layer(view.end_layers(), node)
 
 
 def draw(gds: Path, cell: str, png: Path, width: int) -> None:
@@ -31,15 +83,24 @@ def draw(gds: Path, cell: str, png: Path, width: int) -> None:
     layout = view.cellview(index).layout()
     if not layout.has_cell(cell):
         raise SystemExit(f"{gds} holds no cell {cell}")
-    view.select_cell(layout.cell(cell).cell_index(), index)
+    top = layout.cell(cell)
+    view.select_cell(top.cell_index(), index)
     for node in view.each_layer():
         node.visible = (node.source_layer, node.source_datatype) in SHOWN
+    labelled = ""
+    if cell in BLOCKS:
+        block = BLOCKS[cell]()
+        drawn = new_layout()
+        if block.draw(drawn).bbox() != top.bbox():
+            raise SystemExit(f"{gds} was drawn from another floorplan than the committed record's; make views draws it again")
+        add_labels(view, layout, top, place_labels(block.rows(), layout.dbu))
+        labelled = ", rows labelled from the block's floorplan"
     view.max_hier()
     view.zoom_fit()
-    box = layout.cell(cell).dbbox()
+    box = top.dbbox()
     height = round(width * box.height() / box.width())
     view.save_image(str(png), width, height)
-    stamp(png, f"drawn by doc/layout_png.py from {gds}, cell {cell}")
+    stamp(png, f"drawn by doc/layout_png.py from {gds}, cell {cell}{labelled}")
 
 
 def stamp(png: Path, text: str) -> None:
