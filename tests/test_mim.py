@@ -1,3 +1,7 @@
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -147,7 +151,7 @@ def test_subcircuit_repeats_each_unit():
     assert not any(" m=" in line.lower() for line in lines)
 
 
-def test_units_lie_at_the_gaps_that_the_rules_give():
+def test_units_lie_on_a_regular_grid():
     layout = new_layout()
     cell = array().draw(layout)
     units = shapes(cell, layers.CAPM)
@@ -157,9 +161,56 @@ def test_units_lie_at_the_gaps_that_the_rules_give():
     ys = sorted({box.bottom for box in units})
     assert {later - earlier for earlier, later in zip(xs, xs[1:])} == {11000 + GAP_X}
     assert {later - earlier for earlier, later in zip(ys, ys[1:])} == {11000 + GAP_Y}
-    assert GAP_X == 1745 and GAP_Y == 1480
-    assert min(GAP_X, GAP_Y) >= nm(rules.CAPM_SPACE)
-    assert GAP_Y - 2 * nm(rules.MET3_ENCLOSE_CAPM) >= nm(rules.CAPM_PLATE_SPACE)
+
+
+def drawn_units(folder: Path) -> tuple[kdb.Layout, kdb.Cell]:
+    item = array()
+    layout = kdb.Layout()
+    layout.read(str(item.write(folder)["gds"]))
+    cell = layout.cell(item.name)
+    cell.flatten(-1, True)
+    return layout, cell
+
+
+def least_gaps(cell: kdb.Cell) -> dict[str, int]:
+    """Least space between neighbouring capm units across columns (x) and across rows (y), in nm."""
+    units = shapes(cell, layers.CAPM)
+    gaps = {"x": [], "y": []}
+    for first in units:
+        for second in units:
+            if first.right <= second.left and first.top > second.bottom and second.top > first.bottom:
+                gaps["x"].append(second.left - first.right)
+            if first.top <= second.bottom and first.right > second.left and second.right > first.left:
+                gaps["y"].append(second.bottom - first.top)
+    return {axis: min(found) for axis, found in gaps.items()}
+
+
+def under_capm_spacing(cell: kdb.Cell) -> list[str]:
+    return [axis for axis, gap in least_gaps(cell).items() if gap < nm(rules.CAPM_SPACE)]
+
+
+def move_second_line(layout: kdb.Layout, cell: kdb.Cell, axis: str, gap: int) -> None:
+    """Move the second column (x) or row (y) of capm units towards the first until they stand gap nm apart."""
+    shift = least_gaps(cell)[axis] - gap
+    second = sorted({box.left if axis == "x" else box.bottom for box in shapes(cell, layers.CAPM)})[1]
+    for shape in list(cell.shapes(layout.layer(*layers.CAPM)).each()):
+        edge = shape.bbox().left if axis == "x" else shape.bbox().bottom
+        if edge == second:
+            shape.transform(kdb.Trans(-shift, 0) if axis == "x" else kdb.Trans(0, -shift))
+
+
+def test_drawn_units_keep_the_capm_spacing(tmp_path):
+    _, cell = drawn_units(tmp_path)
+    assert under_capm_spacing(cell) == [], least_gaps(cell)
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("shortfall, caught", [(0, False), (5, True)])
+def test_units_moved_to_the_capm_spacing(tmp_path, axis, shortfall, caught):
+    layout, cell = drawn_units(tmp_path)
+    move_second_line(layout, cell, axis, nm(rules.CAPM_SPACE) - shortfall)
+    assert least_gaps(cell)[axis] == nm(rules.CAPM_SPACE) - shortfall
+    assert under_capm_spacing(cell) == ([axis] if caught else [])
 
 
 def test_bottom_plates_keep_their_spacing():
@@ -201,7 +252,21 @@ def test_capacitance_of_each_terminal():
     assert high[0] > low[0]
 
 
-def test_fault_patch_says_it_is_deliberate():
-    text = FAULT.read_text()
-    assert text.startswith("deliberate test bug")
-    assert "+    pitch_x, pitch_y = width + nm(rules.CAPM_SPACE) - 40" in text
+def test_fault_patch_cuts_the_capm_spacing_alone(tmp_path):
+    root = Path(__file__).parent.parent
+    assert FAULT.read_text().startswith("deliberate test bug")
+    shutil.copytree(root / "mazlay", tmp_path / "mazlay", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-s", "-p1", "-i", str(FAULT)], cwd=tmp_path, check=True)
+    script = f"from mazlay.cells import from_name; from_name({array().name!r}).write({str(tmp_path / 'build')!r})"
+    subprocess.run([sys.executable, "-c", script], cwd=tmp_path, env={**os.environ, "PYTHONPATH": str(tmp_path)}, check=True)
+
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "build" / "gds" / f"{array().name}.gds"))
+    faulty = layout.cell(array().name)
+    faulty.flatten(-1, True)
+    _, good = drawn_units(tmp_path / "good")
+    assert least_gaps(faulty)["x"] == 800
+    assert under_capm_spacing(faulty) == ["x"]
+    for layer in (layers.MET3, layers.VIA3, layers.MET4):
+        drawn = [kdb.Region(cell.begin_shapes_rec(cell.layout().layer(*layer))) for cell in (good, faulty)]
+        assert (drawn[0] ^ drawn[1]).is_empty(), layer

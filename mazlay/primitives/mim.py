@@ -9,6 +9,9 @@ from ..units import Farad, Micron, ParameterError, check_count, check_length, fo
 from .base import Primitive
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# neither bound comes from the kit, whose card has no size bins, nor from
+# the routing, which draws the same at any size. both are the array's own.
 UNIT_MAX = 50.0
 GRID_MAX = 16
 
@@ -182,9 +185,9 @@ def _draw_array(canvas: Canvas, array: MimArray) -> None:
     met4_left = (-GAP_X + MET4_CLEAR, -MET4_CLEAR)
     met4_right = (right_end + MET4_CLEAR, right_end + GAP_X - MET4_CLEAR)
 
-    # metal2 buses along each row, to a trunk on the left for TOP1's
-    # plates and on the right for TOP2's
-    tops = {0: bottom, 1: bottom}
+    # metal2 buses along each row, to a trunk on the left for BOT1's
+    # plates and on the right for BOT2's
+    highest_bus = {0: bottom, 1: bottom}
     for (row, terminal), xs in reach.items():
         y = row * pitch_y + bus_y[terminal]
         low, high = y - BUS // 2, y + BUS // 2
@@ -192,10 +195,10 @@ def _draw_array(canvas: Canvas, array: MimArray) -> None:
             canvas.box(layers.MET2, met2_left[0], low, max(xs) + BUS // 2, high)
         else:
             canvas.box(layers.MET2, min(xs) - BUS // 2, low, met2_right[1], high)
-        tops[terminal] = max(tops[terminal], high)
+        highest_bus[terminal] = max(highest_bus[terminal], high)
     trunks = {0: met2_left, 1: met2_right}
     for terminal in range(len(array.units)):
-        _trunk(canvas, layers.MET2, f"BOT{terminal + 1}", trunks[terminal], bottom, tops[terminal])
+        _trunk(canvas, layers.MET2, f"BOT{terminal + 1}", trunks[terminal], bottom, highest_bus[terminal])
 
     # metal4 buses in the gaps between rows: TOP1 in the odd gaps and TOP2
     # in the even ones, each unit joined to the gap above or below it so that
