@@ -1,24 +1,34 @@
 import functools
 import subprocess
 from dataclasses import dataclass
+from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from mazlay.blocks import RgcTia
+from mazlay.draw import new_layout
+from mazlay.layoutcheck import LayoutCheckError, read_cell
 from mazlay.sizing.rgc.record import RECORD
+from mazlay.sky130 import layers
 from benches import ROOT
 
 EXTRACT = ["signoff", "extract", "signoff/tia.toml", "rgc_tia"]
 EXTRACTED = ROOT / "build" / "extracted" / "rgc_tia.spice"
 
-# nominal variant of the extract section of $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech,
-# area in aF/um² and fringe in aF/um
+# extract section of the sky130A Magic technology, style ngspice, nominal
+# variant: defaultareacap in aF/um² and defaultperimeter in aF/um
 AREA = {"poly": 106.13, "li": 36.99, "metal1": 25.78, "metal2": 17.5, "metal3": 12.37}
 FRINGE = {"poly": 55.27, "li": 40.70, "metal1": 40.57, "metal2": 37.76, "metal3": 40.99}
+LAYERS = {"poly": layers.POLY, "li": layers.LI, "metal1": layers.MET1, "metal2": layers.MET2, "metal3": layers.MET3}
+VIAS = {"licon": layers.LICON, "mcon": layers.MCON, "via": layers.VIA, "via2": layers.VIA2}
+STACK = {"diff": layers.DIFF, "tap": layers.TAP, "polyres": layers.POLYRES, **LAYERS, **VIAS}
 
-# defaultsidewall of metal1, in aF/um and um
+# the same section's defaultsidewall line of metal1, in aF/um and um, and
+# its sidehalo, the furthest that Magic looks for a facing edge, in um
 SIDEWALL = 44.0
 SIDEWALL_OFFSET = 0.25
+SIDEHALO = 8.0
 
 # wide enough for a hand estimate, narrow enough to catch a factor of 2
 LEAST_RATIO = 0.7
@@ -26,108 +36,93 @@ MOST_RATIO = 1.4
 
 
 @dataclass(frozen=True)
-class Shape:
-    """Drawn shapes of one size, in um, each taken as lying over bare substrate.
+class Wiring:
+    """One net's drawn wire, in um² and um, each layer taken as lying over bare substrate.
 
-    The fringe runs along the whole outline unless edge gives the part of it
-    that faces open field, as where a gate end meets its channel or strap.
+    The fringe runs along the outline of the wire on each layer. The metal1
+    edges that face another net's metal1, with no shape in between, couple
+    to it by SIDEWALL * length / (spacing + SIDEWALL_OFFSET), the form in
+    which Magic applies the defaultsidewall line, on top of the full fringe.
     """
 
-    layer: str
-    length: float
-    width: float
-    count: int = 1
-    edge: float | None = None
+    area: dict[str, float]
+    outline: dict[str, float]
+    beside: list[tuple[float, float]]
 
     def attofarads(self) -> float:
-        edge = 2 * (self.length + self.width) if self.edge is None else self.edge
-        return self.count * (AREA[self.layer] * self.length * self.width + FRINGE[self.layer] * edge)
+        own = sum(AREA[layer] * self.area[layer] + FRINGE[layer] * self.outline[layer] for layer in AREA)
+        coupled = sum(SIDEWALL * length / (spacing + SIDEWALL_OFFSET) for length, spacing in self.beside)
+        return own + coupled
 
 
-@dataclass(frozen=True)
-class Beside:
-    """A metal1 bus running beside another net's bus, in um.
+def drawn_wiring(gds: Path, cell_name: str, net: str) -> Wiring:
+    """The wire of the net whose label reads `net`, without case, in a cell of a GDS file.
 
-    The pair couples by SIDEWALL * length / (spacing + SIDEWALL_OFFSET), the
-    form in which Magic applies the defaultsidewall line, on top of the full
-    fringe to substrate of both buses.
+    Gate poly over diffusion belongs to the transistor, and poly under urpm
+    to the resistor, so neither counts, nor does the outline where a gate
+    meets its channel. A net that is not labelled, or that has no wire on
+    one of the layers of AREA, fails.
     """
+    layout = read_cell(gds, cell_name)
+    cell = layout.cell(cell_name)
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
 
-    length: float
-    spacing: float
+    def flat(pair) -> kdb.Region:
+        return kdb.Region(cell.begin_shapes_rec(layout.layer(*pair))).merged()
 
-    def attofarads(self) -> float:
-        return SIDEWALL * self.length / (self.spacing + SIDEWALL_OFFSET)
+    # conductors from diffusion to metal3
+    stack = {name: l2n.make_layer(layout.layer(*pair), name) for name, pair in STACK.items()}
+    stack["poly"] = stack["poly"] - stack["polyres"]
+    stack["diff"] = stack["diff"] - stack["poly"]
+    l2n.register(stack["poly"], "conductor")
+    l2n.register(stack["diff"], "source_drain")
+    for name in ("diff", "tap", *LAYERS, *VIAS):
+        l2n.connect(stack[name])
+    for lower, upper in (
+        ("diff", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "metal1"),
+        ("metal1", "via"), ("via", "metal2"), ("metal2", "via2"), ("via2", "metal3"),
+    ):
+        l2n.connect(stack[lower], stack[upper])
+    for name, pair in LAYERS.items():
+        if pair in layers.LABEL_OF:
+            l2n.connect(stack[name], l2n.make_text_layer(layout.layer(*layers.LABEL_OF[pair]), f"{name}_label"))
+    l2n.extract_netlist()
 
+    # the labelled net
+    circuit = l2n.netlist().circuit_by_name(cell_name)
+    nets = [item for item in circuit.each_net() if (item.name or "").casefold() == net.casefold()] if circuit else []
+    if len(nets) != 1:
+        raise ValueError(f"{gds} has {len(nets)} nets labelled {net}, not one")
 
-IN_SHAPES = [
-    # mirror OUT bus and drain strips
-    Shape("metal1", 34.53, 0.23),
-    Shape("li", 2.135, 0.17, count=2),
-    Shape("metal1", 1.01, 0.23, count=2),
-    # M2 gate bus, run out to the spine, and gate poly beyond the channels
-    Shape("metal1", 28.91, 0.23),
-    Shape("poly", 27.88, 0.33, edge=2 * 27.88 + 2 * 0.33 - 22 * 1.0),
-    Shape("poly", 1.0, 0.13, count=22, edge=1.0 + 2 * 0.13),
-    Shape("poly", 1.0, 0.11, count=22, edge=2 * 0.11),
-    # M1 source bus and strips
-    Shape("metal1", 20.71, 0.23),
-    Shape("metal1", 1.51, 0.23, count=10),
-    Shape("li", 1.69, 0.17, count=8),
-    Shape("li", 2.145, 0.17, count=2),
-    # M1 dummy gates beyond their channels
-    Shape("poly", 1.305, 0.33, count=2, edge=2 * (1.305 + 0.33) - 1.0),
-    Shape("poly", 1.0, 0.13, count=2, edge=1.0 + 2 * 0.13),
-    Shape("poly", 1.0, 0.11, count=2, edge=2 * 0.11),
-    # spine and pads; the metal3 pads lie inside the spine
-    Shape("metal3", 9.665, 0.33),
-    Shape("metal1", 0.32, 0.32, count=3),
-    Shape("metal2", 0.37, 0.37, count=3),
-]
+    # area and outline by layer
+    diff, urpm = flat(layers.DIFF), flat(layers.URPM)
+    gates = (flat(layers.POLY) & diff).edges()
+    area, outline = {}, {}
+    for layer in AREA:
+        wire = l2n.shapes_of_net(nets[0], stack[layer], True).merged()
+        if layer == "poly":
+            wire = (wire - diff - urpm).merged()
+            edges = wire.edges() - gates
+        else:
+            edges = wire.edges()
+        if wire.is_empty():
+            raise ValueError(f"net {net} has no wire on {layer}")
+        area[layer] = wire.area() / 1e6
+        outline[layer] = edges.length() / 1e3
 
-IN_BESIDE = [
-    # mirror OUT bus above REF, on IBIAS
-    Beside(34.53, 0.14),
-    # M2 gate bus below its drain bus, on g1
-    Beside(28.45, 0.14),
-    # M1 source bus above M1's body bus, on VSS
-    Beside(20.71, 0.245),
-]
+    # metal1 edges facing another net's, any metal1 in between shielding them
+    own = l2n.shapes_of_net(nets[0], stack["metal1"], True).merged().edges()
+    facing = flat(layers.MET1).space_check(round(SIDEHALO * 1e3), False, kdb.Metrics.Projection, None, None, None, True)
 
-G1_SHAPES = [
-    # M2 drain bus and drain strips
-    Shape("metal1", 28.45, 0.23),
-    Shape("li", 2.755, 0.17, count=11),
-    Shape("metal1", 1.73, 0.23, count=11),
-    # M1 gate bus, run out to the spine, and gate poly beyond the channels
-    Shape("metal1", 18.67, 0.23),
-    Shape("poly", 17.64, 0.33, edge=2 * 17.64 + 2 * 0.33 - 14 * 1.0),
-    Shape("poly", 1.0, 0.13, count=14, edge=1.0 + 2 * 0.13),
-    Shape("poly", 1.0, 0.11, count=14, edge=2 * 0.11),
-    # R2's head at T3
-    Shape("li", 2.16, 1.41),
-    Shape("metal1", 2.16, 1.41),
-    # spine and pads
-    Shape("metal3", 6.125, 0.33),
-    Shape("metal1", 0.32, 0.32, count=3),
-    Shape("metal2", 0.37, 0.37, count=3),
-]
+    def on_net(edge: kdb.Edge) -> bool:
+        return not (kdb.Edges([edge]) & own).is_empty()
 
-G1_BESIDE = [
-    # M2 drain bus above its gate bus, on IN
-    Beside(28.45, 0.14),
-    # M1 gate bus below its drain bus, on OUT
-    Beside(18.21, 0.14),
-]
-
-ESTIMATES = {"IN": (IN_SHAPES, IN_BESIDE), "g1": (G1_SHAPES, G1_BESIDE)}
-
-
-def estimate(net: str) -> float:
-    """The hand estimate of a net's wiring capacitance, in farads."""
-    shapes, beside = ESTIMATES[net]
-    attofarads = sum(shape.attofarads() for shape in shapes) + sum(pair.attofarads() for pair in beside)
-    return attofarads * 1e-18
+    beside = [
+        (pair.first.length() / 1e3, pair.distance() / 1e3)
+        for pair in facing.each()
+        if on_net(pair.first) != on_net(pair.second)
+    ]
+    return Wiring(area, outline, beside)
 
 
 def net_capacitance(netlist: str, net: str) -> float:
@@ -165,8 +160,9 @@ def net_capacitance(netlist: str, net: str) -> float:
 
 # a failed extraction is not cached, so each test that needs it fails on its own
 @functools.cache
-def extracted_netlist() -> str:
-    RgcTia.from_record(ROOT / RECORD).write(ROOT / "build")
+def extracted() -> tuple[str, Path]:
+    """The extracted netlist of the TIA, and the GDS that it was extracted from."""
+    gds = RgcTia.from_record(ROOT / RECORD).write(ROOT / "build")["gds"]
     EXTRACTED.unlink(missing_ok=True)
     command = " ".join(EXTRACT)
     try:
@@ -175,16 +171,47 @@ def extracted_netlist() -> str:
         pytest.fail("the signoff command is not on the PATH")
     assert result.returncode == 0, f"{command} failed:\n{result.stdout}{result.stderr}"
     assert EXTRACTED.is_file(), f"{command} wrote no {EXTRACTED.relative_to(ROOT)}"
-    return EXTRACTED.read_text()
+    return EXTRACTED.read_text(), gds
 
 
 @pytest.mark.parametrize("net", ["IN", "g1"])
 def test_extracted_wiring_is_near_the_hand_estimate(net):
-    extracted = net_capacitance(extracted_netlist(), net)
-    ratio = extracted / estimate(net)
+    netlist, gds = extracted()
+    extracted_farads = net_capacitance(netlist, net)
+    estimate = drawn_wiring(gds, RgcTia.name, net).attofarads() * 1e-18
+    ratio = extracted_farads / estimate
     assert LEAST_RATIO <= ratio <= MOST_RATIO, (
-        f"{net}: extracted {extracted * 1e15:.2f} fF, hand estimate {estimate(net) * 1e15:.2f} fF, ratio {ratio:.2f}"
+        f"{net}: extracted {extracted_farads * 1e15:.2f} fF, hand estimate {estimate * 1e15:.2f} fF, ratio {ratio:.2f}"
     )
+
+
+def labelled_metal3(folder: Path, label: str) -> Path:
+    """A GDS of one metal3 wire that carries the label, and nothing below it."""
+    layout = new_layout()
+    cell = layout.create_cell(RgcTia.name)
+    wire = kdb.Box(0, 0, 330, 5000)
+    cell.shapes(layout.layer(*layers.MET3)).insert(wire)
+    cell.shapes(layout.layer(*layers.MET3_LABEL)).insert(kdb.Text(label, kdb.Trans(wire.center().x, wire.center().y)))
+    path = folder / "wire.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_net_without_wire_on_a_layer_fails(tmp_path):
+    with pytest.raises(ValueError, match="IN has no wire on poly"):
+        drawn_wiring(labelled_metal3(tmp_path, "IN"), RgcTia.name, "IN")
+
+
+def test_net_without_label_fails(tmp_path):
+    with pytest.raises(ValueError, match="0 nets labelled IN"):
+        drawn_wiring(labelled_metal3(tmp_path, "OUT"), RgcTia.name, "IN")
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02 not a stream")
+    with pytest.raises(LayoutCheckError, match="not readable"):
+        drawn_wiring(path, RgcTia.name, "IN")
 
 
 @pytest.mark.parametrize("line", ["Cw1 IN__label2xt19 VSS 2.7e-15f", "Cw1 IN__label2xt19 VSS"])
