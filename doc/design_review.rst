@@ -10,10 +10,14 @@ second bench, written apart from the project's, ran the sized schematic at
 every locked corner, and row 14 when the TIA's mismatch samples were run at
 every corner and not only at the typical one. Rows 15 and 16 came from
 simulating the TIA's extracted netlist, and row 17 from the MIM array's.
-Row 23 came from a mismatch draw of the signed-off TIA at every corner.
+Row 23 came from a mismatch draw of the signed-off TIA at every corner,
+and row 24 from one of the primitives' mirrors.
 Rows 18 to 22 of the plan's review belong to the revision of the TIA for
 the resistors' drift and are not in this table yet. A row marked pending
 is not built yet and keeps the fix and the coverage that the plan gives.
+The findings of rows 1 to 11 and R2-1 quote the plan's review, which
+simulated nothing. Every other figure names the run that made it, or the
+section of the manual that does.
 
 Findings
 --------
@@ -321,11 +325,17 @@ Findings
        Mismatch at every corner.
    * - 15
      - On the netlist that Magic extracts with wire resistance, R1 reads
-       5.7 % above the schematic's string at the typical corner. Magic adds
-       61.9 Ω at each junction of two segments for its own poly contacts and
-       the local interconnect over the heads, while the card's head
-       resistance already holds the contact. The signed-off transimpedance
-       reads 0.48 dB to 0.57 dB high and the bandwidth about 4 % low.
+       5.7 % above the schematic's string at the typical corner, which is
+       the 0.48 dB by which the transimpedance there exceeds the
+       capacitance-only netlist's. The R+C netlist that ``signoff run
+       signoff/tia.toml`` extracted on 2026-12-23 at 12:55 UTC holds a
+       resistor of 61.87 Ω at each junction of two segments, for Magic's
+       own poly contacts and the local interconnect over the heads, while
+       the card's head resistance already holds the contact. The
+       transimpedance reads 0.42 dB to 0.57 dB high and the bandwidth
+       4.1 % to 6.1 % low against the schematic over the six corners, in
+       the runs that the TIA's datasheet, section Cost of extraction,
+       names.
      - minor
      - The rows stay on the R+C netlist, as the specification asks, and
        the datasheet gives the figures on the capacitance-only netlist
@@ -347,12 +357,16 @@ Findings
        KLU.
      - Two whole sign-off runs, before and after the change, compared figure
        by figure. The CI log's time stamps.
-     - Done. The runs gave the same 335 figures, and the sign-off run takes
-       15 minutes of processor time. See the chapter Benches, section
-       Solver.
+     - Done for the transient bench, which alone keeps KLU. The two runs
+       of 2026-12-23 at 02:21 and 02:25 UTC gave the same 335 figures, as
+       the chapter Benches, section Solver, records with the times of one
+       run under each solver. The ac and psrr benches went back to the
+       default solver for the reason that row 23 gives.
    * - 17
      - On the netlist that Magic extracts, the 1 : 1 MIM array reads 4.6 %
-       above the card between TOP1 and BOT1. Magic counts the metal4 over
+       above the card between TOP1 and BOT1 at the typical corner, the
+       ``card_error_1`` of ``signoff run signoff/primitives.toml`` on
+       2026-12-23 at 12:55 UTC. Magic counts the metal4 over
        metal3 across every unit's capm at 84.03 aF/µm², because its
        extraction style keeps capm on a plane outside the order of planes
        that shield one metal from another. In the part the capm plate lies
@@ -365,8 +379,9 @@ Findings
        in its extracted netlist.
      - ``tests/test_cap_mim.py`` and ``tests/test_capacitance.py``, and the
        MIM bench in every ``signoff run signoff/primitives.toml``.
-     - Done. The remaining wiring reads about 0.5 %. See the chapter
-       Primitives, section Capacitance prediction.
+     - Done. The remaining wiring reads 0.48 %, the ``error_1`` of the
+       same run at the typical corner. See the chapter Primitives, sections
+       Capacitance prediction and MIM capacitance.
    * - 23
      - On the schematic at ``ss_cold``, 8 of 100 ac runs gave no figure.
        In sample 11 the bench's ``op`` was right and its rail guard
@@ -406,6 +421,32 @@ Findings
        its 200 samples at any of its corners, and ``make mc-corners
        N=100`` none of its 1830 runs on either netlist. See the TIA's
        datasheet, section Mismatch.
+   * - 24
+     - The mismatch rows of the 1 : 4 nfet mirror and of the long 1 : 1
+       mirror ran 20 samples at the typical corner only. At ``ss_cold``,
+       where the reference's gm/ID is highest, ``signoff sim
+       signoff/primitives.toml mirror source --samples 20 --corner
+       ss_cold,ff_hot_high`` read 15.33 % against the ±15 % of
+       ``mirror_mismatch`` and 3.63 % against the ±4 % of
+       ``source_mismatch``. With 100 samples and ``--seed 7`` the same
+       rows read 11.54 % and 3.40 %, so the miss was the spread of a
+       20-sample figure, about 16 %, on a row with 27 % of room.
+     - minor
+     - Both rows and their two guard rows run at ``tt``, ``ss_cold`` and
+       ``ff_hot_high``, with 120 samples for the 1 : 4 mirror and 300 for
+       the 1 : 1 mirror, so that the spread of each 3σ figure is at most a
+       quarter of the room between its hand figure at ``ss_cold`` and its
+       limit. The Pelgrom estimate of the chapter Primitives gives the
+       error at each of the three corners from the gm/ID that signoff
+       reports there.
+     - The rows ``mirror_mismatch`` and ``source_mismatch`` at three
+       corners in every ``signoff run signoff/primitives.toml``. A second
+       draw with ``--seed 7``, outside the sign-off.
+     - Done. ``signoff run signoff/primitives.toml`` on 2026-12-23 at
+       12:55 UTC read 13.29 % and 3.69 % at ``ss_cold``, and the
+       draw with ``--seed 7`` read 11.52 % and 3.47 %. Both rows hold at
+       every corner. See the chapter Primitives, sections Pelgrom
+       estimate, Sample count and Mismatch results.
 
 Found while building the primitives
 -----------------------------------
@@ -425,35 +466,53 @@ incomplete. Each is handled where it arises, and none changes a limit.
   ngspice. At the resistor corners the body moves by 15 % and the heads by
   12.5 %.
 * signoff's LVS compares the merged length of a string, although the plan
-  says it does not compare resistor bodies. In a scratch LVS run, a
-  schematic of nine segments failed against the drawn string of ten. A
-  change within LVS's tolerance still passes, and the resistor bench
-  catches it.
-* In a scratch run of the resistor bench with wire resistance extracted, R1
-  read 6.4 % high, because Magic adds the head contacts that the card
-  already holds. The strings are extracted with capacitance only.
+  says it does not compare resistor bodies. With the TIA's fault
+  ``load_cut`` applied to a copy, which draws R1 with six of its ten
+  segments, ``signoff run signoff/tia.toml --only lvs`` failed on
+  2026-12-23 with R1 at L = 6.75 µm in the schematic and 4.05 µm in the
+  layout. A change within LVS's tolerance still passes, and the resistor
+  bench catches it.
+* Magic's extraction with wire resistance adds the head contacts that the
+  card already holds, which row 15 measures on the TIA. The primitives'
+  strings are therefore extracted with capacitance only.
 
-Cases that held
----------------
+Cases that held, and one that did not
+-------------------------------------
 
-The design review also worked the cases below, and each of them held. The
-benches and sign-off runs of the TIA and the primitives have run all of
-them again.
+The design review also worked the cases below. Each names the run that
+repeats it. All held but the slew.
 
-* Cutting the load resistor to six of its ten segments gives 76.0 dBΩ, which
-  fails ``zt_10k``. Drawn so in the layout, as the fault ``load_cut`` of
-  ``signoff/tia.toml`` plants it, it gives 74.92 to 77.51 dBΩ after
-  extraction and fails at four of the six corners.
-* Widening the input current source eightfold gives 13.7 to 17 pA/√Hz, which
-  fails ``noise_5m``. Drawn so in the layout, as the fault ``source_wide``
-  plants it, it gives 13.01 to 14.85 pA/√Hz after extraction and fails at
-  every corner.
-* Cutting the MIM unit spacing below 0.84 µm breaks rule capm.2a. Drawn at
-  0.80 µm, as the fault ``mim_space`` of ``signoff/primitives.toml`` plants
-  it, both of signoff's DRC decks report capm.2a.
-* A step that cuts M1 off still slews at 1.12 V/µs. The transient bench
-  reads 1.14 V/µs at the typical corner, and 0.80 V/µs at ``ss_hot``.
-* Equation A.28 of the thesis matches ngspice to within 0.02 dB.
-* The TIA has no state with zero current, and it showed no peaking at any
-  corner. The ac bench reads no peaking at any corner or crossing.
-* The area of the TIA comes to about 1000 µm². As drawn it is 1027.4 µm².
+* Cutting the load resistor to six of its ten segments gives 76.0 dBΩ by
+  the plan's review, which fails ``zt_10k``. Drawn so in the layout, as
+  the fault ``load_cut`` of ``signoff/tia.toml`` plants it, it failed
+  ``zt_10k`` in the fault check of ``signoff run signoff/tia.toml`` on
+  2026-12-23 at 12:55 UTC. The TIA's datasheet, section Planted faults,
+  gives its figures.
+* Widening the input current source eightfold gives 13.7 to 17 pA/√Hz by
+  the plan's review, which fails ``noise_5m``. Drawn so, as the fault
+  ``source_wide`` plants it, it failed ``noise_5m`` in the same run.
+* Cutting the MIM unit spacing below 0.84 µm breaks rule capm.2a. The
+  fault ``mim_space`` of ``signoff/primitives.toml`` draws one dummy's
+  capm 0.80 µm from the next, and its entry passes only when capm.2a
+  fires, as it did in ``signoff run signoff/primitives.toml`` on
+  2026-12-23 at 12:55 UTC.
+* Equation A.28 of the thesis gives ``zt_10k`` within 0.01 dB of
+  ngspice at the typical corner, in the comparison that ``make size``
+  runs. See the sizing document, section Comparison with ngspice.
+* The TIA has no state with zero current, and it showed no peaking. The
+  ``peaking`` row held at every corner in ``signoff run
+  signoff/tia.toml`` on 2026-12-23 at 12:55 UTC.
+* The area of the TIA comes to about 1000 µm² by the plan's review. The
+  same run reports 1027.4 µm² as drawn.
+* The plan's review expected a step that cuts M1 off to slew at
+  1.12 V/µs, above the 1 V/µs of the stretch row. This case did not
+  hold. After extraction the transient bench reads 0.83 V/µs at
+  ``ss_hot`` in the same run, so the stretch row is missed and stands in
+  ``signoff/pending``. The TIA's datasheet, section Results, gives the
+  reason.
+
+signoff plants six faults on every run, two in ``signoff/tia.toml`` and
+four in ``signoff/primitives.toml`` from three patches, as the fault
+tables of the TIA's datasheet and of the chapter Primitives list them.
+The unit tests apply one more, ``tests/faults/ac_klu_no_reset.patch``, as
+row 23 describes.

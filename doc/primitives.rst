@@ -614,9 +614,11 @@ Figure           Meaning
 
 The equal-drain figure shows only the layout's own asymmetry, and it is kept
 as the row that has held since the mirror was first signed off. The other
-rows give what a designer sizing from the grid needs. A mismatch row takes
-20 samples at the typical corner and judges the mean plus and minus three
-standard deviations.
+rows give what a designer sizing from the grid needs. A mismatch row runs
+at the typical corner, at ``ss_cold``, where the error is largest, and at
+``ff_hot_high``, where it is smallest, and judges the mean plus and minus
+three standard deviations. The section Sample count below sets how many
+samples each row takes.
 
 ===================  ==========================  ===================  =======
 Row                  Figure                      Limit                Kind
@@ -644,9 +646,11 @@ each ac analysis lies from the ``op`` before it, and the rows
 ``mim_analysis_point`` hold it beside the rail rows.
 
 The ratio and output-resistance limits are round figures beyond the worst
-corner of the first run, with 23 % to 55 % of margin. The mismatch limits are 1.5 times the three
-standard deviations that the Pelgrom calculation below gives, rounded up to
-a whole percent.
+corner of the first run, with 23 % to 55 % of margin. The mismatch limits
+are 1.5 times the three standard deviations that the Pelgrom estimate below
+gives at the typical corner, rounded up to a whole percent. For the 1 : 4
+mirror that is 1.5 × 9.81 % = 14.7 %, which gives 15 %, and for the 1 : 1
+mirror 1.5 × 2.63 % = 3.94 %, which gives 4 %.
 
 The table gives the figures of ``signoff run signoff/primitives.toml`` on
 the extracted netlists, run on 2026-12-22 in the change that added these
@@ -670,15 +674,6 @@ the equal-drain point and 0.9 V. At the typical corner the 1 : 4 output
 gains 0.37 µA over 0.105 V, which is 0.28 MΩ, and the 1 : 1 output gains
 54 nA over 0.148 V, which is 2.76 MΩ.
 
-The mismatch rows read as follows in the same run.
-
-=================  ===========  ============  ==========================
-Row                Mean (%)     3σ (%)        Mean − 3σ to mean + 3σ (%)
-=================  ===========  ============  ==========================
-mirror_mismatch    1.53         12.19         −10.66 to 13.72
-source_mismatch    0.41         2.89          −2.48 to 3.31
-=================  ===========  ============  ==========================
-
 Pelgrom estimate
 ~~~~~~~~~~~~~~~~
 
@@ -686,10 +681,11 @@ The kit's nfet_01v8 card varies only the threshold voltage between devices.
 Every instance, here every finger, draws its own shift. Its standard
 deviation is 3.356 mV·µm divided by √(W·L) and multiplied by the card's
 size factor (0.064/L + 0.992)·(0.245/W + 0.965)·(0.056/(W·L) + 0.999),
-with W and L of the finger in µm. The reference sets VGS from the mean shift of its fingers,
-so the ratio error has the standard deviation gm/ID · σVT · √(1/nref +
-1/nout), where nref and nout are the finger counts of the two branches. The
-current factor does not vary in the card, so no β term enters.
+with W and L of the finger in µm. The reference sets VGS from the mean
+shift of its fingers, so the ratio error has the standard deviation
+gm/ID · σVT · √(1/nref + 1/nout), where nref and nout are the finger counts
+of the two branches. The current factor does not vary in the card, so no
+β term enters.
 
 =================================  ===========  ===========
 Quantity                           1 : 4        1 : 1 long
@@ -699,18 +695,81 @@ fingers, reference and output      2 and 8      4 and 4
 size factor of the card            1.348        1.103
 σVT of one finger                  4.52 mV      1.31 mV
 σ of the branch difference         3.58 mV      0.925 mV
-gm/ID from the bench at tt         9.15 V⁻¹     9.46 V⁻¹
-σ of the error, hand               3.27 %       0.875 %
-σ of the error, 20 samples         4.06 %       0.965 %
-simulated over hand                1.24         1.10
 =================================  ===========  ===========
 
-Both agree within the factor of 1.5 that the project allows. The 20 samples
-are themselves uncertain by about 16 % in σ. With 200 samples, ``signoff sim
-signoff/primitives.toml mirror --corner tt --samples 200`` gave 3.49 % and
-the same command on ``source`` gave 0.934 %, 1.07 times the hand figure in
-both cases. Those two runs were made once while writing this section and
-are not part of the sign-off.
+The threshold spread is the same at every corner, so the error's standard
+deviation follows the reference's gm/ID alone. The table takes gm/ID and
+the error without mismatch from the operating points that signoff reports
+at each corner, in the table above.
+
+==============================  ========  =========  =============
+Quantity                        tt        ss_cold    ff_hot_high
+==============================  ========  =========  =============
+1 : 4, gm/ID (V⁻¹)              9.15      10.61      7.90
+1 : 4, σ of the error (%)       3.27      3.80       2.83
+1 : 4, error + 3σ (%)           10.74     11.89      9.91
+1 : 1, gm/ID (V⁻¹)              9.46      10.92      8.06
+1 : 1, σ of the error (%)       0.875     1.010      0.746
+1 : 1, error + 3σ (%)           3.17      3.47       2.88
+==============================  ========  =========  =============
+
+At ``ss_cold`` the reference of the 1 : 4 mirror needs 0.847 V of VGS
+for its 10 µA, against 0.795 V at the typical corner, and runs with a
+higher gm/ID, closer to weak inversion. The same shift
+of threshold then moves the current by 16 % more than at the typical
+corner, and the error's σ grows in the same proportion. At ``ff_hot_high``
+gm/ID and the error are least.
+
+Sample count
+~~~~~~~~~~~~
+
+A 3σ figure from N samples is itself uncertain by about 1/√(2(N − 1)) of
+its value. Each mirror's row takes enough samples that this spread is at
+most a quarter of the room that its limit leaves above the hand figure at
+``ss_cold``, where that room is least. The same count holds at all three
+corners, and the bench's two guard rows take the same samples, so that
+every sample's operating point is checked.
+
+====================================  ===========  ===========
+Quantity                              1 : 4        1 : 1 long
+====================================  ===========  ===========
+limit                                 ±15 %        ±4 %
+room for the 3σ figure above hand     27.3 %       17.5 %
+samples                               120          300
+spread of the 3σ figure               6.5 %        4.1 %
+error + 3σ at ``ss_cold``, one        11.15 % to   3.34 % to
+spread either side of hand            12.63 %      3.59 %
+====================================  ===========  ===========
+
+With 20 samples the spread is 16 %, more than half of the 1 : 4 mirror's
+room, and ``signoff sim signoff/primitives.toml mirror source --samples
+20 --corner ss_cold,ff_hot_high`` read 15.33 % at ``ss_cold``, past the
+limit, where the hand figure is 11.89 %.
+
+Mismatch results
+~~~~~~~~~~~~~~~~
+
+The table gives the mismatch rows of ``signoff run
+signoff/primitives.toml`` on the extracted netlists, run on 2026-12-23 at
+12:55 UTC in the change that set these sample counts. Both rows hold at
+every corner.
+
+==================  ============  ========  =======  =========================
+Row                 Corner        Mean (%)  3σ (%)   Mean − 3σ to mean + 3σ (%)
+==================  ============  ========  =======  =========================
+mirror_mismatch     tt            1.12      10.86    −9.74 to 11.99
+mirror_mismatch     ss_cold       0.74      12.55    −11.81 to 13.29
+mirror_mismatch     ff_hot_high   1.59      9.43     −7.84 to 11.01
+source_mismatch     tt            0.56      2.80     −2.24 to 3.35
+source_mismatch     ss_cold       0.46      3.23     −2.76 to 3.69
+source_mismatch     ff_hot_high   0.66      2.38     −1.72 to 3.04
+==================  ============  ========  =======  =========================
+
+The simulated σ is 1.10 to 1.11 times the hand figure for the 1 : 4
+mirror and 1.06 to 1.07 times for the 1 : 1 mirror, at each of the three
+corners, which agrees within the factor of 1.5 that the project allows. A
+second draw outside the sign-off, ``signoff sim signoff/primitives.toml
+mirror source --seed 7``, read 11.52 % and 3.47 % at ``ss_cold``.
 
 String resistance
 ~~~~~~~~~~~~~~~~~
@@ -769,7 +828,8 @@ The card gives each unit its own mismatch, with a standard deviation of
 µm². For a unit of 11 µm square that is 0.0047 / 11.15 = 0.0422 %, for a
 terminal of four units half of it, 0.0211 %, and for the difference of two
 such terminals √2 times that, 0.0298 %. Three standard deviations are
-0.089 %, and the limit is 1.5 times that, rounded up to 0.05 %.
+0.089 %, and the limit is 1.5 times that, 0.134 %, rounded up to a
+multiple of 0.05 %, which gives 0.15 %.
 
 The tables give the figures of ``signoff run signoff/primitives.toml`` on
 the extracted netlists, run on 2026-12-23 at 04:00 UTC in the change that
@@ -800,7 +860,8 @@ not share alike, as the difference without mismatch shows.
 Planted faults
 ~~~~~~~~~~~~~~
 
-Four planted faults guard the primitives.
+Three patches guard the primitives. signoff plants them as four faults,
+because the ring-gap patch has one entry for each cell that it must fail.
 
 =====================================  ==========================================
 Fault                                  Caught by
@@ -809,16 +870,23 @@ Fault                                  Caught by
 ``tests/faults/ring_gap``              ``make check-layout``, on the 1 : 4 nfet
                                        mirror in its ring and on the cell with
                                        two rings
-``tests/faults/mim_space``             signoff's DRC
+``tests/faults/mim_space``             signoff's DRC, by rule capm.2a
 =====================================  ==========================================
 
 The finger-width fault widens one finger of every mirror in the drawing code
 alone. The ring-gap fault leaves a gap of one grid step in the tap of every
-substrate ring, while the n-well rings stay closed. It is listed twice, once
-for each cell, because each entry names the line that must fail.
+substrate ring, while the n-well rings stay closed. Each of its two entries
+names the line that must fail.
 
-The MIM-spacing fault draws the columns of every MIM array 0.80 µm apart,
-below the 0.84 µm of capm.2a, in the layout code alone. In a scratch run of
-signoff's DRC on the patched copy, both the KLayout deck and Magic reported
-capm.2a on the two arrays with dummies, beside the plate-spacing and
-metal3 rules that the overlapping plates break.
+The MIM-spacing fault widens the capm of the dummy under the first column
+of every array with dummies, so that it ends 0.80 µm from the next dummy,
+below the 0.84 µm of capm.2a. Its entry passes only if the DRC item capm.2a
+goes from pass to fail. Two active units cannot be brought that close
+alone, because each has its own bottom plate and the plates keep their
+spacing only with the units at least 1.48 µm apart. The patch trips capm.2a
+alone, because the two dummies share one metal3 frame, so no plate, metal3
+or metal4 moves. The faulty copy's own log, ``run.log`` under
+``build/signoff/primitives/faults/mim_space``, lists its DRC items. In
+``signoff run signoff/primitives.toml --only faults`` on 2026-12-23 at
+13:12 UTC four of 35 failed, capm.2a in the KLayout deck and in Magic on
+each of the two arrays with dummies, and no other rule.
