@@ -225,8 +225,12 @@ Findings
        sign-off runs took 8 min 31 s. With the ac and psrr benches back on
        the default solver, the same run on a clean clone of commit 7ec9911
        took 15 min 56 s, from 08:53:53 to 09:09:49 UTC, of which the
-       sign-off runs took 11 min 42 s. The OTA has no cells yet, so its
-       share is judged once it exists.
+       sign-off runs took 11 min 42 s. With the two mirrors' mismatch rows
+       at three corners and 120 and 300 samples, the same run on a clean
+       clone of commit fc764e9 took 25 min 58 s, from 13:18:19 to
+       13:44:17 UTC, of which the sign-off runs took 19 min 17 s and the
+       primitives' benches 612 s. The OTA has no cells yet, so its share
+       is judged once it exists.
    * - 11
      - OUT follows VDD through R1, so the supply rejection of this topology
        is about 0 dB at the typical corner, far below the stretch row.
