@@ -197,8 +197,8 @@ def read_cell(path, name: str) -> kdb.Layout:
     return layout
 
 
-def extract(layout: kdb.Layout, name: str) -> Extraction:
-    """MOS devices, MIM units and named nets of a flat cell, from its drawn layers alone."""
+def trace(layout: kdb.Layout, name: str) -> tuple[kdb.LayoutToNetlist, dict[str, kdb.Region]]:
+    """The extracted connectivity of a flat cell, and its conducting layers by name."""
     cell = layout.cell(name)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
 
@@ -259,6 +259,17 @@ def extract(layout: kdb.Layout, name: str) -> Extraction:
     for (metal, _, _), text in zip(metals, texts):
         l2n.connect(metal, text)
     l2n.extract_netlist()
+    regions = {
+        "conductor": conductor, "li": li, "met1": met1, "met2": met2, "met3": met3, "met4": met4, "capm": capm,
+    }
+    return l2n, regions
+
+
+def extract(layout: kdb.Layout, name: str) -> Extraction:
+    """MOS devices, MIM units and named nets of a flat cell, from its drawn layers alone."""
+    cell = layout.cell(name)
+    l2n, regions = trace(layout, name)
+    capm, met3 = regions["capm"], regions["met3"]
 
     circuit = l2n.netlist().circuit_by_name(name)
     transistors = []

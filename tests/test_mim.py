@@ -9,6 +9,7 @@ import pytest
 
 from mazlay.cells import from_name
 from mazlay.draw import new_layout
+from mazlay.layoutcheck import read_cell
 from mazlay.primitives import MimArray
 from mazlay.primitives.mim import GAP_X, GAP_Y, centred_plan
 from mazlay.sky130 import layers, rules
@@ -165,11 +166,8 @@ def test_units_lie_on_a_regular_grid():
 
 def drawn_units(folder: Path) -> tuple[kdb.Layout, kdb.Cell]:
     item = array()
-    layout = kdb.Layout()
-    layout.read(str(item.write(folder)["gds"]))
-    cell = layout.cell(item.name)
-    cell.flatten(-1, True)
-    return layout, cell
+    layout = read_cell(item.write(folder)["gds"], item.name)
+    return layout, layout.cell(item.name)
 
 
 def least_gaps(cell: kdb.Cell) -> dict[str, int]:
@@ -260,10 +258,8 @@ def test_fault_patch_cuts_the_capm_spacing_alone(tmp_path):
     script = f"from mazlay.cells import from_name; from_name({array().name!r}).write({str(tmp_path / 'build')!r})"
     subprocess.run([sys.executable, "-c", script], cwd=tmp_path, env={**os.environ, "PYTHONPATH": str(tmp_path)}, check=True)
 
-    layout = kdb.Layout()
-    layout.read(str(tmp_path / "build" / "gds" / f"{array().name}.gds"))
+    layout = read_cell(tmp_path / "build" / "gds" / f"{array().name}.gds", array().name)
     faulty = layout.cell(array().name)
-    faulty.flatten(-1, True)
     _, good = drawn_units(tmp_path / "good")
     assert least_gaps(faulty)["x"] == 800
     assert under_capm_spacing(faulty) == ["x"]

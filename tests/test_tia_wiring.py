@@ -8,7 +8,7 @@ import pytest
 
 from mazlay.blocks import RgcTia
 from mazlay.draw import new_layout
-from mazlay.layoutcheck import LayoutCheckError, read_cell
+from mazlay.layoutcheck import LayoutCheckError, read_cell, trace
 from mazlay.sizing.rgc.record import RECORD
 from mazlay.sky130 import layers
 from benches import ROOT
@@ -20,9 +20,7 @@ EXTRACTED = ROOT / "build" / "extracted" / "rgc_tia.spice"
 # variant: defaultareacap in aF/um² and defaultperimeter in aF/um
 AREA = {"poly": 106.13, "li": 36.99, "metal1": 25.78, "metal2": 17.5, "metal3": 12.37}
 FRINGE = {"poly": 55.27, "li": 40.70, "metal1": 40.57, "metal2": 37.76, "metal3": 40.99}
-LAYERS = {"poly": layers.POLY, "li": layers.LI, "metal1": layers.MET1, "metal2": layers.MET2, "metal3": layers.MET3}
-VIAS = {"licon": layers.LICON, "mcon": layers.MCON, "via": layers.VIA, "via2": layers.VIA2}
-STACK = {"diff": layers.DIFF, "tap": layers.TAP, "polyres": layers.POLYRES, **LAYERS, **VIAS}
+TRACED = {"poly": "conductor", "li": "li", "metal1": "met1", "metal2": "met2", "metal3": "met3"}
 
 # the same section's defaultsidewall line of metal1, in aF/um and um, and
 # its sidehalo, the furthest that Magic looks for a facing edge, in um
@@ -65,28 +63,11 @@ def drawn_wiring(gds: Path, cell_name: str, net: str) -> Wiring:
     """
     layout = read_cell(gds, cell_name)
     cell = layout.cell(cell_name)
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    l2n, regions = trace(layout, cell_name)
+    stack = {layer: regions[name] for layer, name in TRACED.items()}
 
     def flat(pair) -> kdb.Region:
         return kdb.Region(cell.begin_shapes_rec(layout.layer(*pair))).merged()
-
-    # conductors from diffusion to metal3
-    stack = {name: l2n.make_layer(layout.layer(*pair), name) for name, pair in STACK.items()}
-    stack["poly"] = stack["poly"] - stack["polyres"]
-    stack["diff"] = stack["diff"] - stack["poly"]
-    l2n.register(stack["poly"], "conductor")
-    l2n.register(stack["diff"], "source_drain")
-    for name in ("diff", "tap", *LAYERS, *VIAS):
-        l2n.connect(stack[name])
-    for lower, upper in (
-        ("diff", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "metal1"),
-        ("metal1", "via"), ("via", "metal2"), ("metal2", "via2"), ("via2", "metal3"),
-    ):
-        l2n.connect(stack[lower], stack[upper])
-    for name, pair in LAYERS.items():
-        if pair in layers.LABEL_OF:
-            l2n.connect(stack[name], l2n.make_text_layer(layout.layer(*layers.LABEL_OF[pair]), f"{name}_label"))
-    l2n.extract_netlist()
 
     # the labelled net
     circuit = l2n.netlist().circuit_by_name(cell_name)
