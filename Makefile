@@ -47,6 +47,7 @@ build/gmid/stamp: mazlay/sizing/gmid.py mazlay/ngspice.py mazlay/sky130/devices.
 
 size: build/gmid/stamp
 	$(PYTHON) -m mazlay size --write --compare
+	$(PYTHON) -m mazlay size ota --write
 
 bench: $(INSTALLED) build/gmid/stamp
 	$(PYTHON) -m mazlay build --times --output build/bench

@@ -65,6 +65,13 @@ A nodeset at each corner's own point would serve too, but a bench cannot
 tell at which corner it runs. Source stepping needs no guess, so it is the
 mend kept.
 
+The OTA's benches do not take source stepping. On the OTA's first sizing
+it failed at the typical corner, and ngspice's fallback then settled with
+both outputs 64 mV above VCM and every node inside the rails. The OTA's
+benches use ngspice's own start, and the ``diff`` bench holds both outputs
+within 10 mV of VCM in its operating point, as the OTA's datasheet
+describes.
+
 Each start ends within ngspice's default tolerances of the solution, and
 the figures at the six corners moved by at most 0.2 % when the benches
 changed from one start to the other, in the bandwidth at ``ff_hot_high``.

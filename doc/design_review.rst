@@ -194,7 +194,11 @@ Findings
        them everywhere else. See the plan, section The fully differential
        OTA.
      - The ``pm_cm`` row at every corner.
-     - Pending.
+     - Ports done, row pending. ``fd_ota``'s schematic brings the break out
+       as CMO, the error amplifier's diode, and CMI, the loads' gates, and
+       the ``diff`` and ``power_up`` benches of ``signoff/ota.toml`` join
+       them with a wire. The ``cm`` bench is not built yet, so ``pm_cm`` is
+       not measured, and ``signoff/pending`` holds it.
    * - 9
      - The OTA was sized at the nominal corner. With gm1 = 0.31 mS and
        Cc = 1 pF, the unity-gain frequency is 49 MHz at the typical corner
@@ -205,7 +209,16 @@ Findings
        5.3 mS with about 0.45 mA per side. See the plan, section The fully
        differential OTA.
      - The OTA's four stretch rows at all eight corners.
-     - Pending.
+     - Done on the schematic for three rows. ``python -m mazlay size ota``
+       sizes the OTA at all seven corners of the specification and gives
+       gm1 = 0.56 mS at 27 °C with Cc = 0.995 pF. The nulling string's zero
+       cancels the second pole, so the second stage needs less than the
+       plan's 5.3 mS, and it carries 314 µA a side by the model and 388 µA
+       by ngspice at the typical corner. In ``signoff run signoff/ota.toml``
+       of 16:30 UTC on 2026-12-23 the crossover reads 77.2 MHz to 148 MHz,
+       the phase margin 65.5° to 81.1° and the gain 65.1 dB to 68.8 dB over
+       the seven corners. The fourth row, ``pm_cm``, waits for its bench.
+       See the OTA's datasheet, section Results on the schematic.
    * - 10
      - Three parallel sign-off runs of 20 minutes each on 2 cores fill the
        whole 60 minutes of CI and leave no time for install, tables, build

@@ -12,9 +12,9 @@ ngspice on the same sizing.
 ============================================  =================================================
 Command                                       Effect
 ============================================  =================================================
-``make gmid``                                 sweeps the tables of both devices at the five
-                                              process and temperature pairs of the locked
-                                              corners into ``build/gmid``
+``make gmid``                                 sweeps the tables of both devices at the seven
+                                              process and temperature pairs of the TIA's and
+                                              the OTA's locked corners into ``build/gmid``
 ``python -m mazlay gmid``                     the same sweep, or one table with
                                               ``--process`` and ``--temperature``, or
                                               the pairs given with ``--corners``

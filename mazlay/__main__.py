@@ -10,6 +10,10 @@ from .comparison import compare, table
 from .layoutcheck import LayoutCheckError, check_cell, load_table
 from .sizing import gmid as gmid_tables
 from .sizing.numeric import ModelError
+from .sizing.ota import model as ota_model
+from .sizing.ota import record as ota_record
+from .sizing.ota import report as ota_report
+from .sizing.ota import search as ota_search
 from .sizing.rgc.bias import PREDICTED
 from .sizing.rgc.record import RECORD
 from .sizing.rgc.report import REPORT, report, report_file
@@ -19,6 +23,9 @@ from .sky130 import KitError
 from .views import write
 
 LIMITS = Path("signoff") / "tia.limits.toml"
+OTA_LIMITS = Path("signoff") / "ota.limits.toml"
+# --write without a path writes the block's own record
+DEFAULT = "default"
 
 
 def configurations(paths: list[str]) -> list[Path]:
@@ -115,15 +122,18 @@ def drift(arguments) -> int:
 
 
 def size(arguments) -> int:
+    if arguments.block == "ota":
+        return size_ota(arguments)
     try:
         tables = table_source(Path(arguments.tables))
-        corners = locked_corners(arguments.limits)
-        rows = requirements(arguments.limits, PREDICTED)
+        limits = arguments.limits or LIMITS
+        corners = locked_corners(limits)
+        rows = requirements(limits, PREDICTED)
         found = search(tables, corners, rows)
         text = report(found, tables, corners, rows)
         print(text, end="")
         if arguments.write:
-            path = Path(arguments.write)
+            path = Path(RECORD if arguments.write == DEFAULT else arguments.write)
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(found.best.sizing.to_toml())
             copy = path.parent / REPORT.name
@@ -136,6 +146,31 @@ def size(arguments) -> int:
             print(table(result), end="")
     except (ModelError, ValueError, KitError, ngspice.SimulationError) as error:
         print(f"python -m mazlay size: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def size_ota(arguments) -> int:
+    if arguments.compare:
+        print("python -m mazlay size ota: error: --compare runs the TIA's models only", file=sys.stderr)
+        return 1
+    try:
+        tables = ota_search.table_source(Path(arguments.tables))
+        limits = arguments.limits or OTA_LIMITS
+        corners = locked_corners(limits)
+        rows = requirements(limits, ota_model.PREDICTED, stretch=True)
+        found = ota_search.search(tables, corners, rows)
+        text = ota_report.report(found, corners, rows)
+        print(text, end="")
+        if arguments.write:
+            path = Path(ota_record.RECORD if arguments.write == DEFAULT else arguments.write)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(found.best.sizing.to_toml())
+            copy = path.parent / ota_report.REPORT.name
+            copy.write_text(ota_report.report_file(text))
+            print(f"\nsizing record written to {path}, this report to {copy}")
+    except (ModelError, ValueError, KitError) as error:
+        print(f"python -m mazlay size ota: error: {error}", file=sys.stderr)
         return 1
     return 0
 
@@ -154,14 +189,15 @@ def main(argv=None) -> int:
     command.add_argument("--gds", default="build/gds", help="folder that holds NAME.gds")
     command.add_argument("--table", default="tests/cases/layout_contents.toml", help="what each cell must contain")
     command.set_defaults(run=check)
-    command = commands.add_parser("size", help="size the regulated-cascode TIA from the gm/ID tables and print its predicted rows")
+    command = commands.add_parser("size", help="size a block from the gm/ID tables and print its predicted rows at every corner")
+    command.add_argument("block", nargs="?", choices=("tia", "ota"), default="tia", help="the regulated-cascode TIA, the default, or the OTA")
     command.add_argument("--tables", default=str(Path("build") / "gmid"), help="folder of the gm/ID tables")
-    command.add_argument("--limits", default=str(LIMITS), help="the specification whose corners and rows the sizing meets")
+    command.add_argument("--limits", help=f"the specification whose corners and rows the sizing meets, by default {LIMITS} or {OTA_LIMITS}")
     command.add_argument(
-        "--write", nargs="?", const=str(RECORD), metavar="PATH",
-        help=f"write the sizing record, to {RECORD} when no path is given, and this report beside it",
+        "--write", nargs="?", const=DEFAULT, metavar="PATH",
+        help=f"write the sizing record, to {RECORD} or {ota_record.RECORD} when no path is given, and the report beside it",
     )
-    command.add_argument("--compare", action="store_true", help="run ngspice .ac and .noise on the sizing at the typical corner against both models")
+    command.add_argument("--compare", action="store_true", help="run ngspice .ac and .noise on the TIA's sizing at the typical corner against both models")
     command.add_argument("--output", default=str(Path("build") / "sizing"), help="folder for the comparison's run")
     command.set_defaults(run=size)
     command = commands.add_parser("drift", help="write the TIA's schematic with R1 and R2 drifting as the kit's card says, for the drift study")

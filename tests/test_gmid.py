@@ -363,8 +363,10 @@ def test_command_line_parses_a_cold_corner():
 
 
 def test_sweep_corners_are_the_locked_ones():
-    limits = Path(__file__).resolve().parents[1] / "signoff" / "tia.limits.toml"
-    locked = {(corner.process, corner.temperature) for corner in locked_corners(limits)}
+    signoff = Path(__file__).resolve().parents[1] / "signoff"
+    locked = set()
+    for name in ("tia", "ota"):
+        locked |= {(corner.process, corner.temperature) for corner in locked_corners(signoff / f"{name}.limits.toml")}
     assert sorted(gmid.CORNERS) == sorted(locked)
 
 

@@ -16,7 +16,12 @@ ORDER = [
     "mazlay.sizing.rgc.record",
     "mazlay.sizing.rgc.search",
     "mazlay.sizing.rgc.report",
+    "mazlay.sizing.ota.record",
+    "mazlay.sizing.ota.model",
+    "mazlay.sizing.ota.search",
+    "mazlay.sizing.ota.report",
     "mazlay.blocks.tia",
+    "mazlay.blocks.ota",
     "mazlay.blocks",
     "mazlay.comparison",
     "mazlay.__main__",
@@ -25,7 +30,7 @@ ORDER = [
 # what every layer may use
 FOUNDATION = (
     "mazlay.units", "mazlay.sky130", "mazlay.draw", "mazlay.views", "mazlay.primitives", "mazlay.cells",
-    "mazlay.ngspice", "mazlay.operating",
+    "mazlay.ngspice", "mazlay.operating", "mazlay.transient", "mazlay.loop",
 )
 
 

@@ -25,6 +25,16 @@ def test_requirements_are_the_binding_rows():
     assert rows["bw_3db_mismatch"].samples == 20
 
 
+def test_stretch_rows_only_when_asked():
+    path = ROOT / "signoff" / "ota.limits.toml"
+    figures = ("diff.dc_gain", "diff.ugf", "diff.pm", "diff.vos")
+    with pytest.raises(ModelError, match="no binding row"):
+        requirements(path, figures)
+    rows = {row.name: row for row in requirements(path, figures, stretch=True)}
+    assert list(rows) == ["dc_gain", "ugf", "pm_diff", "offset_mismatch"]
+    assert (rows["pm_diff"].minimum, rows["offset_mismatch"].maximum, rows["offset_mismatch"].samples) == (60, 5, 20)
+
+
 def test_missing_specification(tmp_path):
     with pytest.raises(ModelError, match="there is no specification"):
         locked_corners(tmp_path / "tia.limits.toml")

@@ -40,8 +40,8 @@ VDS = steps(0.0, 0.9, 0.045) + steps(1.02, 1.98, 0.12)
 VSB = steps(0.0, 0.9, 0.15)
 OPERATING = ("id", "gm", "gmbs", "gds")
 
-# the process and temperature pairs of the TIA's locked corners
-CORNERS = (("tt", 27.0), ("ss", -40.0), ("ss", 125.0), ("ff", 125.0), ("ff", -40.0))
+# the process and temperature pairs of the TIA's and the OTA's locked corners
+CORNERS = (("tt", 27.0), ("ss", -40.0), ("ss", 125.0), ("ff", 125.0), ("ff", -40.0), ("sf", 27.0), ("fs", 27.0))
 
 
 class TableError(ValueError):

@@ -67,18 +67,18 @@ def locked_corners(path) -> list[Corner]:
     return corners
 
 
-def requirements(path, figures) -> list[Requirement]:
-    """The binding rows whose figure is one of those given, in the specification's order."""
+def requirements(path, figures, stretch: bool = False) -> list[Requirement]:
+    """The binding rows whose figure is one of those given, in the specification's order, and the stretch rows too when asked."""
     rows = []
     for entry in _limits(path).get("spec", []):
-        if entry.get("stretch") or entry.get("figure") not in figures:
+        if (entry.get("stretch") and not stretch) or entry.get("figure") not in figures:
             continue
         rows.append(Requirement(
             entry["name"], entry["figure"], entry.get("min"), entry.get("max"), entry.get("unit", ""),
             entry.get("samples", 0), entry.get("at", {}).get("vdd"),
         ))
     if not rows:
-        raise ModelError(f"{path} has no binding row that the sizing model predicts")
+        raise ModelError(f"{path} has no {'' if stretch else 'binding '}row that the sizing model predicts")
     return rows
 
 

@@ -1,0 +1,71 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..sizing.ota.record import PARTS, RECORD, OtaSizing
+
+
+@dataclass(frozen=True)
+class FdOta:
+    """The fully differential two-stage OTA built from its sizing record.
+
+    The nfet pair drives the first-stage outputs X1 and X2 against pfet loads
+    whose gates are CMI. Each output is a pfet common-source stage over an
+    nfet sink, compensated by a Miller capacitor in series with a nulling
+    string. The error amplifier compares the tap between the two sense
+    strings with VCM and drives CMO from a diode. The start-up pair beside
+    the input pair has its gates on the bias line.
+    """
+
+    sizing: OtaSizing
+
+    name = "fd_ota"
+    ports = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS", "CMO", "CMI"]
+
+    @classmethod
+    def from_record(cls, path=RECORD) -> "FdOta":
+        return cls(OtaSizing.load(path))
+
+    @property
+    def parts(self) -> list:
+        parts = []
+        for field in PARTS:
+            part = getattr(self.sizing, field)
+            if part not in parts:
+                parts.append(part)
+        return parts
+
+    def elements(self) -> list[str]:
+        sizing = self.sizing
+        return [
+            f"XBIAS IBIAS TAIL ETAIL VSS VSS {sizing.bias.name}",
+            f"XPAIR X1 X2 INP INN TAIL VSS {sizing.pair.name}",
+            f"XSTART X1 X2 IBIAS IBIAS TAIL VSS {sizing.start.name}",
+            f"XLOAD X1 X2 CMI CMI VDD VDD {sizing.loads.name}",
+            f"XDRIVE OUTP OUTN X1 X2 VDD VDD {sizing.drive.name}",
+            f"XSINK OUTP OUTN IBIAS IBIAS VSS VSS {sizing.sink.name}",
+            f"XNULLP X1 ZP VSS {sizing.nulling.name}",
+            f"XNULLN X2 ZN VSS {sizing.nulling.name}",
+            f"XMILLER ZP OUTP ZN OUTN VSS {sizing.miller.name}",
+            f"XSENSEP OUTP SENSE VSS {sizing.sense.name}",
+            f"XSENSEN OUTN SENSE VSS {sizing.sense.name}",
+            f"XERROR CMO CMR SENSE VCM ETAIL VSS {sizing.error.name}",
+            f"XERRORLOAD CMO CMR CMO CMR VDD VDD {sizing.error_load.name}",
+        ]
+
+    def subckt(self) -> str:
+        lines = [f".subckt {self.name} {' '.join(self.ports)}", *self.elements(), ".ends"]
+        return "\n".join(lines) + "\n"
+
+    def schematic(self) -> str:
+        """The block and every part's subcircuit, in one file that a deck can include."""
+        text = f"* {self.name}, written by python -m mazlay build from the sizing record\n"
+        for part in self.parts:
+            text += "\n" + part.subckt()
+        return text + "\n" + self.subckt()
+
+    def write(self, folder) -> dict[str, Path]:
+        """The schematic under folder/spice; the OTA has no layout yet, so there is no GDS or LEF."""
+        path = Path(folder) / "spice" / f"{self.name}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(self.schematic())
+        return {"spice": path}

@@ -1,0 +1,191 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from ...primitives import DiffPair, MimArray, Mirror, ResistorString
+from ..gmid import Table
+from ..numeric import ModelError
+from ..specification import Corner, Requirement
+from .model import FREQUENCIES, Prediction, check_headroom, loop_gain, operating_point, passive_corner
+from .record import OtaSizing
+from ...loop import LoopError, figures
+from ...sky130.xhigh_po import string_resistance
+
+# sizing choices, each looked up in the tables at the typical corner
+BIAS_CURRENT = 20e-6
+BIAS_LENGTH = 1.0
+BIAS_GM_ID = 18.0  # low enough in VGS that every tail keeps about 0.1 V above its saturation
+UNIT_CURRENT = 10e-6  # one unit of the bias mirror
+REFERENCE_UNITS = 2
+ERROR_UNITS = 2
+PAIR_LENGTH = 1.0
+PAIR_GM_ID = 20.0
+
+LOAD_LENGTH = 0.5  # short, so that the load gates put no low pole on CMO
+LOAD_GM_ID = 10.0
+DRIVE_LENGTH = 0.25
+DRIVE_GM_ID = 12.0
+DRIVE_UNITS = 8
+SINK_LENGTH = 0.5
+SINK_WIDTH = 40.0  # four fingers of the widest 10 um
+START = DiffPair("nfet_01v8", 2.0, 1.0, 2, 2)
+SENSE = ResistorString(0.35, 15.0, 2)
+SENSE_RATIO = 20.0  # the sense strings against the second stage's output resistance
+NULLING_WIDTH = 1.41
+MILLER = MimArray(11.0, 11.0, rows=2, columns=4, units=(4, 4))
+
+# what the search tries
+TAIL_UNITS = (4, 6, 8)
+SINK_UNITS = (8, 10, 12, 14, 16)
+NULLING_LENGTHS = (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
+
+# the model leaves out the junction capacitances, and read the phase margin
+# 4 to 8 degrees above ngspice on the first sizings, so it is held to 9
+MARGINS = {"diff.dc_gain": 3.0, "diff.ugf": 12.5, "diff.pm": 9.0}
+
+
+def _round_width(width: float, fingers: int) -> float:
+    """A width whose fingers lie on the 0.05 um steps that the primitives and the tables share."""
+    step = 0.05 * fingers
+    return round(max(step, round(width / step) * step), 3)
+
+
+def _density(table: Table, length: float, gm_id: float, vds: float = 0.45, vsb: float = 0.0) -> float:
+    return table.at_gm_id(length, gm_id, vds, vsb).id
+
+
+@dataclass(frozen=True)
+class Candidate:
+    sizing: OtaSizing
+    predictions: tuple[Prediction, ...]
+    margins: dict[str, float]
+
+    @property
+    def supply_current(self) -> float:
+        return max(prediction.point.supply_current for prediction in self.predictions)
+
+    def least(self, figure: str) -> Prediction:
+        return min(self.predictions, key=lambda prediction: prediction.figures[figure])
+
+
+@dataclass(frozen=True)
+class Search:
+    best: Candidate
+    tried: int
+    refused: tuple[str, ...]
+
+
+def build(tables, tail_units: int, sink_units: int, nulling_length: float) -> OtaSizing:
+    """The sizing for one point of the search, every width taken from the tables at the typical corner."""
+    nfet = tables("nfet_01v8", "tt", 27.0)
+    pfet = tables("pfet_01v8", "tt", 27.0)
+    bias_width = _round_width(UNIT_CURRENT / _density(nfet, BIAS_LENGTH, BIAS_GM_ID, vds=0.6), 4)
+    bias = Mirror("nfet_01v8", bias_width, BIAS_LENGTH, (REFERENCE_UNITS, tail_units, ERROR_UNITS), 4)
+    side = tail_units * UNIT_CURRENT / 2
+    pair_width = _round_width(side / _density(nfet, PAIR_LENGTH, PAIR_GM_ID, vsb=0.3) / tail_units, 2)
+    error_side = ERROR_UNITS * UNIT_CURRENT / 2
+    error_width = _round_width(error_side / _density(nfet, PAIR_LENGTH, PAIR_GM_ID, vsb=0.3) / 2, 2)
+
+    # the loads and the error amplifier's diodes share one finger, so that
+    # the diodes' current sets the loads' by a whole ratio
+    if tail_units % ERROR_UNITS:
+        raise ModelError(f"a tail of {tail_units} units is no whole multiple of the error amplifier's {ERROR_UNITS}")
+    ratio = tail_units // ERROR_UNITS
+    finger = _round_width(error_side / 4 / _density(pfet, LOAD_LENGTH, LOAD_GM_ID, vds=0.9), 1)
+    error_load = DiffPair("pfet_01v8", 2 * finger, LOAD_LENGTH, 2, 2)
+    loads = DiffPair("pfet_01v8", 2 * finger, LOAD_LENGTH, 2 * ratio, 2)
+
+    sink = DiffPair("nfet_01v8", SINK_WIDTH, SINK_LENGTH, sink_units, 4)
+    reference = nfet.at_current_density(BIAS_LENGTH, REFERENCE_UNITS * UNIT_CURRENT / (REFERENCE_UNITS * bias_width), 0.6, 0.0)
+    sink_current = nfet.point(SINK_LENGTH, reference.vgs, 0.9, 0.0).id * sink_units * SINK_WIDTH
+    drive_width = _round_width(sink_current / _density(pfet, DRIVE_LENGTH, DRIVE_GM_ID, vds=0.9) / DRIVE_UNITS, 4)
+    return OtaSizing(
+        pair=DiffPair("nfet_01v8", pair_width, PAIR_LENGTH, tail_units, 2),
+        start=START,
+        loads=loads,
+        bias=bias,
+        drive=DiffPair("pfet_01v8", drive_width, DRIVE_LENGTH, DRIVE_UNITS, 4),
+        sink=sink,
+        error=DiffPair("nfet_01v8", error_width, PAIR_LENGTH, 2, 2),
+        error_load=error_load,
+        sense=SENSE,
+        nulling=ResistorString(NULLING_WIDTH, nulling_length, 1),
+        miller=MILLER,
+        bias_current=BIAS_CURRENT,
+    )
+
+
+def _margins(predictions: list[Prediction], rows: list[Requirement]) -> dict[str, float]:
+    """Each row's least distance inside its limit over the corners, less the model's margin, in the row's unit."""
+    found = {}
+    for row in rows:
+        if row.samples:
+            continue
+        values = [prediction.figures[row.figure] for prediction in predictions]
+        if row.minimum is not None:
+            found[row.name] = min(values) - row.minimum - MARGINS[row.figure]
+        else:
+            found[row.name] = row.maximum - max(values) - MARGINS[row.figure]
+    return found
+
+
+def evaluate(sizing: OtaSizing, corners: list[Corner], tables, rows: list[Requirement], points=None) -> Candidate:
+    """Every corner's predicted figures, refusing a tail out of saturation or sense strings too small; `points` reuses the bias."""
+    if points is None:
+        check_headroom(sizing, corners, tables)
+        points = [operating_point(sizing, corner, tables) for corner in corners]
+    predictions = []
+    for corner, point in zip(corners, points):
+        try:
+            loop = figures(FREQUENCIES, loop_gain(sizing, point))
+        except LoopError as error:
+            raise ModelError(f"the predicted loop at {corner.name}: {error}") from None
+        sense = string_resistance(sizing.sense.width, sizing.sense.length, sizing.sense.segments, corner=passive_corner(corner), temperature=corner.temperature)
+        ratio = sense * (point.drive.gds + point.sink.gds)
+        if ratio < SENSE_RATIO:
+            raise ModelError(f"the sense strings are {ratio:.1f} times the second stage's output resistance at {corner.name}, below {SENSE_RATIO:g}")
+        values = {"diff.dc_gain": loop.dc_gain, "diff.ugf": loop.ugf / 1e6, "diff.pm": loop.pm}
+        predictions.append(Prediction(corner, point, values, ratio))
+    return Candidate(sizing, tuple(predictions), _margins(predictions, rows))
+
+
+def search(tables, corners: list[Corner], rows: list[Requirement]) -> Search:
+    """The candidate of least supply current whose every predicted row holds with the model's margin at every corner.
+
+    The nulling string carries no bias current, so each tail and sink pair
+    is biased once and only its loop is solved again for each length.
+    """
+    tried, refused, passing = 0, [], []
+    for tail_units in TAIL_UNITS:
+        for sink_units in SINK_UNITS:
+            points = None
+            for length in NULLING_LENGTHS:
+                tried += 1
+                label = f"tail {tail_units}, sink {sink_units}, nulling {length:g} um"
+                try:
+                    sizing = build(tables, tail_units, sink_units, length)
+                    if points is None:
+                        check_headroom(sizing, corners, tables)
+                        points = [operating_point(sizing, corner, tables) for corner in corners]
+                    candidate = evaluate(sizing, corners, tables, rows, points)
+                except (ModelError, ValueError) as error:
+                    refused.append(f"{label}: {error}")
+                    continue
+                if all(margin >= 0 for margin in candidate.margins.values()):
+                    passing.append(candidate)
+    if not passing:
+        raise ModelError(f"none of {tried} candidates holds every row with the model's margin; {len(refused)} refused")
+    best = min(passing, key=lambda candidate: (round(candidate.supply_current * 1e6), -min(candidate.margins.values())))
+    return Search(best, tried, tuple(refused))
+
+
+def table_source(folder: Path):
+    """Tables by device, process and temperature, each read once."""
+    loaded = {}
+
+    def tables(device: str, process: str, temperature: float):
+        key = (device, process, temperature)
+        if key not in loaded:
+            loaded[key] = Table.load(device, process, temperature, folder)
+        return loaded[key]
+
+    return tables

@@ -1,0 +1,105 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mazlay import loop
+from mazlay.blocks import FdOta
+from mazlay.sizing.ota.record import RECORD
+from mazlay.sky130.xhigh_po import string_resistance
+from benches import ROOT, run_bench, run_deck
+
+CASES = ROOT / "tests" / "cases"
+DIFF = ROOT / "benches" / "ota" / "diff.sp"
+POWER_UP = ROOT / "benches" / "ota" / "power_up.sp"
+LOAD = 5e-12
+
+
+def stand_in(name: str) -> str:
+    return (CASES / f"{name}.spice").read_text()
+
+
+def loop_of(folder: Path) -> loop.LoopFigures:
+    return loop.figures(*loop.read_loop(folder / "voltage.txt", folder / "current.txt"))
+
+
+def crossing(magnitude, low: float, high: float) -> float:
+    """The frequency between low and high at which a falling magnitude passes 1, by bisection in log frequency."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    return math.sqrt(low * high)
+
+
+# 1000 with poles at 100 kHz and 100 MHz
+def test_stand_in_loop_is_the_hand_loop(tmp_path):
+    run_bench(tmp_path, DIFF, stand_in("ota_two_pole"), models=False, printing=False)
+    found = loop_of(tmp_path)
+
+    def gain(frequency: float) -> complex:
+        return 1000 / ((1 + 1j * frequency / 1e5) * (1 + 1j * frequency / 1e8))
+
+    ugf = crossing(lambda frequency: abs(gain(frequency)), 1e6, 1e9)
+    assert found.dc_gain == pytest.approx(60.0, abs=0.01)
+    assert found.ugf == pytest.approx(ugf, rel=0.01)
+    assert found.pm == pytest.approx(180 + math.degrees(np.angle(gain(ugf))), abs=0.5)
+
+
+def test_positive_feedback_gives_no_figure(tmp_path):
+    run_bench(tmp_path, DIFF, stand_in("ota_positive"), models=False, printing=False)
+    with pytest.raises(loop.LoopError, match="positive"):
+        loop_of(tmp_path)
+
+
+@pytest.fixture(scope="module")
+def ota():
+    return FdOta.from_record(ROOT / RECORD)
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory, ota) -> Path:
+    folder = tmp_path_factory.mktemp("diff")
+    run_bench(folder, DIFF, ota.schematic(), printing=False)
+    return folder
+
+
+def side_gm(folder: Path, part: str, device: str, fingers: int) -> float:
+    """gm of one side of a pair, from an op of the bench's own circuit; every finger of a side sits at one bias."""
+    head, _, _ = (folder / "run.sp").read_text().partition(".control")
+    deck = head + f".control\nop\nprint @m.xdut.{part}.xd1_0.msky130_fd_pr__{device}_01v8[gm]\n.endc\n.end\n"
+    found = run_deck(folder / part, deck)
+    return fingers * next(value for name, value in found.items() if name.endswith("[gm]"))
+
+
+# the nulling string's zero sits near the second pole gm2 / CL and lifts the
+# crossover about 11 % above gm1 / (2 pi Cc). The hand figure with both reads
+# 13 % high at tt, because it takes the outputs' capacitance as CL alone
+def test_crossover_is_the_hand_figure_from_the_operating_point(typical, ota):
+    sizing = ota.sizing
+    gm1 = side_gm(typical, "xpair", "nfet", sizing.pair.units * sizing.pair.fingers)
+    gm2 = side_gm(typical, "xdrive", "pfet", sizing.drive.units * sizing.drive.fingers)
+    miller = sizing.miller.capacitance()[0]
+    nulling = string_resistance(sizing.nulling.width, sizing.nulling.length, sizing.nulling.segments)
+    zero = 1 / (miller * (nulling - 1 / gm2))
+    pole = gm2 / LOAD
+
+    def magnitude(frequency: float) -> float:
+        omega = 2 * math.pi * frequency
+        return gm1 / (omega * miller) * abs(1 + 1j * omega / zero) / abs(1 + 1j * omega / pole)
+
+    found = loop_of(typical)
+    assert found.ugf == pytest.approx(crossing(magnitude, 1e6, 1e10), rel=0.15)
+    assert 1.0 < found.ugf / (gm1 / (2 * math.pi * miller)) < 1.25
+
+
+# the open-loop copy leaves the input gates off the outputs, so at tt it reads
+# the crossover 6 % higher and the margin 1.3 degrees higher than the bench
+def test_margin_agrees_with_an_open_loop_run(tmp_path, typical, ota):
+    run_bench(tmp_path, CASES / "ota_open_loop.sp", ota.schematic(), printing=False)
+    columns = loop.read_wrdata(tmp_path / "open.txt")
+    open_loop = loop.figures(columns["frequency"], loop.complex_column(columns, "gain", "open.txt"))
+    found = loop_of(typical)
+    assert open_loop.dc_gain == pytest.approx(found.dc_gain, abs=0.1)
+    assert open_loop.ugf == pytest.approx(found.ugf, rel=0.1)
+    assert open_loop.pm == pytest.approx(found.pm, abs=4.0)

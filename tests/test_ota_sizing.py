@@ -1,0 +1,120 @@
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from mazlay.blocks import FdOta
+from mazlay.primitives import DiffPair
+from mazlay.sizing.numeric import ModelError
+from mazlay.sizing.ota.model import PREDICTED, HeadroomError, check_headroom, operating_point
+from mazlay.sizing.ota.record import RECORD, OtaSizing
+from mazlay.sizing.ota.report import REPORT, least_margin, report, report_file
+from mazlay.sizing.ota.search import search, table_source
+from mazlay.sizing.specification import locked_corners, requirements
+from benches import ROOT, run_bench
+
+LIMITS = ROOT / "signoff" / "ota.limits.toml"
+DIFF = ROOT / "benches" / "ota" / "diff.sp"
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return table_source(ROOT / "build" / "gmid")
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return locked_corners(LIMITS)
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return requirements(LIMITS, PREDICTED, stretch=True)
+
+
+@pytest.fixture(scope="module")
+def found(tables, corners, rows):
+    return search(tables, corners, rows)
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return OtaSizing.load(ROOT / RECORD)
+
+
+def test_committed_record_is_the_sizing(found):
+    assert found.best.sizing.to_toml() == (ROOT / RECORD).read_text()
+
+
+def test_committed_report_is_the_sizing(found, corners, rows):
+    committed = (ROOT / REPORT).read_text()
+    assert committed.splitlines()[0] == "# written by python -m mazlay size ota --write from the gm/ID tables"
+    assert report_file(report(found, corners, rows)) == committed
+
+
+def test_record_refuses_a_part_of_the_wrong_kind(sizing):
+    with pytest.raises(ModelError, match="pair is a pfet_01v8"):
+        replace(sizing, pair=DiffPair("pfet_01v8", sizing.pair.w, sizing.pair.l, sizing.pair.units, sizing.pair.fingers))
+    with pytest.raises(ModelError, match="missing \\['miller'\\]"):
+        OtaSizing.from_toml("\n".join(line for line in sizing.to_toml().splitlines() if not line.startswith("miller")))
+    with pytest.raises(ModelError, match="sizing record"):
+        OtaSizing.from_toml("pair = ")
+
+
+@pytest.mark.parametrize("margins, corner", [({"tt": 0.12, "ss_cold": 0.09}, "ss_cold"), ({"tt": 0.09, "ss_cold": 0.12}, "tt")])
+def test_least_margin_in_both_orders(margins, corner):
+    assert least_margin(margins) == corner
+
+
+def test_least_margin_of_nothing_fails():
+    with pytest.raises(ValueError):
+        least_margin({})
+
+
+def narrowed(sizing: OtaSizing, width: float) -> OtaSizing:
+    return replace(sizing, pair=replace(sizing.pair, w=width))
+
+
+# a narrower pair needs more VGS for its current, which the tail pays
+def test_headroom_refuses_a_pair_just_past_the_limit(sizing, corners, tables):
+    slow_cold = [corner for corner in corners if corner.name == "ss_cold"]
+
+    def margin(width: float) -> float:
+        return operating_point(narrowed(sizing, width), slow_cold[0], tables).tail_margin
+
+    narrow, wide = 1.0, sizing.pair.w
+    assert margin(narrow) < 0 < margin(wide)
+    for _ in range(12):
+        middle = round((narrow + wide) / 2 / 0.1) * 0.1
+        if middle in (narrow, wide):
+            break
+        narrow, wide = (middle, wide) if margin(middle) < 0 else (narrow, middle)
+    check_headroom(narrowed(sizing, round(wide, 1)), slow_cold, tables)
+    with pytest.raises(HeadroomError, match="ss_cold"):
+        check_headroom(narrowed(sizing, round(narrow, 1)), corners, tables)
+
+
+def test_committed_pair_keeps_the_tail_saturated_everywhere(sizing, corners, tables):
+    margins = check_headroom(sizing, corners, tables)
+    assert set(margins) == {corner.name for corner in corners}
+    assert min(margins.values()) > 0.05
+
+
+def op_value(folder: Path, name: str) -> float:
+    for line in (folder / "op.txt").read_text().splitlines():
+        key, _, value = line.partition(" = ")
+        if key.strip() == name:
+            return float(value)
+    raise AssertionError(f"the op has no {name}")
+
+
+# the tables are swept at 2 um fingers, and the sink's 10 um fingers carry
+# about a fifth more at the same VGS, so the second stage reads low
+def test_predicted_bias_agrees_with_ngspice_at_the_typical_corner(tmp_path, sizing, corners, tables):
+    run_bench(tmp_path, DIFF, FdOta(sizing).schematic(), printing=False)
+    predicted = operating_point(sizing, next(corner for corner in corners if corner.name == "tt"), tables)
+    assert predicted.v_tail == pytest.approx(op_value(tmp_path, "xdut.tail"), abs=0.015)
+    assert predicted.v_first == pytest.approx(op_value(tmp_path, "xdut.x1"), abs=0.05)
+    assert predicted.v_control == pytest.approx(op_value(tmp_path, "cm"), abs=0.05)
+    supply = -op_value(tmp_path, "vdd#branch")
+    assert 0.7 < predicted.supply_current / supply < 0.95

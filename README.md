@@ -2,7 +2,7 @@
 
 mazlay is a Python library of typed SKY130 analog layout primitives and of the blocks built from them. A primitive is a frozen dataclass whose fields are checked when it is made, and one call writes its SPICE subcircuit, its GDS and its LEF abstract. The library draws every device itself with `klayout.db`. The first blocks are the regulated-cascode transimpedance amplifier of the reference thesis and a fully differential OTA.
 
-The primitives built so far are the current mirror (`Mirror`), the device row (`Row`) and the common-centroid differential pair (`DiffPair`), all for nfet_01v8 and pfet_01v8, the res_xhigh_po string (`ResistorString`), the cap_mim_m3_1 array of one terminal or a common-centroid pair (`MimArray`) and the guard ring (`GuardRing`, substrate and n-well kinds). The regulated-cascode TIA (`RgcTia`) is sized from mazlay's own gm/ID tables, drawn from the primitives in one cell inside a substrate ring, and signed off on its R+C extracted netlist at every corner of its specification. Its datasheet is `doc/rgc_tia.rst`. The project's own layout checker proves what extraction cannot see: closed rings, dummies at every row end and around every MIM array, coincident centroids and top plates that are reached. The reference manual is in `doc/`.
+The primitives built so far are the current mirror (`Mirror`), the device row (`Row`) and the common-centroid differential pair (`DiffPair`), all for nfet_01v8 and pfet_01v8, the res_xhigh_po string (`ResistorString`), the cap_mim_m3_1 array of one terminal or a common-centroid pair (`MimArray`) and the guard ring (`GuardRing`, substrate and n-well kinds). The regulated-cascode TIA (`RgcTia`) is sized from mazlay's own gm/ID tables, drawn from the primitives in one cell inside a substrate ring, and signed off on its R+C extracted netlist at every corner of its specification. Its datasheet is `doc/rgc_tia.rst`. The fully differential OTA (`FdOta`) is sized from the same tables and written as a schematic of the primitives, and its benches run on that schematic at every corner until its layout exists. Its datasheet is `doc/ota.rst`. The project's own layout checker proves what extraction cannot see: closed rings, dummies at every row end and around every MIM array, coincident centroids and top plates that are reached. The reference manual is in `doc/`.
 
 ## Getting started
 
@@ -41,13 +41,18 @@ miller.capacitance()             # 0.995 pF a terminal by the card at the typica
 from mazlay.blocks import RgcTia
 
 RgcTia.from_record().write("build")   # the TIA from views/rgc_tia.sizing.toml
+
+from mazlay.blocks import FdOta
+
+FdOta.from_record().write("build")    # the OTA's schematic from views/fd_ota.sizing.toml
 ```
 
-The chapter Sizing of the reference manual describes how the TIA is sized:
+The chapter Sizing of the reference manual describes how the TIA is sized, and the OTA's datasheet how the OTA is:
 
 ```
 make gmid
 .venv/bin/python -m mazlay size --compare
+.venv/bin/python -m mazlay size ota
 ```
 
 | Command | Effect |
@@ -58,7 +63,7 @@ make gmid
 | `make check-layout` | builds the views and checks rings, dummies, centroids and MIM top plates on every built cell |
 | `make views` | writes the views of every cell and block that the configurations list to `build/` |
 | `make gmid` | sweeps the gm/ID tables of both devices at the locked corners' processes and temperatures into `build/gmid` |
-| `make size` | sizes the TIA from the tables, prints its predicted rows at every locked corner, writes `views/rgc_tia.sizing.toml` and a copy of the report `views/rgc_tia.sizing.txt`, and compares both models with ngspice |
+| `make size` | sizes the TIA and the OTA from the tables, prints their predicted rows at every locked corner, writes each block's record `views/NAME.sizing.toml` and a copy of its report `views/NAME.sizing.txt`, and compares both of the TIA's models with ngspice |
 | `make mc` | runs the mismatch rows of the TIA on the schematic with 200 samples each, outside CI, into `build/mc/tia`, and prints the spread of each figure; `N=50` sets the samples and `JOBS=4` the cores |
 | `make mc-corners` | runs the same mismatch rows with `N` samples at every locked corner, on the schematic and on the R+C netlist, outside CI, into `build/mc-corners/tia`, and fails on a sample that gave no figure |
 | `make crossings` | runs the TIA's ac, noise and supply benches at each process and passive corner at both ends of the supply and temperature ranges, outside CI, into `build/crossings/tia` |
