@@ -73,10 +73,10 @@ The error amplifier's diodes and the loads share one finger of 1.15 µm at
 0.5 µm length, so the loads carry three times the current of a diode when
 the amplifier is balanced, which is half the tail. A diode at CMO keeps
 that node at a low impedance, and the loads' short gates keep its pole far
-above the loop's crossover. A first version with 1 µm loads and a fivefold
-ratio oscillated in its common mode by about 0.3 V near 1 MHz in the
-power-up bench, and shorter loads with twice the error amplifier's current
-removed it.
+above the loop's crossover. A first version with 1 µm loads, a sixfold
+ratio and half the error amplifier's current oscillated in its common mode
+by about 0.3 V near 1 MHz in the power-up bench, and the shorter loads
+with twice the current removed it.
 
 Sizing
 ------
@@ -93,7 +93,8 @@ slow, cold corner and leaves its tail nothing, so the pair is an
 so its VGS carries the body effect of the tail node. The pair runs at a
 gm/ID of 20 with 1 µm gates, and the tail at 18 with 1 µm gates, which
 keeps the tail's 2·ID/gm near 0.1 V. The sizing refuses any pair that
-leaves the tail node at or below the tail's 2·ID/gm at any corner.
+leaves the tail node at or below the tail's 2·ID/gm at any corner, and the
+same of the error amplifier, whose inputs also sit at 0.9 V.
 
 =====================  =====  =======  ======  ==========  ============  =====  =====
 Headroom (V)           tt     ss_cold  ss_hot  ff_hot_low  ff_cold_high  sf     fs

@@ -20,6 +20,7 @@ ORDER = [
     "mazlay.sizing.ota.model",
     "mazlay.sizing.ota.search",
     "mazlay.sizing.ota.report",
+    "mazlay.blocks.base",
     "mazlay.blocks.tia",
     "mazlay.blocks.ota",
     "mazlay.blocks",

@@ -71,27 +71,31 @@ def test_least_margin_of_nothing_fails():
         least_margin({})
 
 
-def narrowed(sizing: OtaSizing, width: float) -> OtaSizing:
-    return replace(sizing, pair=replace(sizing.pair, w=width))
+def narrowed(sizing: OtaSizing, part: str, width: float) -> OtaSizing:
+    return replace(sizing, **{part: replace(getattr(sizing, part), w=width)})
 
 
-# a narrower pair needs more VGS for its current, which the tail pays
-def test_headroom_refuses_a_pair_just_past_the_limit(sizing, corners, tables):
+# a narrower pair needs more VGS for its current, which its tail pays
+@pytest.mark.parametrize("part, margin, owner", [
+    ("pair", "tail_margin", "the input pair's"),
+    ("error", "error_tail_margin", "the error amplifier's"),
+])
+def test_headroom_refuses_a_pair_just_past_the_limit(sizing, corners, tables, part, margin, owner):
     slow_cold = [corner for corner in corners if corner.name == "ss_cold"]
 
-    def margin(width: float) -> float:
-        return operating_point(narrowed(sizing, width), slow_cold[0], tables).tail_margin
+    def left(width: float) -> float:
+        return getattr(operating_point(narrowed(sizing, part, width), slow_cold[0], tables), margin)
 
-    narrow, wide = 1.0, sizing.pair.w
-    assert margin(narrow) < 0 < margin(wide)
+    narrow, wide = 1.0, getattr(sizing, part).w
+    assert left(narrow) < 0 < left(wide)
     for _ in range(12):
         middle = round((narrow + wide) / 2 / 0.1) * 0.1
         if middle in (narrow, wide):
             break
-        narrow, wide = (middle, wide) if margin(middle) < 0 else (narrow, middle)
-    check_headroom(narrowed(sizing, round(wide, 1)), slow_cold, tables)
-    with pytest.raises(HeadroomError, match="ss_cold"):
-        check_headroom(narrowed(sizing, round(narrow, 1)), corners, tables)
+        narrow, wide = (middle, wide) if left(middle) < 0 else (narrow, middle)
+    check_headroom(narrowed(sizing, part, round(wide, 1)), slow_cold, tables)
+    with pytest.raises(HeadroomError, match=f"{owner} at ss_cold"):
+        check_headroom(narrowed(sizing, part, round(narrow, 1)), corners, tables)
 
 
 def test_committed_pair_keeps_the_tail_saturated_everywhere(sizing, corners, tables):

@@ -2,10 +2,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..sizing.ota.record import PARTS, RECORD, OtaSizing
+from .base import Block, unique
 
 
 @dataclass(frozen=True)
-class FdOta:
+class FdOta(Block):
     """The fully differential two-stage OTA built from its sizing record.
 
     The nfet pair drives the first-stage outputs X1 and X2 against pfet loads
@@ -27,12 +28,7 @@ class FdOta:
 
     @property
     def parts(self) -> list:
-        parts = []
-        for field in PARTS:
-            part = getattr(self.sizing, field)
-            if part not in parts:
-                parts.append(part)
-        return parts
+        return unique(getattr(self.sizing, field) for field in PARTS)
 
     def elements(self) -> list[str]:
         sizing = self.sizing
@@ -51,17 +47,6 @@ class FdOta:
             f"XERROR CMO CMR SENSE VCM ETAIL VSS {sizing.error.name}",
             f"XERRORLOAD CMO CMR CMO CMR VDD VDD {sizing.error_load.name}",
         ]
-
-    def subckt(self) -> str:
-        lines = [f".subckt {self.name} {' '.join(self.ports)}", *self.elements(), ".ends"]
-        return "\n".join(lines) + "\n"
-
-    def schematic(self) -> str:
-        """The block and every part's subcircuit, in one file that a deck can include."""
-        text = f"* {self.name}, written by python -m mazlay build from the sizing record\n"
-        for part in self.parts:
-            text += "\n" + part.subckt()
-        return text + "\n" + self.subckt()
 
     def write(self, folder) -> dict[str, Path]:
         """The schematic under folder/spice; the OTA has no layout yet, so there is no GDS or LEF."""

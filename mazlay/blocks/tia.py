@@ -19,6 +19,7 @@ from ..sky130.xhigh_po import (
     check_corner,
     head_resistance,
 )
+from .base import Block, unique
 
 # gap between neighbouring primitives, and the substrate ring's width
 ROW_SPACE = Micron(0.5)
@@ -27,7 +28,7 @@ PIN_LENGTH = nm(1.0)
 
 
 @dataclass(frozen=True)
-class RgcTia:
+class RgcTia(Block):
     """The regulated-cascode transimpedance amplifier built from its sizing record."""
 
     sizing: RgcSizing
@@ -41,11 +42,7 @@ class RgcTia:
 
     @property
     def parts(self) -> list:
-        parts = []
-        for part in (self.sizing.m1, self.sizing.m2, self.sizing.mirror, self.sizing.r1, self.sizing.r2):
-            if part not in parts:
-                parts.append(part)
-        return parts
+        return unique((self.sizing.m1, self.sizing.m2, self.sizing.mirror, self.sizing.r1, self.sizing.r2))
 
     def elements(self, r1: str | None = None, r2: str | None = None) -> list[str]:
         """The block's instances, with R1 and R2 taken from the cells named `r1` and `r2` where given."""
@@ -57,17 +54,6 @@ class RgcTia:
             f"XR1 VDD OUT VSS {r1 or sizing.r1.name}",
             f"XR2 VDD G1 VSS {r2 or sizing.r2.name}",
         ]
-
-    def subckt(self) -> str:
-        lines = [f".subckt {self.name} {' '.join(self.ports)}", *self.elements(), ".ends"]
-        return "\n".join(lines) + "\n"
-
-    def schematic(self) -> str:
-        """The block and every part's subcircuit, in one file that a deck can include."""
-        text = f"* {self.name}, written by python -m mazlay build from the sizing record\n"
-        for part in self.parts:
-            text += "\n" + part.subckt()
-        return text + "\n" + self.subckt()
 
     def strings(self) -> str:
         """R1 and R2 again under names of their own, for the noise bench to measure.

@@ -194,16 +194,17 @@ class Prediction:
 
 
 def check_headroom(sizing: OtaSizing, corners: list[Corner], tables) -> dict[str, float]:
-    """The input pair's tail margin at every corner; a tail out of saturation at any corner refuses the sizing."""
-    margins = {}
+    """The input pair's tail margin at every corner; a tail of either pair out of saturation at any corner refuses the sizing."""
+    margins, short = {}, []
     for corner in corners:
         try:
             point = operating_point(sizing, corner, tables)
         except ModelError as error:
             raise HeadroomError(f"{sizing.pair.name} at {corner.name}: {error}") from None
         margins[corner.name] = point.tail_margin
-    short = {name: margin for name, margin in margins.items() if margin <= 0}
+        for label, margin in (("the input pair's", point.tail_margin), ("the error amplifier's", point.error_tail_margin)):
+            if margin <= 0:
+                short.append(f"{label} at {corner.name} by {-margin * 1e3:.1f} mV")
     if short:
-        listed = ", ".join(f"{name} {margin * 1e3:.1f} mV" for name, margin in short.items())
-        raise HeadroomError(f"{sizing.pair.name} leaves the tail out of saturation at {listed}")
+        raise HeadroomError(f"{sizing.pair.name} leaves a tail out of saturation: {', '.join(short)}")
     return margins

@@ -63,9 +63,6 @@ class Candidate:
     def supply_current(self) -> float:
         return max(prediction.point.supply_current for prediction in self.predictions)
 
-    def least(self, figure: str) -> Prediction:
-        return min(self.predictions, key=lambda prediction: prediction.figures[figure])
-
 
 @dataclass(frozen=True)
 class Search:
