@@ -228,8 +228,8 @@ Findings
        primitive grid to about 30 cells. See the plan, section Sign-off and
        CI.
      - The time stamps of the CI log.
-     - Open for the OTA. With the TIA laid out and signed off on its
-       extracted netlist, ``.ci/run`` on a clean clone of commit 4f2164d,
+     - Open until the OTA is laid out. With the TIA laid out and signed
+       off on its extracted netlist, ``.ci/run`` on a clean clone of commit 4f2164d,
        held to 2 cores, ran from 02:34:58 to 02:46:27 UTC on 2026-12-23, in
        11 min 29 s. The tests and the table sweep took 4 min 7 s, and the
        three sign-off runs together 7 min 5 s. With the three MIM arrays
@@ -242,8 +242,13 @@ Findings
        at three corners and 120 and 300 samples, the same run on a clean
        clone of commit fc764e9 took 25 min 58 s, from 13:18:19 to
        13:44:17 UTC, of which the sign-off runs took 19 min 17 s and the
-       primitives' benches 612 s. The OTA has no cells yet, so its share
-       is judged once it exists.
+       primitives' benches 612 s. With the OTA's schematic and its
+       ``diff`` and ``power_up`` benches at seven corners, the same run on
+       a clean clone of commit 53bc58b took 24 min 54 s, from 16:38:39 to
+       17:03:33 UTC. The tests took 5 min 42 s, the sizing of both blocks
+       39 s and the three sign-off runs together 18 min 33 s, of which the
+       OTA's took 6 min 45 s (229 s of benches and 176 s for its fault).
+       The OTA's layout and extracted netlist will add their share.
    * - 11
      - OUT follows VDD through R1, so the supply rejection of this topology
        is about 0 dB at the typical corner, far below the stretch row.
