@@ -155,7 +155,7 @@ def size_ota(arguments) -> int:
         print("python -m mazlay size ota: error: --compare runs the TIA's models only", file=sys.stderr)
         return 1
     try:
-        tables = ota_search.table_source(Path(arguments.tables))
+        tables = gmid_tables.table_source(Path(arguments.tables))
         limits = arguments.limits or OTA_LIMITS
         corners = locked_corners(limits)
         rows = requirements(limits, ota_model.PREDICTED, stretch=True)

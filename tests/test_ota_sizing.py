@@ -9,7 +9,8 @@ from mazlay.sizing.numeric import ModelError
 from mazlay.sizing.ota.model import PREDICTED, HeadroomError, check_headroom, operating_point
 from mazlay.sizing.ota.record import RECORD, OtaSizing
 from mazlay.sizing.ota.report import REPORT, least_margin, report, report_file
-from mazlay.sizing.ota.search import search, table_source
+from mazlay.sizing.gmid import table_source
+from mazlay.sizing.ota.search import search
 from mazlay.sizing.specification import locked_corners, requirements
 from benches import ROOT, run_bench
 

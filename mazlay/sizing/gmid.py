@@ -488,6 +488,19 @@ class Table:
         return best
 
 
+def table_source(folder: Path = FOLDER):
+    """Tables by device, process and temperature, each read once."""
+    loaded = {}
+
+    def tables(device: str, process: str, temperature: float) -> Table:
+        key = (device, process, temperature)
+        if key not in loaded:
+            loaded[key] = Table.load(device, process, temperature, folder)
+        return loaded[key]
+
+    return tables
+
+
 def check_contents(path: Path, contents: dict[str, np.ndarray]) -> None:
     axes = {}
     for name in ("length", "vgs", "vds", "vsb"):

@@ -59,7 +59,7 @@ def _at_current(table: Table, length: float, width: float, current: float, vds: 
     return _scaled(table.at_current_density(length, current / width, vds, vsb), width)
 
 
-def _diode(table: Table, length: float, width: float, current: float) -> Device:
+def diode(table: Table, length: float, width: float, current: float) -> Device:
     """A diode-connected device, whose drain sits at its gate."""
     vds = 0.6
     for _ in range(4):
@@ -129,7 +129,7 @@ def operating_point(sizing: OtaSizing, corner: Corner, tables) -> OperatingPoint
     bias = sizing.bias
     reference_units, tail_units, error_units = bias.units
 
-    reference = _diode(nfet, bias.l, reference_units * bias.w, sizing.bias_current)
+    reference = diode(nfet, bias.l, reference_units * bias.w, sizing.bias_current)
     v_bias = reference.vgs
 
     sink = _device(nfet, sizing.sink.l, _width(sizing.sink), v_bias, COMMON_MODE, 0.0)
@@ -140,11 +140,11 @@ def operating_point(sizing: OtaSizing, corner: Corner, tables) -> OperatingPoint
     loads = _at_current(pfet, sizing.loads.l, _width(sizing.loads), pair.current, vdd - v_first, 0.0)
     v_control = vdd - loads.vgs
 
-    error_load = _diode(pfet, sizing.error_load.l, _width(sizing.error_load), 0.5 * sizing.error_current)
+    error_load = diode(pfet, sizing.error_load.l, _width(sizing.error_load), 0.5 * sizing.error_current)
     v_error_tail, error_tail, error = _tail_and_pair(
         nfet, sizing, v_bias, error_units, sizing.error, lambda v: vdd - error_load.vgs, "tail voltage that balances the error amplifier",
     )
-    error_load = _diode(pfet, sizing.error_load.l, _width(sizing.error_load), error.current)
+    error_load = diode(pfet, sizing.error_load.l, _width(sizing.error_load), error.current)
     return OperatingPoint(
         corner, vdd, reference, tail, pair, loads, drive, sink, error_tail, error, error_load,
         v_bias, v_tail, v_first, v_error_tail, v_control, sizing.bias_current,
@@ -193,18 +193,23 @@ class Prediction:
     sense_ratio: float
 
 
-def check_headroom(sizing: OtaSizing, corners: list[Corner], tables) -> dict[str, float]:
-    """The input pair's tail margin at every corner; a tail of either pair out of saturation at any corner refuses the sizing."""
-    margins, short = {}, []
+def biased(sizing: OtaSizing, corners: list[Corner], tables) -> list[OperatingPoint]:
+    """The bias at every corner; a tail of either pair out of saturation at any corner refuses the sizing."""
+    points, short = [], []
     for corner in corners:
         try:
             point = operating_point(sizing, corner, tables)
         except ModelError as error:
             raise HeadroomError(f"{sizing.pair.name} at {corner.name}: {error}") from None
-        margins[corner.name] = point.tail_margin
+        points.append(point)
         for label, margin in (("the input pair's", point.tail_margin), ("the error amplifier's", point.error_tail_margin)):
             if margin <= 0:
                 short.append(f"{label} at {corner.name} by {-margin * 1e3:.1f} mV")
     if short:
         raise HeadroomError(f"{sizing.pair.name} leaves a tail out of saturation: {', '.join(short)}")
-    return margins
+    return points
+
+
+def check_headroom(sizing: OtaSizing, corners: list[Corner], tables) -> dict[str, float]:
+    """The input pair's tail margin at every corner, refusing the sizing as biased() does."""
+    return {point.corner.name: point.tail_margin for point in biased(sizing, corners, tables)}

@@ -1,14 +1,13 @@
 from dataclasses import dataclass
-from pathlib import Path
 
+from ...loop import LoopError, figures
 from ...primitives import DiffPair, MimArray, Mirror, ResistorString
+from ...sky130.xhigh_po import string_resistance
 from ..gmid import Table
 from ..numeric import ModelError
 from ..specification import Corner, Requirement
-from .model import FREQUENCIES, Prediction, check_headroom, loop_gain, operating_point, passive_corner
+from .model import FREQUENCIES, Prediction, biased, diode, loop_gain, passive_corner
 from .record import OtaSizing
-from ...loop import LoopError, figures
-from ...sky130.xhigh_po import string_resistance
 
 # sizing choices, each looked up in the tables at the typical corner
 BIAS_CURRENT = 20e-6
@@ -92,7 +91,7 @@ def build(tables, tail_units: int, sink_units: int, nulling_length: float) -> Ot
     loads = DiffPair("pfet_01v8", 2 * finger, LOAD_LENGTH, 2 * ratio, 2)
 
     sink = DiffPair("nfet_01v8", SINK_WIDTH, SINK_LENGTH, sink_units, 4)
-    reference = nfet.at_current_density(BIAS_LENGTH, REFERENCE_UNITS * UNIT_CURRENT / (REFERENCE_UNITS * bias_width), 0.6, 0.0)
+    reference = diode(nfet, BIAS_LENGTH, REFERENCE_UNITS * bias_width, BIAS_CURRENT)
     sink_current = nfet.point(SINK_LENGTH, reference.vgs, 0.9, 0.0).id * sink_units * SINK_WIDTH
     drive_width = _round_width(sink_current / _density(pfet, DRIVE_LENGTH, DRIVE_GM_ID, vds=0.9) / DRIVE_UNITS, 4)
     return OtaSizing(
@@ -128,8 +127,7 @@ def _margins(predictions: list[Prediction], rows: list[Requirement]) -> dict[str
 def evaluate(sizing: OtaSizing, corners: list[Corner], tables, rows: list[Requirement], points=None) -> Candidate:
     """Every corner's predicted figures, refusing a tail out of saturation or sense strings too small; `points` reuses the bias."""
     if points is None:
-        check_headroom(sizing, corners, tables)
-        points = [operating_point(sizing, corner, tables) for corner in corners]
+        points = biased(sizing, corners, tables)
     predictions = []
     for corner, point in zip(corners, points):
         try:
@@ -161,8 +159,7 @@ def search(tables, corners: list[Corner], rows: list[Requirement]) -> Search:
                 try:
                     sizing = build(tables, tail_units, sink_units, length)
                     if points is None:
-                        check_headroom(sizing, corners, tables)
-                        points = [operating_point(sizing, corner, tables) for corner in corners]
+                        points = biased(sizing, corners, tables)
                     candidate = evaluate(sizing, corners, tables, rows, points)
                 except (ModelError, ValueError) as error:
                     refused.append(f"{label}: {error}")
@@ -173,16 +170,3 @@ def search(tables, corners: list[Corner], rows: list[Requirement]) -> Search:
         raise ModelError(f"none of {tried} candidates holds every row with the model's margin; {len(refused)} refused")
     best = min(passing, key=lambda candidate: (round(candidate.supply_current * 1e6), -min(candidate.margins.values())))
     return Search(best, tried, tuple(refused))
-
-
-def table_source(folder: Path):
-    """Tables by device, process and temperature, each read once."""
-    loaded = {}
-
-    def tables(device: str, process: str, temperature: float):
-        key = (device, process, temperature)
-        if key not in loaded:
-            loaded[key] = Table.load(device, process, temperature, folder)
-        return loaded[key]
-
-    return tables

@@ -7,6 +7,7 @@ from ...primitives.resistor import LENGTH_MIN as STRING_LENGTH_MIN
 from ...sky130.xhigh_po import segment_length, string_resistance
 from ...units import snap
 from ..gmid import Table
+from ..gmid import table_source as gmid_tables
 from ..numeric import ModelError, geometric_bisection
 from ..specification import Corner, Requirement, largest, supply_vdd
 from .bias import Prediction, operating_point, predict
@@ -197,12 +198,5 @@ def search(tables, corners: list[Corner], rows: list[Requirement]) -> Search:
 
 def table_source(folder: Path):
     """Tables of the nfet by process and temperature, each read once."""
-    loaded = {}
-
-    def tables(process: str, temperature: float):
-        key = (process, temperature)
-        if key not in loaded:
-            loaded[key] = Table.load(DEVICE, process, temperature, folder)
-        return loaded[key]
-
-    return tables
+    tables = gmid_tables(folder)
+    return lambda process, temperature: tables(DEVICE, process, temperature)
