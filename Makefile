@@ -56,39 +56,58 @@ bench: $(INSTALLED) build/gmid/stamp
 # N=20 on the command line sets the samples of each mismatch row, and JOBS=4 the cores
 N := 200
 MC_BENCHES_tia := ac noise supply
-MC_RUNS := mc-tia
+MC_BENCHES_ota := diff
+MC_RUNS := mc-tia mc-ota
 
 .PHONY: mc $(MC_RUNS)
 
 mc: $(MC_RUNS)
 
-$(MC_RUNS): mc-%: views
-	signoff sim signoff/$*.toml $(MC_BENCHES_$*) --schematic --samples $(N) --out build/mc/$* $(if $(JOBS),-j $(JOBS))
-	$(PYTHON) -m mazlay.spread build/mc/$*/spec/values.csv
+mc-tia: views
+	signoff sim signoff/tia.toml $(MC_BENCHES_tia) --schematic --samples $(N) --out build/mc/tia $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) -m mazlay.spread build/mc/tia/spec/values.csv
+
+# about one OTA sample in a hundred ends on a false operating point or an
+# ngspice error in a sense string, and signoff then leaves the sampled rows
+# out of values.csv, so the spread is read from the runs and names the void
+OTA_FIGURES := --figures vos,out_distance,rail_excess,op_shift --complete pm
+
+mc-ota: views
+	-signoff sim signoff/ota.toml $(MC_BENCHES_ota) --schematic --samples $(N) --out build/mc/ota $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) -m mazlay.spread build/mc/ota/spec/diff $(OTA_FIGURES)
 
 # the same benches with N samples at every locked corner, on the schematic
 # and on the R+C netlist; the spread fails on a sample that gave no value
 MC_CORNERS_tia := tt,ss_cold,ss_hot,ff_hot_low,ff_cold_high,ff_hot_high
 MC_ROWS_tia := zt_10k_mismatch,bw_3db_mismatch,noise_5m_mismatch,idd_mismatch,ac_operating_point_mismatch,ac_analysis_point_mismatch,noise_operating_point_mismatch,noise_analysis_point_mismatch,supply_operating_point_mismatch
-MC_CORNER_RUNS := mc-corners-tia
+MC_CORNER_RUNS := mc-corners-tia mc-corners-ota
 
 .PHONY: mc-corners $(MC_CORNER_RUNS)
 
 mc-corners: $(MC_CORNER_RUNS)
 
-$(MC_CORNER_RUNS): mc-corners-%: views
-	signoff sim signoff/$*.toml $(MC_BENCHES_$*) --schematic --samples $(N) --corner $(MC_CORNERS_$*) --out build/mc-corners/$*/schematic $(if $(JOBS),-j $(JOBS))
-	signoff sim signoff/$*.toml $(MC_BENCHES_$*) --samples $(N) --corner $(MC_CORNERS_$*) --out build/mc-corners/$*/rc $(if $(JOBS),-j $(JOBS))
-	$(PYTHON) -m mazlay.spread build/mc-corners/$*/schematic/spec/values.csv --rows $(MC_ROWS_$*) --samples $(N)
-	$(PYTHON) -m mazlay.spread build/mc-corners/$*/rc/spec/values.csv --rows $(MC_ROWS_$*) --samples $(N)
+mc-corners-tia: views
+	signoff sim signoff/tia.toml $(MC_BENCHES_tia) --schematic --samples $(N) --corner $(MC_CORNERS_tia) --out build/mc-corners/tia/schematic $(if $(JOBS),-j $(JOBS))
+	signoff sim signoff/tia.toml $(MC_BENCHES_tia) --samples $(N) --corner $(MC_CORNERS_tia) --out build/mc-corners/tia/rc $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) -m mazlay.spread build/mc-corners/tia/schematic/spec/values.csv --rows $(MC_ROWS_tia) --samples $(N)
+	$(PYTHON) -m mazlay.spread build/mc-corners/tia/rc/spec/values.csv --rows $(MC_ROWS_tia) --samples $(N)
+
+# the OTA has no layout yet, so its samples run on the schematic alone
+MC_CORNERS_ota := tt,ss_cold,ss_hot,ff_hot_low,ff_cold_high,sf,fs
+
+mc-corners-ota: views
+	-signoff sim signoff/ota.toml $(MC_BENCHES_ota) --schematic --samples $(N) --corner $(MC_CORNERS_ota) --out build/mc-corners/ota/schematic $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) -m mazlay.spread build/mc-corners/ota/schematic/spec/diff $(OTA_FIGURES)
 
 # each process and passive corner of the specification at both ends of its
-# supply and temperature ranges; ff_cold_high shares ff_hot_high's process
-# and passives, so it adds nothing here
+# supply and temperature ranges; the TIA's ff_cold_high shares ff_hot_high's
+# process and passives, so it adds nothing there
 CROSSING_ENDS := --at vdd=1.62,1.98 --at temp=-40,125
 CROSSING_BENCHES_tia := ac noise supply
 CROSSING_CORNERS_tia := tt,ss_cold,ss_hot,ff_hot_low,ff_hot_high
-CROSSING_RUNS := crossings-tia
+CROSSING_BENCHES_ota := diff cm power_up
+CROSSING_CORNERS_ota := tt,ss_cold,ss_hot,ff_hot_low,ff_cold_high,sf,fs
+CROSSING_RUNS := crossings-tia crossings-ota
 
 .PHONY: crossings $(CROSSING_RUNS)
 

@@ -65,12 +65,16 @@ A nodeset at each corner's own point would serve too, but a bench cannot
 tell at which corner it runs. Source stepping needs no guess, so it is the
 mend kept.
 
-The OTA's benches do not take source stepping. On the OTA's first sizing
-it failed at the typical corner, and ngspice's fallback then settled with
-both outputs 64 mV above VCM and every node inside the rails. The OTA's
-benches use ngspice's own start, and the ``diff`` bench holds both outputs
-within 10 mV of VCM in its operating point, as the OTA's datasheet
-describes.
+The OTA's ``diff`` bench takes source stepping too. On the OTA's first
+sizing it failed at the typical corner, and ngspice's fallback then
+settled with both outputs 64 mV above VCM and every node inside the rails,
+so that bench first took ngspice's own start. In mismatch samples of the
+present sizing that start overflowed in a sense string or stopped on a
+false point in 6 of 140 runs, and source stepping in 1. The ``cm`` bench
+keeps ngspice's own start from a guess of its outputs and sense taps at
+0.9 V, because source stepping left one of its three copies latched at
+0 V. Both benches hold their outputs within 10 mV of VCM in their
+operating points, as the OTA's datasheet describes.
 
 Each start ends within ngspice's default tolerances of the solution, and
 the figures at the six corners moved by at most 0.2 % when the benches

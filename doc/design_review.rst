@@ -11,7 +11,8 @@ every locked corner, and row 14 when the TIA's mismatch samples were run at
 every corner and not only at the typical one. Rows 15 and 16 came from
 simulating the TIA's extracted netlist, and row 17 from the MIM array's.
 Row 23 came from a mismatch draw of the signed-off TIA at every corner,
-and row 24 from one of the primitives' mirrors.
+row P1 from one of the primitives' mirrors, and rows 24 to 28 from the
+plan's review of the OTA's common-mode loop.
 Rows 18 to 22 of the plan's review belong to the revision of the TIA for
 the resistors' drift and are not in this table yet. A row marked pending
 is not built yet and keeps the fix and the coverage that the plan gives.
@@ -194,11 +195,11 @@ Findings
        them everywhere else. See the plan, section The fully differential
        OTA.
      - The ``pm_cm`` row at every corner.
-     - Ports done, row pending. ``fd_ota``'s schematic brings the break out
-       as CMO, the error amplifier's diode, and CMI, the loads' gates, and
-       the ``diff`` and ``power_up`` benches of ``signoff/ota.toml`` join
-       them with a wire. The ``cm`` bench is not built yet, so ``pm_cm`` is
-       not measured, and ``signoff/pending`` holds it.
+     - Done on the schematic. ``fd_ota``'s schematic brings the break out
+       as CMO, the error amplifier's diode, and CMI, the loads' gates. The
+       ``cm`` bench joins them through its probes, and the ``diff`` and
+       ``power_up`` benches join them with a wire. Rows 24 to 28 give the
+       figure that the row now reads.
    * - 9
      - The OTA was sized at the nominal corner. With gm1 = 0.31 mS and
        Cc = 1 pF, the unity-gain frequency is 49 MHz at the typical corner
@@ -217,8 +218,12 @@ Findings
        by ngspice at the typical corner. In ``signoff run signoff/ota.toml``
        of 16:30 UTC on 2026-12-23 the crossover reads 77.2 MHz to 148 MHz,
        the phase margin 65.5° to 81.1° and the gain 65.1 dB to 68.8 dB over
-       the seven corners. The fourth row, ``pm_cm``, waits for its bench.
-       See the OTA's datasheet, section Results on the schematic.
+       the seven corners. The sizing was then changed for the
+       common-mode loop and the offset, as rows 24 to 28 describe, and in
+       the sign-off run that ended at 20:43 UTC the same rows read
+       75.5 MHz to 138 MHz, 63.9° to 79.2° and 67.8 dB to 71.4 dB, and
+       ``pm_cm`` reads 52.9° to 68.7°. See the OTA's datasheet, section
+       Results on the schematic.
    * - 10
      - Three parallel sign-off runs of 20 minutes each on 2 cores fill the
        whole 60 minutes of CI and leave no time for install, tables, build
@@ -443,7 +448,7 @@ Findings
        its 200 samples at any of its corners, and ``make mc-corners
        N=100`` none of its 1830 runs on either netlist. See the TIA's
        datasheet, section Mismatch.
-   * - 24
+   * - P1
      - The mismatch rows of the 1 : 4 nfet mirror and of the long 1 : 1
        mirror ran 20 samples at the typical corner only. At ``ss_cold``,
        where the reference's gm/ID is highest, ``signoff sim
@@ -469,6 +474,80 @@ Findings
        draw with ``--seed 7`` read 11.52 % and 3.47 %. Both rows hold at
        every corner. See the chapter Primitives, sections Pelgrom
        estimate, Sample count and Mismatch results.
+   * - 24
+     - With unity feedback the input common mode follows the output's, so
+       the tail closes a second, positive common-mode loop through both
+       stages. The return ratio at the CMO and CMI break reads 180° at
+       10 Hz and holds a pole in the right half plane, so its Bode margin
+       is not defined.
+     - major
+     - ``cm.pm`` is the margin of L = T_held − 1 + T_held / T_real, the
+       loop whose characteristic equation is the closed loop's. See the
+       plan, section The fully differential OTA.
+     - The ``cm`` bench at every corner. ``tests/test_common_mode.py``
+       holds L to T_held − A_i on a hand case of two loops, and a stand-in
+       of those loops run through the bench to the hand margin within
+       0.3°. The inner loop taken as negative reads 27° higher there.
+     - Done on the schematic. On ``fd_ota`` the return ratio on the real
+       wiring reads 180° at 10 Hz at every corner, as the plan foretold.
+       In the sign-off run that ended at 20:43 UTC on 2026-12-23,
+       ``cm.pm`` reads 52.9° at ``ss_hot`` to 68.7° at ``ss_cold``. The
+       first sizing read 12.6° at ``tt`` with a crossover of 23 MHz. The
+       221 kΩ sense strings against the error amplifier's gate put a pole
+       near 16 MHz by hand, and 250 fF across each string lifted the same
+       bench to 65.7°. Each sense string is now bypassed by a MIM
+       capacitor at least as large as that gate. See the OTA's datasheet,
+       section Common-mode loop.
+   * - 25
+     - The first fix measured the inner gain with CMO joined to CMI, which
+       reads A_i / (1 + T_held) and could never exceed one.
+     - major
+     - A_i is read with CMI held for ac by 1 GH and 1 F.
+     - ``cm.inner_gain`` at every corner. The stand-in reads 50 with CMI
+       held and A_i / (1 + T_held) with CMO joined to CMI, within 0.1 %.
+       On the schematic at ``tt`` the held reading agrees with
+       1 − T_held / T_real from the two breaks within 1 %.
+     - Done on the schematic. ``cm.inner_gain`` reads 94.5 at
+       ``ff_hot_low`` to 266 at ``ss_cold`` in the same run, so the inner
+       loop is positive and far above one, as in the plan's reference.
+       With CMI held the inner loop runs away in a transient, so the bench
+       shrinks the hold to a wire before its step. The stand-in showed
+       this, when ngspice stopped its first transient on a time step too
+       small.
+   * - 26
+     - The first fix judged the row on T_held, which the closed loop's
+       characteristic equation shows to overstate the margin.
+     - major
+     - ``cm.pm`` from L, and T_held's margin printed as ``held_pm``.
+     - The ``cm`` bench at every corner.
+     - Done on the schematic. ``held_pm`` reads 1.7° to 3.0° above
+       ``cm.pm`` over the seven corners in the same run, less than the
+       plan's 7° to 13° for its reference. The cause of the difference was
+       not studied.
+   * - 27
+     - A third common-mode loop through the bias line peaks T_held and can
+       put a pole pair in the right half plane, and an unwrapped margin
+       then passes.
+     - major
+     - No bench grounds the bias line. A loop figure fails on a rise of more
+       than 1 dB or a phase rise of more than 90° below its crossover, and
+       margins are wrapped.
+     - ``tests/test_loop.py`` and a planted resonance in
+       ``tests/test_common_mode.py``, which fails. The ``cm`` bench at
+       every corner, each of its three copies fed by its own 20 µA.
+     - Done on the schematic. Neither L nor T_held shows a rise at any
+       corner in the same run. The bias node is the reference diode of
+       two 15.2 µm units, and no bench decouples it.
+   * - 28
+     - A step of VCM measures the path from VCM to the outputs, not the
+       loop's damping.
+     - major
+     - A 10 mV step in the probe source on the real wiring, read at CMO.
+     - ``cm.step_overshoot`` at every corner. The stand-in reads the hand
+       overshoot of its closed loop within 2 %, and planted second-order
+       steps read exp(−πζ / √(1 − ζ²)) within 0.1 %.
+     - Done on the schematic. The overshoot reads 5.3 % at ``ss_cold`` to
+       16.1 % at ``ss_hot`` in the same run, in the order of the margins.
 
 Found while building the primitives
 -----------------------------------

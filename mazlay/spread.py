@@ -8,6 +8,8 @@ from pathlib import Path
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLE = re.compile(r"^(.*\S) sample (\d+)$")
+RUN = re.compile(r"^(.*\S)_sample_(\d+)$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 COLUMNS = ["Row", "Where", "Unit", "Samples", "Mean", "Sigma", "Least", "Greatest", "Mean − 3σ", "Mean + 3σ"]
 
 
@@ -104,6 +106,47 @@ def read_samples(path: Path) -> list[Sampled]:
     return list(groups.values())
 
 
+def _printed(path: Path, figure: str) -> list[str]:
+    if not path.is_file():
+        return []
+    return [line.split("=", 1)[1].strip() for line in path.read_text(errors="replace").splitlines()
+            if re.match(rf"^{re.escape(figure)}\s*=", line)]
+
+
+def read_runs(folder: Path, figures: list[str], complete: str) -> tuple[list[Sampled], dict[str, list[int]]]:
+    """Each figure in every mismatch sample's run folder of one bench of a signoff sim run, and the samples that gave none.
+
+    signoff leaves a sampled row out of values.csv once any of its runs
+    failed, so the spread of the others is read from the runs themselves.
+    A run counts only when ngspice printed no error and its post printed
+    `complete`, as signoff counts it; any other run is listed as void.
+    """
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise SpreadError(f"there is no run folder {folder}")
+    groups: dict[tuple[str, str], Sampled] = {}
+    void: dict[str, list[int]] = {}
+    runs = sorted((match[1], int(match[2]), path) for path in folder.iterdir() if (match := RUN.match(path.name)) and path.is_dir())
+    if not runs:
+        raise SpreadError(f"{folder} holds no mismatch sample's run")
+    for where, sample, path in runs:
+        log = path / "run.log"
+        if not log.is_file():
+            raise SpreadError(f"{path} has no run.log")
+        errors = any(line.startswith("Error") for line in log.read_text(errors="replace").splitlines())
+        if errors or len(_printed(path / "post.log", complete)) != 1:
+            void.setdefault(where, []).append(sample)
+            continue
+        for figure in figures:
+            found = _printed(log, figure) + _printed(path / "post.log", figure)
+            if len(found) != 1:
+                raise SpreadError(f"{path} prints {figure} {len(found)} times, not once")
+            if not re.fullmatch(NUMBER, found[0]) or not math.isfinite(float(found[0])):
+                raise SpreadError(f"{path}: {figure} = {found[0][:40]!r} is not a finite number")
+            groups.setdefault((figure, where), Sampled(figure, where, "", {})).values[sample] = float(found[0])
+    return list(groups.values()), void
+
+
 def select(groups: list[Sampled], rows: list[str] | None = None, samples: int | None = None) -> list[Sampled]:
     """The groups of the named rows, in the order of the file, each holding samples 1 to `samples` when that is given.
 
@@ -152,9 +195,11 @@ def table(groups: list[Sampled]) -> str:
 def main(arguments: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python3 -m mazlay.spread",
-        description="Print the spread of each figure over its mismatch samples in signoff's values.csv.",
+        description="Print the spread of each figure over its mismatch samples in signoff's values.csv, or in the run folders of one bench.",
     )
-    parser.add_argument("file", help="the spec/values.csv of a signoff sim run")
+    parser.add_argument("file", help="the spec/values.csv of a signoff sim run, or its spec/BENCH folder of runs")
+    parser.add_argument("--figures", help="with a folder of runs, the figures to read, with commas between them")
+    parser.add_argument("--complete", help="with a folder of runs, the figure that the post prints last, which a complete run holds")
     parser.add_argument("--rows", help="only these rows, with commas between them")
     parser.add_argument("--samples", type=int, help="fail unless every row holds a value for each of samples 1 to this")
     options = parser.parse_args(arguments)
@@ -163,7 +208,17 @@ def main(arguments: list[str] | None = None) -> int:
         rows = None if options.rows is None else [row for row in options.rows.split(",") if row]
         if rows == []:
             raise SpreadError("--rows names no row")
-        text = table(select(read_samples(Path(options.file)), rows, options.samples))
+        void = {}
+        if Path(options.file).is_dir():
+            figures = [figure for figure in (options.figures or "").split(",") if figure]
+            if not figures or not options.complete:
+                raise SpreadError("a folder of runs needs --figures and --complete")
+            groups, void = read_runs(Path(options.file), figures, options.complete)
+        else:
+            groups = read_samples(Path(options.file))
+        text = table(select(groups, rows, options.samples))
+        for where, samples in void.items():
+            text += f"\nvoid at {where}: sample{'s' * (len(samples) > 1)} {', '.join(map(str, samples))}"
     except SpreadError as error:
         print(f"python3 -m mazlay.spread: error: {error}", file=sys.stderr)
         return 1

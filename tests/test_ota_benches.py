@@ -73,8 +73,10 @@ def side_gm(folder: Path, part: str, device: str, fingers: int) -> float:
 
 
 # the nulling string's zero sits near the second pole gm2 / CL and lifts the
-# crossover about 11 % above gm1 / (2 pi Cc). The hand figure with both reads
-# 13 % high at tt, because it takes the outputs' capacitance as CL alone
+# crossover above gm1 / (2 pi Cc). CL is the 5 pF load and the bypass across
+# each sense string, whose tap is quiet for a differential signal. At tt the
+# hand figure reads 13 % high, because it leaves out the devices' own
+# capacitance at the outputs, and the crossover lies 7 % above gm1 / (2 pi Cc).
 def test_crossover_is_the_hand_figure_from_the_operating_point(typical, ota):
     sizing = ota.sizing
     gm1 = side_gm(typical, "xpair", "nfet", sizing.pair.units * sizing.pair.fingers)
@@ -82,7 +84,7 @@ def test_crossover_is_the_hand_figure_from_the_operating_point(typical, ota):
     miller = sizing.miller.capacitance()[0]
     nulling = string_resistance(sizing.nulling.width, sizing.nulling.length, sizing.nulling.segments)
     zero = 1 / (miller * (nulling - 1 / gm2))
-    pole = gm2 / LOAD
+    pole = gm2 / (LOAD + sizing.bypass.capacitance()[0])
 
     def magnitude(frequency: float) -> float:
         omega = 2 * math.pi * frequency
@@ -94,7 +96,7 @@ def test_crossover_is_the_hand_figure_from_the_operating_point(typical, ota):
 
 
 # the open-loop copy leaves the input gates off the outputs, so at tt it reads
-# the crossover 6 % higher and the margin 1.3 degrees higher than the bench
+# the crossover 5 % higher and the margin 1.3 degrees higher than the bench
 def test_margin_agrees_with_an_open_loop_run(tmp_path, typical, ota):
     run_bench(tmp_path, CASES / "ota_open_loop.sp", ota.schematic(), printing=False)
     columns = loop.read_wrdata(tmp_path / "open.txt")
@@ -103,3 +105,36 @@ def test_margin_agrees_with_an_open_loop_run(tmp_path, typical, ota):
     assert open_loop.dc_gain == pytest.approx(found.dc_gain, abs=0.1)
     assert open_loop.ugf == pytest.approx(found.ugf, rel=0.1)
     assert open_loop.pm == pytest.approx(found.pm, abs=4.0)
+
+
+def offset_of(folder: Path, cells: str, bench: Path = DIFF, **options) -> float:
+    """The diff bench's vos from its operating point alone; the deck stops before its ac analyses."""
+    text = bench.read_text()
+    end = 'echo "vos = $&vos"'
+    assert end in text
+    folder.mkdir(parents=True, exist_ok=True)
+    short = folder / "offset.sp"
+    short.write_text(text[: text.index(end) + len(end)] + "\n.endc\n.end\n")
+    return run_bench(folder, short, cells, printing=False, **options)["vos"]
+
+
+# the stand-in's gain of 1000 reads a source in series with INP as its
+# value times 1000 / 1001
+@pytest.mark.parametrize("planted", [3e-3, -3e-3])
+def test_offset_of_the_stand_in_is_the_planted_source(tmp_path, planted):
+    cells = stand_in("ota_two_pole").replace("GFIRST VSS FIRST INP INN 1m", f"VOFFSET SHIFTED INP {planted}\nGFIRST VSS FIRST SHIFTED INN 1m")
+    assert offset_of(tmp_path, cells, models=False) == pytest.approx(planted * 1e3 * 1000 / 1001, rel=1e-4)
+
+
+# a source in series with the wire into INP adds its own value to the
+# OTA's offset, which is near zero without mismatch
+def test_offset_of_the_schematic_moves_with_a_source_in_series_with_inp(tmp_path, ota):
+    cells = ota.schematic()
+    bare = offset_of(tmp_path / "bare", cells)
+    shifted_bench = tmp_path / "shifted.sp"
+    text = DIFF.read_text()
+    assert "VPROBEN inp outn dc 0 ac 0" in text
+    shifted_bench.write_text(text.replace("VPROBEN inp outn dc 0 ac 0", "VPROBEN inp outn dc 2m ac 0"))
+    shifted = offset_of(tmp_path / "shifted", cells, bench=shifted_bench)
+    assert abs(bare) < 0.05
+    assert shifted - bare == pytest.approx(2.0, rel=0.01)

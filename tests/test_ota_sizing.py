@@ -4,13 +4,13 @@ from pathlib import Path
 import pytest
 
 from mazlay.blocks import FdOta
-from mazlay.primitives import DiffPair
+from mazlay.primitives import DiffPair, MimArray
 from mazlay.sizing.numeric import ModelError
 from mazlay.sizing.ota.model import PREDICTED, HeadroomError, check_headroom, operating_point
 from mazlay.sizing.ota.record import RECORD, OtaSizing
 from mazlay.sizing.ota.report import REPORT, least_margin, report, report_file
 from mazlay.sizing.gmid import table_source
-from mazlay.sizing.ota.search import search
+from mazlay.sizing.ota.search import BYPASS_RATIO, BYPASS_SIDES, bypass_for, search
 from mazlay.sizing.specification import locked_corners, requirements
 from benches import ROOT, run_bench
 
@@ -123,3 +123,29 @@ def test_predicted_bias_agrees_with_ngspice_at_the_typical_corner(tmp_path, sizi
     assert predicted.v_control == pytest.approx(op_value(tmp_path, "cm"), abs=0.05)
     supply = -op_value(tmp_path, "vdd#branch")
     assert 0.7 < predicted.supply_current / supply < 0.95
+
+
+def test_record_refuses_unequal_bypass_terminals(sizing):
+    with pytest.raises(ModelError, match="bypass array has units \\(2, 6\\)"):
+        replace(sizing, bypass=MimArray(8.0, 8.0, rows=2, columns=4, units=(2, 6)))
+
+
+# the 10 um units of 2 x 2 give 0.4121 pF a side at the nominal corner, the
+# 9 um units 0.3349 pF
+@pytest.mark.parametrize("gate, side", [(0.334e-12, 9.0), (0.336e-12, 10.0), (0.411e-12, 10.0), (0.413e-12, 11.0)])
+def test_bypass_is_the_smallest_that_holds_the_ratio(gate, side):
+    assert bypass_for(gate / BYPASS_RATIO).width == side
+
+
+def test_bypass_beyond_the_largest_unit_is_refused():
+    largest = MimArray(BYPASS_SIDES[-1], BYPASS_SIDES[-1], rows=2, columns=2, units=(2, 2)).capacitance()[0]
+    assert bypass_for(largest / BYPASS_RATIO).width == BYPASS_SIDES[-1]
+    with pytest.raises(ModelError, match="no bypass"):
+        bypass_for(largest * 1.001 / BYPASS_RATIO)
+
+
+def test_bypass_spans_each_sense_string(sizing):
+    element = next(line for line in FdOta(sizing).elements() if line.startswith("XBYPASS"))
+    assert element.split() == ["XBYPASS", "SENSE", "OUTP", "SENSE", "OUTN", "VSS", sizing.bypass.name]
+    sense = [line.split()[1:3] for line in FdOta(sizing).elements() if line.startswith("XSENSE")]
+    assert sorted(sense) == [["OUTN", "SENSE"], ["OUTP", "SENSE"]]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from mazlay.spread import SpreadError, main, read_samples, select, spread, table
+from mazlay.spread import SpreadError, main, read_runs, read_samples, select, spread, table
 
 VALUES = Path(__file__).resolve().parent / "cases" / "spread_values.csv"
 LARGEST = sys.float_info.max
@@ -224,3 +224,76 @@ def test_least_and_greatest_keep_their_digits(tmp_path):
     path = variant(tmp_path, "zt_10k_mismatch,tt sample 1,80.5,", "zt_10k_mismatch,tt sample 1,80.66512,")
     line = table(select(read_samples(path), ["zt_10k_mismatch"])).splitlines()[1].split()
     assert line[6:8] == ["79.5", "80.66512"]
+
+
+OFFSETS = Path(__file__).resolve().parent / "cases" / "offset_values.csv"
+
+
+# ten samples at 1.2 mV and ten at -0.8 mV: the mean is 0.2 mV, and each
+# deviates by 1 mV, so sigma is the square root of 20 / 19
+def test_offset_three_sigma_by_hand():
+    groups = select(read_samples(OFFSETS), ["offset_mismatch"], 20)
+    found = spread(list(groups[0].values.values()))
+    sigma = math.sqrt(20 / 19)
+    assert found.mean == pytest.approx(0.2, abs=1e-12)
+    assert found.sigma == pytest.approx(sigma, rel=1e-12)
+    assert found.high == pytest.approx(0.2 + 3 * sigma, rel=1e-12)
+    assert found.low == pytest.approx(0.2 - 3 * sigma, rel=1e-12)
+
+
+def test_offset_with_a_failed_sample_fails(tmp_path):
+    text = OFFSETS.read_text(encoding="utf-8")
+    path = tmp_path / "values.csv"
+    path.write_text(text.replace("offset_mismatch,tt sample 7,1.2000,mV,schematic\n", ""), encoding="utf-8")
+    with pytest.raises(SpreadError, match="sample 7 of 20 has no value"):
+        select(read_samples(path), ["offset_mismatch"], 20)
+
+
+def planted_runs(folder: Path, values: dict[str, str], errors=(), incomplete=()) -> Path:
+    """One run folder a sample, as signoff sim leaves them, with vos in the log and pm in the post's log."""
+    for name, value in values.items():
+        run = folder / name
+        run.mkdir(parents=True)
+        log = [f"vos = {value}"] + (["Error: 2.8e+284, 2 out of range for ^"] if name in errors else [])
+        (run / "run.log").write_text("\n".join(log) + "\n")
+        (run / "post.log").write_text("rail_excess = 0.000000\n" + ("" if name in incomplete else "pm = 71.5\n"))
+    return folder
+
+
+def test_runs_give_the_values_of_complete_samples(tmp_path):
+    folder = planted_runs(tmp_path, {"tt_sample_1": "1.5", "tt_sample_2": "-0.5", "tt_sample_3": "1573.2", "tt_sample_4": "3.6"},
+                          errors={"tt_sample_4"}, incomplete={"tt_sample_3"})
+    groups, void = read_runs(folder, ["vos"], "pm")
+    assert [(group.row, group.where, group.values) for group in groups] == [("vos", "tt", {1: 1.5, 2: -0.5})]
+    assert void == {"tt": [3, 4]}
+    assert spread(list(groups[0].values.values())).mean == pytest.approx(0.5)
+
+
+def test_runs_with_a_garbled_value_fail(tmp_path):
+    folder = planted_runs(tmp_path, {"tt_sample_1": "1.5", "tt_sample_2": "1.5.2"})
+    with pytest.raises(SpreadError, match="not a finite number"):
+        read_runs(folder, ["vos"], "pm")
+
+
+def test_runs_that_print_a_figure_twice_fail(tmp_path):
+    folder = planted_runs(tmp_path, {"tt_sample_1": "1.5"})
+    (folder / "tt_sample_1" / "post.log").write_text("vos = 2\npm = 71.5\n")
+    with pytest.raises(SpreadError, match="2 times"):
+        read_runs(folder, ["vos"], "pm")
+
+
+def test_runs_missing_or_empty_fail(tmp_path):
+    with pytest.raises(SpreadError, match="no run folder"):
+        read_runs(tmp_path / "diff", ["vos"], "pm")
+    (tmp_path / "diff" / "tt").mkdir(parents=True)
+    with pytest.raises(SpreadError, match="no mismatch sample"):
+        read_runs(tmp_path / "diff", ["vos"], "pm")
+
+
+def test_command_on_runs_names_the_void(tmp_path, capsys):
+    folder = planted_runs(tmp_path, {"tt_sample_1": "1.5", "tt_sample_2": "-0.5", "tt_sample_3": "2.0"}, incomplete={"tt_sample_2"})
+    assert main([str(folder), "--figures", "vos", "--complete", "pm"]) == 0
+    printed = capsys.readouterr().out
+    assert "void at tt: sample 2" in printed
+    assert main([str(folder), "--figures", "vos", "--complete", "pm", "--samples", "3"]) == 1
+    assert main([str(folder)]) == 1

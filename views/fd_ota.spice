@@ -38,34 +38,18 @@ XD2_2 D2 G2 S B sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.14 AS=0.285 PD=1.28 PS=2.57
 XD2_3 D2 G2 S B sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.14 AS=0.14 PD=1.28 PS=1.28
 .ends
 
-.subckt diffpair_pfet_w2p3_l0p5_u6_f2_d1 D1 D2 G1 G2 S B
-XD1_0 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.32775 PD=1.43 PS=2.87
-XD1_1 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD1_2 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD1_3 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD1_4 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD1_5 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.32775 PD=1.43 PS=2.87
-XD1_6 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD1_7 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD1_8 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD1_9 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD1_10 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD1_11 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD2_0 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD2_1 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD2_2 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD2_3 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD2_4 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD2_5 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD2_6 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.32775 PD=1.43 PS=2.87
-XD2_7 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD2_8 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD2_9 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD2_10 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD2_11 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.32775 PD=1.43 PS=2.87
+.subckt diffpair_pfet_w13p4_l1_u2_f2_d1 D1 D2 G1 G2 S B
+XD1_0 D1 G1 S B sky130_fd_pr__pfet_01v8 W=6.7 L=1 AD=0.938 AS=1.9095 PD=6.98 PS=13.97
+XD1_1 D1 G1 S B sky130_fd_pr__pfet_01v8 W=6.7 L=1 AD=0.938 AS=0.938 PD=6.98 PS=6.98
+XD1_2 D1 G1 S B sky130_fd_pr__pfet_01v8 W=6.7 L=1 AD=0.938 AS=0.938 PD=6.98 PS=6.98
+XD1_3 D1 G1 S B sky130_fd_pr__pfet_01v8 W=6.7 L=1 AD=0.938 AS=1.9095 PD=6.98 PS=13.97
+XD2_0 D2 G2 S B sky130_fd_pr__pfet_01v8 W=6.7 L=1 AD=0.938 AS=0.938 PD=6.98 PS=6.98
+XD2_1 D2 G2 S B sky130_fd_pr__pfet_01v8 W=6.7 L=1 AD=0.938 AS=1.9095 PD=6.98 PS=13.97
+XD2_2 D2 G2 S B sky130_fd_pr__pfet_01v8 W=6.7 L=1 AD=0.938 AS=1.9095 PD=6.98 PS=13.97
+XD2_3 D2 G2 S B sky130_fd_pr__pfet_01v8 W=6.7 L=1 AD=0.938 AS=0.938 PD=6.98 PS=6.98
 .ends
 
-.subckt mirror_nfet_w15p2_l1_u2x6x2_f4_d1 REF OUT1 OUT2 S B
+.subckt mirror_nfet_w15p2_l1_u2x6x6_f4_d1 REF OUT1 OUT2 S B
 XREF_0 REF REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
 XREF_1 REF REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
 XREF_2 REF REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
@@ -106,6 +90,22 @@ XOUT2_4 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08
 XOUT2_5 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
 XOUT2_6 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
 XOUT2_7 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_8 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_9 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_10 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_11 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_12 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_13 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_14 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_15 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_16 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_17 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_18 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_19 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_20 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_21 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_22 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
+XOUT2_23 OUT2 REF S B sky130_fd_pr__nfet_01v8 W=3.8 L=1 AD=0.532 AS=0.532 PD=4.08 PS=4.08
 .ends
 
 .subckt diffpair_pfet_w18p2_l0p25_u8_f4_d1 D1 D2 G1 G2 S B
@@ -274,28 +274,6 @@ XD2_46 D2 G2 S B sky130_fd_pr__nfet_01v8 W=10 L=0.5 AD=1.4 AS=1.4 PD=10.28 PS=10
 XD2_47 D2 G2 S B sky130_fd_pr__nfet_01v8 W=10 L=0.5 AD=1.4 AS=2.85 PD=10.28 PS=20.57
 .ends
 
-.subckt diffpair_nfet_w13p6_l1_u2_f2_d1 D1 D2 G1 G2 S B
-XD1_0 D1 G1 S B sky130_fd_pr__nfet_01v8 W=6.8 L=1 AD=0.952 AS=1.938 PD=7.08 PS=14.17
-XD1_1 D1 G1 S B sky130_fd_pr__nfet_01v8 W=6.8 L=1 AD=0.952 AS=0.952 PD=7.08 PS=7.08
-XD1_2 D1 G1 S B sky130_fd_pr__nfet_01v8 W=6.8 L=1 AD=0.952 AS=0.952 PD=7.08 PS=7.08
-XD1_3 D1 G1 S B sky130_fd_pr__nfet_01v8 W=6.8 L=1 AD=0.952 AS=1.938 PD=7.08 PS=14.17
-XD2_0 D2 G2 S B sky130_fd_pr__nfet_01v8 W=6.8 L=1 AD=0.952 AS=0.952 PD=7.08 PS=7.08
-XD2_1 D2 G2 S B sky130_fd_pr__nfet_01v8 W=6.8 L=1 AD=0.952 AS=1.938 PD=7.08 PS=14.17
-XD2_2 D2 G2 S B sky130_fd_pr__nfet_01v8 W=6.8 L=1 AD=0.952 AS=1.938 PD=7.08 PS=14.17
-XD2_3 D2 G2 S B sky130_fd_pr__nfet_01v8 W=6.8 L=1 AD=0.952 AS=0.952 PD=7.08 PS=7.08
-.ends
-
-.subckt diffpair_pfet_w2p3_l0p5_u2_f2_d1 D1 D2 G1 G2 S B
-XD1_0 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.32775 PD=1.43 PS=2.87
-XD1_1 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD1_2 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD1_3 D1 G1 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.32775 PD=1.43 PS=2.87
-XD2_0 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-XD2_1 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.32775 PD=1.43 PS=2.87
-XD2_2 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.32775 PD=1.43 PS=2.87
-XD2_3 D2 G2 S B sky130_fd_pr__pfet_01v8 W=1.15 L=0.5 AD=0.161 AS=0.161 PD=1.43 PS=1.43
-.ends
-
 .subckt rstring_w0p35_l15_s2 T0 T2 B
 XR1 T0 T1 B sky130_fd_pr__res_xhigh_po_0p35 L=15
 XR2 T1 T2 B sky130_fd_pr__res_xhigh_po_0p35 L=15
@@ -336,11 +314,30 @@ XD15 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XD16 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 .ends
 
+.subckt mim_w10_l10_r2_c2_u2x2_d1 TOP1 BOT1 TOP2 BOT2 DUMMY
+XC1_1 TOP1 BOT1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XC1_2 TOP1 BOT1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XC2_1 TOP2 BOT2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XC2_2 TOP2 BOT2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XD1 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XD2 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XD3 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XD4 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XD5 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XD6 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XD7 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XD8 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XD9 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XD10 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XD11 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XD12 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+.ends
+
 .subckt fd_ota VDD VSS INP INN OUTP OUTN VCM IBIAS CMO CMI
-XBIAS IBIAS TAIL ETAIL VSS VSS mirror_nfet_w15p2_l1_u2x6x2_f4_d1
+XBIAS IBIAS TAIL ETAIL VSS VSS mirror_nfet_w15p2_l1_u2x6x6_f4_d1
 XPAIR X1 X2 INP INN TAIL VSS diffpair_nfet_w13p6_l1_u6_f2_d1
 XSTART X1 X2 IBIAS IBIAS TAIL VSS diffpair_nfet_w2_l1_u2_f2_d1
-XLOAD X1 X2 CMI CMI VDD VDD diffpair_pfet_w2p3_l0p5_u6_f2_d1
+XLOAD X1 X2 CMI CMI VDD VDD diffpair_pfet_w13p4_l1_u2_f2_d1
 XDRIVE OUTP OUTN X1 X2 VDD VDD diffpair_pfet_w18p2_l0p25_u8_f4_d1
 XSINK OUTP OUTN IBIAS IBIAS VSS VSS diffpair_nfet_w40_l0p5_u12_f4_d1
 XNULLP X1 ZP VSS rstring_w1p41_l1p3_s1
@@ -348,6 +345,7 @@ XNULLN X2 ZN VSS rstring_w1p41_l1p3_s1
 XMILLER ZP OUTP ZN OUTN VSS mim_w11_l11_r2_c4_u4x4_d1
 XSENSEP OUTP SENSE VSS rstring_w0p35_l15_s2
 XSENSEN OUTN SENSE VSS rstring_w0p35_l15_s2
-XERROR CMO CMR SENSE VCM ETAIL VSS diffpair_nfet_w13p6_l1_u2_f2_d1
-XERRORLOAD CMO CMR CMO CMR VDD VDD diffpair_pfet_w2p3_l0p5_u2_f2_d1
+XBYPASS SENSE OUTP SENSE OUTN VSS mim_w10_l10_r2_c2_u2x2_d1
+XERROR CMO CMR SENSE VCM ETAIL VSS diffpair_nfet_w13p6_l1_u6_f2_d1
+XERRORLOAD CMO CMR CMO CMR VDD VDD diffpair_pfet_w13p4_l1_u2_f2_d1
 .ends

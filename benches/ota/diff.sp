@@ -15,6 +15,9 @@ IPROBEP 0 inn dc 0 ac 0
 IPROBEN 0 inp dc 0 ac 0
 
 .include benches/common/analysis_point.sp
+* gmin stepping failed on the strings or stopped on a false point in 3 of
+* 140 mismatch samples, which source stepping solves
+.include benches/common/source_stepping.sp
 
 .control
 op
@@ -29,6 +32,11 @@ if distance_n > distance_p
   let out_distance = distance_n
 end
 echo "out_distance = $&out_distance"
+
+* the outputs' difference under unity feedback is the offset of a source in
+* series with INP, times A / (1 + A)
+let vos = 1000 * (v(outp) - v(outn))
+echo "vos = $&vos"
 set wr_singlescale
 set wr_vecnames
 

@@ -13,7 +13,8 @@ class FdOta(Block):
     whose gates are CMI. Each output is a pfet common-source stage over an
     nfet sink, compensated by a Miller capacitor in series with a nulling
     string. The error amplifier compares the tap between the two sense
-    strings with VCM and drives CMO from a diode. The start-up pair beside
+    strings, each bypassed by a capacitor, with VCM and drives CMO from a
+    diode. The start-up pair beside
     the input pair has its gates on the bias line.
     """
 
@@ -44,6 +45,7 @@ class FdOta(Block):
             f"XMILLER ZP OUTP ZN OUTN VSS {sizing.miller.name}",
             f"XSENSEP OUTP SENSE VSS {sizing.sense.name}",
             f"XSENSEN OUTN SENSE VSS {sizing.sense.name}",
+            f"XBYPASS SENSE OUTP SENSE OUTN VSS {sizing.bypass.name}",
             f"XERROR CMO CMR SENSE VCM ETAIL VSS {sizing.error.name}",
             f"XERRORLOAD CMO CMR CMO CMR VDD VDD {sizing.error_load.name}",
         ]

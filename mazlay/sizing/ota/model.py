@@ -172,7 +172,8 @@ def loop_gain(sizing: OtaSizing, point: OperatingPoint, frequencies: np.ndarray 
     g1 = pair.gds + loads.gds
     g2 = drive.gds + sink.gds + 1 / sense
     c1 = (drive.cgg - drive.cgd) + loads.cgd
-    c2 = LOAD_CAPACITANCE + sink.cgd + pair.cgg
+    # the sense tap is quiet for a differential signal, so each bypass loads its output to ground
+    c2 = LOAD_CAPACITANCE + sink.cgd + pair.cgg + sizing.bypass.capacitance(passives)[0]
     s = 2j * math.pi * np.asarray(frequencies)
     zero = np.zeros_like(s)
     conductance = np.full_like(s, 1 / nulling)

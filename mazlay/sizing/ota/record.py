@@ -20,6 +20,7 @@ PARTS = {
     "sense": (ResistorString, ""),
     "nulling": (ResistorString, ""),
     "miller": (MimArray, ""),
+    "bypass": (MimArray, ""),
 }
 
 
@@ -38,6 +39,7 @@ class OtaSizing:
     sense: ResistorString
     nulling: ResistorString
     miller: MimArray
+    bypass: MimArray
     bias_current: float = 20e-6
 
     def __post_init__(self):
@@ -50,8 +52,10 @@ class OtaSizing:
                 raise ModelError(f"{owner}: {field} is a {part.device}, and it must be an {polarity}fet")
         if len(self.bias.units) != 3:
             raise ModelError(f"{owner}: the bias mirror has units {self.bias.units}, and it needs the reference and two tails")
-        if len(self.miller.units) != 2 or self.miller.units[0] != self.miller.units[1]:
-            raise ModelError(f"{owner}: the Miller array has units {self.miller.units}, and it needs two equal terminals")
+        for field, label in (("miller", "Miller"), ("bypass", "bypass")):
+            units = getattr(self, field).units
+            if len(units) != 2 or units[0] != units[1]:
+                raise ModelError(f"{owner}: the {label} array has units {units}, and it needs two equal terminals")
         positive(owner, bias_current=self.bias_current)
 
     @property

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 from ...sky130.xhigh_po import string_resistance
@@ -59,6 +60,12 @@ def report(found: Search, corners: list[Corner], rows: list[Requirement]) -> str
     lines.append(f"Miller     {sizing.miller.name}, {miller * 1e12:.3f} pF a side from {sizing.miller.units[0]} whole units")
     lines.append(f"nulling    {sizing.nulling.name}, {nulling:.0f} ohm")
     lines.append(f"sense      {sizing.sense.name}, {sense / 1e3:.1f} kohm each")
+    bypass = sizing.bypass.capacitance()[0]
+    gate = typical.error.cgg
+    lines.append(f"bypass     {sizing.bypass.name}, {bypass * 1e12:.3f} pF across each sense string, "
+                 f"{bypass / gate:.2f} times the error amplifier's gate")
+    lines.append(f"           sense node: zero {1 / (2 * math.pi * sense * bypass) / 1e6:.2f} MHz, "
+                 f"pole {1 / (2 * math.pi * sense * (bypass + gate / 4)) / 1e6:.2f} MHz")
     lines.append(f"bias {sizing.bias_current * 1e6:g} uA, tail {sizing.tail_current * 1e6:g} uA and error tail {sizing.error_current * 1e6:g} uA by the mirror's units")
     lines.append("")
 

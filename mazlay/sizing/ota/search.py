@@ -15,11 +15,10 @@ BIAS_LENGTH = 1.0
 BIAS_GM_ID = 18.0  # low enough in VGS that every tail keeps about 0.1 V above its saturation
 UNIT_CURRENT = 10e-6  # one unit of the bias mirror
 REFERENCE_UNITS = 2
-ERROR_UNITS = 2
 PAIR_LENGTH = 1.0
 PAIR_GM_ID = 20.0
 
-LOAD_LENGTH = 0.5  # short, so that the load gates put no low pole on CMO
+LOAD_LENGTH = 1.0  # long enough that the loads' threshold mismatch leaves the offset row room
 LOAD_GM_ID = 10.0
 DRIVE_LENGTH = 0.25
 DRIVE_GM_ID = 12.0
@@ -31,6 +30,14 @@ SENSE = ResistorString(0.35, 15.0, 2)
 SENSE_RATIO = 20.0  # the sense strings against the second stage's output resistance
 NULLING_WIDTH = 1.41
 MILLER = MimArray(11.0, 11.0, rows=2, columns=4, units=(4, 4))
+
+# each sense string is bypassed by a capacitor, so that the error
+# amplifier's gate puts no pole near the common-mode loop's crossover. The
+# pair's source follows the sense side by about half, so the tap sees about
+# half the gate's capacitance, and a bypass of the whole gate capacitance
+# puts the tap's pole within a quarter of the bypass's zero.
+BYPASS_RATIO = 1.0
+BYPASS_SIDES = tuple(float(side) for side in range(5, 16))
 
 # what the search tries
 TAIL_UNITS = (4, 6, 8)
@@ -75,39 +82,45 @@ def build(tables, tail_units: int, sink_units: int, nulling_length: float) -> Ot
     nfet = tables("nfet_01v8", "tt", 27.0)
     pfet = tables("pfet_01v8", "tt", 27.0)
     bias_width = _round_width(UNIT_CURRENT / _density(nfet, BIAS_LENGTH, BIAS_GM_ID, vds=0.6), 4)
-    bias = Mirror("nfet_01v8", bias_width, BIAS_LENGTH, (REFERENCE_UNITS, tail_units, ERROR_UNITS), 4)
+    # the error amplifier's tail equals the input pair's, and its diodes are
+    # the loads' own cell, so that CMO carries the loads' current and keeps
+    # its pole well above the common-mode loop's crossover
+    bias = Mirror("nfet_01v8", bias_width, BIAS_LENGTH, (REFERENCE_UNITS, tail_units, tail_units), 4)
     side = tail_units * UNIT_CURRENT / 2
     pair_width = _round_width(side / _density(nfet, PAIR_LENGTH, PAIR_GM_ID, vsb=0.3) / tail_units, 2)
-    error_side = ERROR_UNITS * UNIT_CURRENT / 2
-    error_width = _round_width(error_side / _density(nfet, PAIR_LENGTH, PAIR_GM_ID, vsb=0.3) / 2, 2)
-
-    # the loads and the error amplifier's diodes share one finger, so that
-    # the diodes' current sets the loads' by a whole ratio
-    if tail_units % ERROR_UNITS:
-        raise ModelError(f"a tail of {tail_units} units is no whole multiple of the error amplifier's {ERROR_UNITS}")
-    ratio = tail_units // ERROR_UNITS
-    finger = _round_width(error_side / 4 / _density(pfet, LOAD_LENGTH, LOAD_GM_ID, vds=0.9), 1)
-    error_load = DiffPair("pfet_01v8", 2 * finger, LOAD_LENGTH, 2, 2)
-    loads = DiffPair("pfet_01v8", 2 * finger, LOAD_LENGTH, 2 * ratio, 2)
+    pair = DiffPair("nfet_01v8", pair_width, PAIR_LENGTH, tail_units, 2)
+    error_gate = nfet.at_gm_id(PAIR_LENGTH, PAIR_GM_ID, 0.45, 0.3).scaled(tail_units * pair_width).cgg
+    finger = _round_width(side / 4 / _density(pfet, LOAD_LENGTH, LOAD_GM_ID, vds=0.9), 1)
+    loads = DiffPair("pfet_01v8", 2 * finger, LOAD_LENGTH, 2, 2)
 
     sink = DiffPair("nfet_01v8", SINK_WIDTH, SINK_LENGTH, sink_units, 4)
     reference = diode(nfet, BIAS_LENGTH, REFERENCE_UNITS * bias_width, BIAS_CURRENT)
     sink_current = nfet.point(SINK_LENGTH, reference.vgs, 0.9, 0.0).id * sink_units * SINK_WIDTH
     drive_width = _round_width(sink_current / _density(pfet, DRIVE_LENGTH, DRIVE_GM_ID, vds=0.9) / DRIVE_UNITS, 4)
     return OtaSizing(
-        pair=DiffPair("nfet_01v8", pair_width, PAIR_LENGTH, tail_units, 2),
+        pair=pair,
         start=START,
         loads=loads,
         bias=bias,
         drive=DiffPair("pfet_01v8", drive_width, DRIVE_LENGTH, DRIVE_UNITS, 4),
         sink=sink,
-        error=DiffPair("nfet_01v8", error_width, PAIR_LENGTH, 2, 2),
-        error_load=error_load,
+        error=pair,
+        error_load=loads,
         sense=SENSE,
         nulling=ResistorString(NULLING_WIDTH, nulling_length, 1),
         miller=MILLER,
+        bypass=bypass_for(error_gate),
         bias_current=BIAS_CURRENT,
     )
+
+
+def bypass_for(gate_capacitance: float) -> MimArray:
+    """The smallest two-by-two array of square units whose capacitance a side, at the nominal corner, is BYPASS_RATIO times the gate's."""
+    for side in BYPASS_SIDES:
+        array = MimArray(side, side, rows=2, columns=2, units=(2, 2))
+        if array.capacitance()[0] >= BYPASS_RATIO * gate_capacitance:
+            return array
+    raise ModelError(f"no bypass of up to {BYPASS_SIDES[-1]:g} um units reaches {BYPASS_RATIO:g} times {gate_capacitance * 1e15:.1f} fF")
 
 
 def _margins(predictions: list[Prediction], rows: list[Requirement]) -> dict[str, float]:

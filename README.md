@@ -64,9 +64,9 @@ make gmid
 | `make views` | writes the views of every cell and block that the configurations list to `build/` |
 | `make gmid` | sweeps the gm/ID tables of both devices at the locked corners' processes and temperatures into `build/gmid` |
 | `make size` | sizes the TIA and the OTA from the tables, prints their predicted rows at every locked corner, writes each block's record `views/NAME.sizing.toml` and a copy of its report `views/NAME.sizing.txt`, and compares both of the TIA's models with ngspice |
-| `make mc` | runs the mismatch rows of the TIA on the schematic with 200 samples each, outside CI, into `build/mc/tia`, and prints the spread of each figure; `N=50` sets the samples and `JOBS=4` the cores |
-| `make mc-corners` | runs the same mismatch rows with `N` samples at every locked corner, on the schematic and on the R+C netlist, outside CI, into `build/mc-corners/tia`, and fails on a sample that gave no figure |
-| `make crossings` | runs the TIA's ac, noise and supply benches at each process and passive corner at both ends of the supply and temperature ranges, outside CI, into `build/crossings/tia` |
+| `make mc` | runs the mismatch rows of the TIA and of the OTA on the schematic with 200 samples each, outside CI, into `build/mc/NAME`, and prints the spread of each figure, for the OTA read from its runs with the void samples named; `N=50` sets the samples and `JOBS=4` the cores |
+| `make mc-corners` | runs the same mismatch rows with `N` samples at every locked corner, outside CI, into `build/mc-corners/NAME`; the TIA's on the schematic and on the R+C netlist, failing on a sample that gave no figure, and the OTA's on the schematic, naming the void samples |
+| `make crossings` | runs the TIA's ac, noise and supply benches and the OTA's diff, cm and power_up benches at each process and passive corner at both ends of the supply and temperature ranges, outside CI, into `build/crossings/NAME` |
 | `make drift` | runs the TIA's ac, supply and noise benches at `ss_cold` and `ss_hot` on a study netlist whose R1 and R2 drift with temperature as the kit's card says, into `build/drift` |
 | `make capacitance` | runs the TIA's ac, noise and supply benches at every corner on a netlist extracted with capacitance only, outside CI, into `build/capacitance/tia` |
 | `make figures` | draws the datasheet's layout image `doc/figures/rgc_tia.png` from the built GDS |
