@@ -253,7 +253,12 @@ Findings
        17:03:33 UTC. The tests took 5 min 42 s, the sizing of both blocks
        39 s and the three sign-off runs together 18 min 33 s, of which the
        OTA's took 6 min 45 s (229 s of benches and 176 s for its fault).
-       The OTA's layout and extracted netlist will add their share.
+       With the OTA's ``cm`` bench and its offset rows at three corners,
+       the same run on a clean clone of commit 0d778f0 took 36 min 10 s,
+       from 20:55:46 to 21:31:56 UTC. The tests took 2 min 35 s, and the
+       three sign-off runs together about 27 min, of which the OTA's
+       spent 928 s on its benches and 185 s on its fault. The OTA's
+       layout and extracted netlist will add their share.
    * - 11
      - OUT follows VDD through R1, so the supply rejection of this topology
        is about 0 dB at the typical corner, far below the stretch row.

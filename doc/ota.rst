@@ -275,8 +275,10 @@ sf              62.1     32.1       63.9         171         8.4
 fs              60.5     31.4       63.5         193         9.1
 ==============  =======  =========  ===========  ==========  =============
 
-The margin is least at the low-capacitance corners, as the differential
-margin is. T_held's margin reads 1.7° to 3.0° above L's. Neither loop
+Read from the same run's injection files at 10 Hz, T_real is 32.8 dB to
+35.1 dB at −180.0° at every corner, as the positive inner loop makes it,
+and T_held is 74.1 dB to 81.3 dB. The margin is least at the
+low-capacitance corners, as the differential margin is. T_held's margin reads 1.7° to 3.0° above L's. Neither loop
 shows a rise below its crossover at any corner, so the loop through the
 bias line, which no bench decouples, does not peak. The overshoot follows
 the margin in order.

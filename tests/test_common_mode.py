@@ -117,6 +117,17 @@ def test_overshoot_of_a_second_order_step(damping, move):
     assert common_mode.overshoot(time, control) == pytest.approx(expected, rel=1e-3)
 
 
+# two excursions past the final value, the larger first and then last
+@pytest.mark.parametrize("first, second", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_overshoot_is_the_greatest_excursion(first, second):
+    time = np.linspace(0, 2.2e-6, 2201)
+    control = np.full(time.shape, 0.7)
+    control[time > 0.2e-6] = 0.69
+    control[(time > 0.3e-6) & (time < 0.35e-6)] = 0.69 - first
+    control[(time > 0.5e-6) & (time < 0.55e-6)] = 0.69 - second
+    assert common_mode.overshoot(time, control) == pytest.approx(20.0, rel=1e-9)
+
+
 def test_step_that_never_passes_reads_zero():
     time = np.linspace(0, 2.2e-6, 2201)
     control = 0.7 - 0.01 * (1 - np.exp(-np.clip(time - 0.2e-6, 0, None) / 50e-9))
