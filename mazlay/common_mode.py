@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .loop import FREQUENCY, LoopError, LoopFigures, complex_column, figures, read_wrdata, return_ratio
-from .operating import OperatingPointError, run_folder
+from .loop import LoopError, LoopFigures, figures, read_loop
+from .operating import OperatingPointError, rail_excess, run_folder
 from .transient import TransientError, read_columns
 
 VOLTAGE, CURRENT, STEP = "voltage.txt", "current.txt", "step.txt"
@@ -75,24 +75,10 @@ def loops(frequency: np.ndarray, real: np.ndarray, held: np.ndarray, inner: np.n
 
 def read_loops(voltage: Path, current: Path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """Frequency and the three copies' return ratios from the voltage and current injections' files."""
-    try:
-        first, second = read_wrdata(voltage), read_wrdata(current)
-    except LoopError as error:
-        raise CommonModeError(str(error)) from None
-    if FREQUENCY not in first:
-        raise CommonModeError(f"{voltage} has no column {FREQUENCY}")
-    frequency = first[FREQUENCY]
-    if FREQUENCY not in second or len(second[FREQUENCY]) != len(frequency) or not np.allclose(second[FREQUENCY], frequency):
-        raise CommonModeError(f"{voltage} and {current} are not on the same frequencies")
     ratios = {}
     try:
         for copy in COPIES:
-            ratios[copy] = return_ratio(
-                complex_column(first, f"{copy}_vo", str(voltage)),
-                complex_column(first, f"{copy}_vi", str(voltage)),
-                complex_column(second, f"{copy}_iy", str(current)),
-                complex_column(second, f"{copy}_ix", str(current)),
-            )
+            frequency, ratios[copy] = read_loop(voltage, current, f"{copy}_")
     except LoopError as error:
         raise CommonModeError(str(error)) from None
     return frequency, ratios
@@ -136,11 +122,10 @@ def read_step(path: Path) -> float:
     for name in (TIME, CONTROL, SUPPLY):
         if name not in columns:
             raise CommonModeError(f"{path} has no column {name}, only {', '.join(columns)}")
-    supply = float(columns[SUPPLY][-1])
-    for name, values in columns.items():
-        end = float(values[-1])
-        if name != TIME and not -RAIL <= end <= supply + RAIL:
-            raise CommonModeError(f"{path}: {name} ends at {end:.4g} V, outside 0 V and the supply")
+    ends = {name: float(values[-1]) for name, values in columns.items() if name != TIME}
+    excess = rail_excess(ends, 0.0, float(columns[SUPPLY][-1]))
+    if excess > RAIL:
+        raise CommonModeError(f"{path}: a recorded node ends {excess:.4g} V outside 0 V and the supply")
     return overshoot(columns[TIME], columns[CONTROL])
 
 

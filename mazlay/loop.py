@@ -121,8 +121,12 @@ def read_wrdata(path: Path) -> dict[str, np.ndarray]:
         raise LoopError(str(error)) from None
 
 
-def read_loop(voltage: Path, current: Path) -> tuple[np.ndarray, np.ndarray]:
-    """Frequency and loop gain from the voltage and current injections' files of one bench run."""
+def read_loop(voltage: Path, current: Path, prefix: str = "") -> tuple[np.ndarray, np.ndarray]:
+    """Frequency and loop gain from the voltage and current injections' files of one bench run.
+
+    A bench that breaks several loops in one run names each loop's columns
+    with its own prefix.
+    """
     first = read_wrdata(voltage)
     second = read_wrdata(current)
     if FREQUENCY not in first:
@@ -131,10 +135,10 @@ def read_loop(voltage: Path, current: Path) -> tuple[np.ndarray, np.ndarray]:
     if FREQUENCY not in second or len(second[FREQUENCY]) != len(frequency) or not np.allclose(second[FREQUENCY], frequency):
         raise LoopError(f"{voltage} and {current} are not on the same frequencies")
     gain = return_ratio(
-        complex_column(first, "vo", str(voltage)),
-        complex_column(first, "vi", str(voltage)),
-        complex_column(second, "iy", str(current)),
-        complex_column(second, "ix", str(current)),
+        complex_column(first, f"{prefix}vo", str(voltage)),
+        complex_column(first, f"{prefix}vi", str(voltage)),
+        complex_column(second, f"{prefix}iy", str(current)),
+        complex_column(second, f"{prefix}ix", str(current)),
     )
     return frequency, gain
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .operating import OperatingPointError, run_file
+from .operating import OperatingPointError, rail_excess, run_file
 from .transient import TransientError, read_columns
 
 FILE = "power.txt"
@@ -48,10 +48,8 @@ def figures(columns: dict[str, np.ndarray], source: str = "waveform file") -> Po
     errors = [columns[name] - reference for name in OUTPUTS]
     distance = max(abs(float(error[-1])) for error in errors)
     settle = max(settling(time, error) for error in errors)
-    supply = float(columns[SUPPLY][-1])
-    ends = [float(values[-1]) for name, values in columns.items() if name != TIME]
-    excess = max(0.0, max(-value for value in ends), max(value - supply for value in ends))
-    return PowerUp(distance, settle, excess)
+    ends = {name: float(values[-1]) for name, values in columns.items() if name != TIME}
+    return PowerUp(distance, settle, rail_excess(ends, 0.0, float(columns[SUPPLY][-1])))
 
 
 def read_figures(path: Path) -> PowerUp:

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -56,6 +57,14 @@ def bench_deck(
         cells,
     ]
     return "\n".join([title, *header, body])
+
+
+def crossing(magnitude, low: float, high: float) -> float:
+    """The frequency between low and high at which a falling magnitude passes 1, by bisection in log frequency."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    return math.sqrt(low * high)
 
 
 def run_bench(folder: Path, bench: Path, cells: str, printing: bool = True, **options) -> dict[str, float]:

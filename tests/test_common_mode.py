@@ -9,7 +9,7 @@ from mazlay.common_mode import CommonModeError
 from mazlay.loop import wrapped
 from mazlay.blocks import FdOta
 from mazlay.sizing.ota.record import RECORD
-from benches import ROOT, run_bench, run_post
+from benches import ROOT, crossing, run_bench, run_post
 
 CASES = ROOT / "tests" / "cases"
 CM = ROOT / "benches" / "ota" / "cm.sp"
@@ -32,12 +32,9 @@ def inner(frequency):
 
 
 def hand_margin(gain) -> tuple[float, float]:
-    """Crossover by bisection in log frequency, and the phase margin there wrapped into (-180, 180]."""
-    low, high = 1e3, 1e9
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
-    return low, wrapped(180 + math.degrees(np.angle(gain(low))))
+    """Crossover, and the phase margin there wrapped into (-180, 180]."""
+    frequency = crossing(lambda frequency: abs(gain(frequency)), 1e3, 1e9)
+    return frequency, wrapped(180 + math.degrees(np.angle(gain(frequency))))
 
 
 def polynomial(roots_of_one: list[float], gain: float = 1.0) -> np.polynomial.Polynomial:

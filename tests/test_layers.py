@@ -9,6 +9,7 @@ PACKAGE = Path(__file__).resolve().parents[1] / "mazlay"
 # the sizing and the blocks, from the bottom up
 ORDER = [
     "mazlay.sizing.numeric",
+    "mazlay.sizing.record",
     "mazlay.sizing.specification",
     "mazlay.sizing.gmid",
     "mazlay.sizing.rgc.models",

@@ -8,7 +8,7 @@ from mazlay import loop
 from mazlay.blocks import FdOta
 from mazlay.sizing.ota.record import RECORD
 from mazlay.sky130.xhigh_po import string_resistance
-from benches import ROOT, run_bench, run_deck
+from benches import ROOT, crossing, run_bench, run_deck
 
 CASES = ROOT / "tests" / "cases"
 DIFF = ROOT / "benches" / "ota" / "diff.sp"
@@ -22,14 +22,6 @@ def stand_in(name: str) -> str:
 
 def loop_of(folder: Path) -> loop.LoopFigures:
     return loop.figures(*loop.read_loop(folder / "voltage.txt", folder / "current.txt"))
-
-
-def crossing(magnitude, low: float, high: float) -> float:
-    """The frequency between low and high at which a falling magnitude passes 1, by bisection in log frequency."""
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
-    return math.sqrt(low * high)
 
 
 # 1000 with poles at 100 kHz and 100 MHz

@@ -1,10 +1,9 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ...cells import from_name
 from ...primitives import DiffPair, MimArray, Mirror, ResistorString
 from ..numeric import ModelError, positive
+from ..record import record_fields
 
 RECORD = Path("views") / "fd_ota.sizing.toml"
 
@@ -74,20 +73,7 @@ class OtaSizing:
 
     @classmethod
     def from_toml(cls, text: str, source: str = "sizing record") -> "OtaSizing":
-        try:
-            data = tomllib.loads(text)
-        except tomllib.TOMLDecodeError as error:
-            raise ModelError(f"{source}: {error}") from None
-        fields = (*PARTS, "bias_current")
-        missing = [field for field in fields if field not in data]
-        unknown = sorted(set(data) - set(fields))
-        if missing or unknown:
-            raise ModelError(f"{source}: missing {missing}, unknown {unknown}")
-        try:
-            parts = {field: from_name(data[field]) for field in PARTS}
-        except (TypeError, ValueError) as error:
-            raise ModelError(f"{source}: {error}") from None
-        return cls(**parts, bias_current=data["bias_current"])
+        return cls(**record_fields(text, source, tuple(PARTS), ("bias_current",)))
 
     @classmethod
     def load(cls, path) -> "OtaSizing":

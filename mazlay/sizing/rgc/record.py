@@ -1,10 +1,9 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ...cells import from_name
 from ...primitives import Mirror, ResistorString, Row
 from ..numeric import ModelError, positive
+from ..record import record_fields
 
 RECORD = Path("views") / "rgc_tia.sizing.toml"
 R1_SEGMENTS = 10
@@ -44,20 +43,7 @@ class RgcSizing:
 
     @classmethod
     def from_toml(cls, text: str, source: str = "sizing record") -> "RgcSizing":
-        try:
-            data = tomllib.loads(text)
-        except tomllib.TOMLDecodeError as error:
-            raise ModelError(f"{source}: {error}") from None
-        fields = ("m1", "m2", "mirror", "r1", "r2", "bias_current", "m2_current")
-        missing = [field for field in fields if field not in data]
-        unknown = sorted(set(data) - set(fields))
-        if missing or unknown:
-            raise ModelError(f"{source}: missing {missing}, unknown {unknown}")
-        try:
-            parts = {field: from_name(data[field]) for field in fields[:5]}
-        except (TypeError, ValueError) as error:
-            raise ModelError(f"{source}: {error}") from None
-        return cls(**parts, bias_current=data["bias_current"], m2_current=data["m2_current"])
+        return cls(**record_fields(text, source, ("m1", "m2", "mirror", "r1", "r2"), ("bias_current", "m2_current")))
 
     @classmethod
     def load(cls, path) -> "RgcSizing":
