@@ -119,16 +119,22 @@ $(CROSSING_RUNS): crossings-%: views
 # the drift netlists' plain resistors carry their own thermal noise, so the
 # noise bench's pairs are set to restore next to nothing
 DRIFT_PAIRS := --at r1_fraction=1e-9 --at r2_fraction=1e-9
-DRIFT_RUNS := drift-ss_cold drift-ss_hot
+DRIFT_RUNS := drift-ss_cold drift-ss_hot drift-ota
 
 .PHONY: drift $(DRIFT_RUNS)
 
 drift: $(DRIFT_RUNS)
 
-$(DRIFT_RUNS): drift-%: views
-	$(PYTHON) -m mazlay drift $* --output build/drift
-	signoff sim signoff/tia.toml ac supply --schematic --samples 0 --corner $* -D netlist=build/drift/rgc_tia.drift_$*.spice --out build/drift/$*
-	signoff sim signoff/tia.toml noise --schematic --samples 0 --corner $* -D netlist=build/drift/rgc_tia.drift_$*.spice $(DRIFT_PAIRS) --out build/drift/$*_noise
+build/drift/rgc_tia.drift.spice: views
+	$(PYTHON) -m mazlay drift --output build/drift
+
+drift-ss_cold drift-ss_hot: drift-%: build/drift/rgc_tia.drift.spice
+	signoff sim signoff/tia.toml ac supply --schematic --samples 0 --corner $* -D netlist=build/drift/rgc_tia.drift.spice --out build/drift/$*
+	signoff sim signoff/tia.toml noise --schematic --samples 0 --corner $* -D netlist=build/drift/rgc_tia.drift.spice $(DRIFT_PAIRS) --out build/drift/$*_noise
+
+# the OTA's drift copy is a cell of its configuration, built with the views
+drift-ota: views
+	signoff sim signoff/ota.toml diff_drift --schematic --samples 0 --corner $(MC_CORNERS_ota) --out build/drift/ota $(if $(JOBS),-j $(JOBS))
 
 # Magic's resistance extraction counts the strings' head contacts again, on
 # top of the card's own head resistance, so a run on capacitance alone

@@ -11,8 +11,9 @@ every locked corner, and row 14 when the TIA's mismatch samples were run at
 every corner and not only at the typical one. Rows 15 and 16 came from
 simulating the TIA's extracted netlist, and row 17 from the MIM array's.
 Row 23 came from a mismatch draw of the signed-off TIA at every corner,
-row P1 from one of the primitives' mirrors, and rows 24 to 28 from the
-plan's review of the OTA's common-mode loop.
+row P1 from one of the primitives' mirrors, rows 24 to 28 from the
+plan's review of the OTA's common-mode loop, and row 36 from running the
+OTA with its strings' thermal drift.
 Rows 18 to 22 of the plan's review belong to the revision of the TIA for
 the resistors' drift and are not in this table yet. A row marked pending
 is not built yet and keeps the fix and the coverage that the plan gives.
@@ -212,18 +213,15 @@ Findings
      - The OTA's four stretch rows at all eight corners.
      - Done on the schematic for three rows. ``python -m mazlay size ota``
        sizes the OTA at all seven corners of the specification and gives
-       gm1 = 0.56 mS at 27 °C with Cc = 0.995 pF. The nulling string's zero
+       gm1 = 0.56 mS at 27 °C with Cc = 1.181 pF. The nulling string's zero
        cancels the second pole, so the second stage needs less than the
-       plan's 5.3 mS, and it carries 314 µA a side by the model and 388 µA
-       by ngspice at the typical corner. In ``signoff run signoff/ota.toml``
-       of 16:30 UTC on 2026-12-23 the crossover reads 77.2 MHz to 148 MHz,
-       the phase margin 65.5° to 81.1° and the gain 65.1 dB to 68.8 dB over
-       the seven corners. The sizing was then changed for the
-       common-mode loop and the offset, as rows 24 to 28 describe, and in
-       the sign-off run that ended at 20:43 UTC the same rows read
-       75.5 MHz to 138 MHz, 63.9° to 79.2° and 67.8 dB to 71.4 dB, and
-       ``pm_cm`` reads 52.9° to 68.7°. See the OTA's datasheet, section
-       Results on the schematic.
+       plan's 5.3 mS, and it carries 388 µA a side at the typical corner,
+       which the sizing reads from an ngspice run of the sinks. In the
+       sign-off run that ended at 17:37 UTC on 2026-12-24 the crossover
+       reads 66.7 MHz to 125 MHz, the phase margin 69.5° to 85.7° and the
+       gain 67.8 dB to 71.4 dB over the seven corners, and ``pm_cm`` reads
+       57.9° to 73.6°. See the OTA's datasheet, section Results on the
+       schematic.
    * - 10
      - Three parallel sign-off runs of 20 minutes each on 2 cores fill the
        whole 60 minutes of CI and leave no time for install, tables, build
@@ -495,8 +493,8 @@ Findings
        0.3°. The inner loop taken as negative reads 27° higher there.
      - Done on the schematic. On ``fd_ota`` the return ratio on the real
        wiring reads 180° at 10 Hz at every corner, as the plan foretold.
-       In the sign-off run that ended at 20:43 UTC on 2026-12-23,
-       ``cm.pm`` reads 52.9° at ``ss_hot`` to 68.7° at ``ss_cold``. The
+       In the sign-off run that ended at 17:37 UTC on 2026-12-24,
+       ``cm.pm`` reads 57.9° at ``ss_hot`` to 73.6° at ``ss_cold``. The
        first sizing read 12.6° at ``tt`` with a crossover of 23 MHz. The
        221 kΩ sense strings against the error amplifier's gate put a pole
        near 16 MHz by hand, and 250 fF across each string lifted the same
@@ -525,7 +523,7 @@ Findings
      - major
      - ``cm.pm`` from L, and T_held's margin printed as ``held_pm``.
      - The ``cm`` bench at every corner.
-     - Done on the schematic. ``held_pm`` reads 1.7° to 3.0° above
+     - Done on the schematic. ``held_pm`` reads 1.6° to 2.7° above
        ``cm.pm`` over the seven corners in the same run, less than the
        plan's 7° to 13° for its reference. The cause of the difference was
        not studied.
@@ -551,8 +549,15 @@ Findings
      - ``cm.step_overshoot`` at every corner. The stand-in reads the hand
        overshoot of its closed loop within 2 %, and planted second-order
        steps read exp(−πζ / √(1 − ζ²)) within 0.1 %.
-     - Done on the schematic. The overshoot reads 5.3 % at ``ss_cold`` to
-       16.1 % at ``ss_hot`` in the same run, in the order of the margins.
+     - Done on the schematic. The overshoot reads 4.1 % at ``ss_cold`` to
+       11.9 % at ``ss_hot`` in the same run, in the order of the margins.
+   * - 36
+     - With the strings' thermal drift, which ngspice drops, the margin fell
+       to 57.8° at ``ss_cold``.
+     - minor
+     - The sizing judges the drift. Cc 1.181 pF, nulling 1.2 µm.
+     - Row ``pm_diff_drift_ss_cold``, ``make drift``.
+     - Done on the schematic, 65.5° to 80.9°.
 
 Found while building the primitives
 -----------------------------------

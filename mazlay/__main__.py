@@ -105,16 +105,11 @@ def check(arguments) -> int:
 def drift(arguments) -> int:
     try:
         tia = RgcTia.from_record(arguments.record)
-        corners = {corner.name: corner for corner in locked_corners(arguments.limits)}
-        unknown = [name for name in arguments.corner if name not in corners]
-        if unknown:
-            raise ValueError(f"{arguments.limits} has no corner {', '.join(unknown)}")
         folder = Path(arguments.output)
         folder.mkdir(parents=True, exist_ok=True)
-        for name in arguments.corner:
-            path = folder / f"{tia.name}.drift_{name}.spice"
-            path.write_text(tia.drifted(corners[name].resistor))
-            print(f"{tia.name} with the card's drift at {name}'s {corners[name].resistor} resistors written to {path}")
+        path = folder / f"{tia.name}.drift.spice"
+        path.write_text(tia.drifted())
+        print(f"{tia.name} with the card's drift of R1 and R2 written to {path}")
     except (ValueError, OSError) as error:
         print(f"python -m mazlay drift: error: {error}", file=sys.stderr)
         return 1
@@ -159,7 +154,7 @@ def size_ota(arguments) -> int:
         limits = arguments.limits or OTA_LIMITS
         corners = locked_corners(limits)
         rows = requirements(limits, ota_model.PREDICTED, stretch=True)
-        found = ota_search.search(tables, corners, rows)
+        found = ota_search.search(tables, corners, rows, Path(arguments.output) / "ota_sinks")
         text = ota_report.report(found, corners, rows)
         print(text, end="")
         if arguments.write:
@@ -201,8 +196,6 @@ def main(argv=None) -> int:
     command.add_argument("--output", default=str(Path("build") / "sizing"), help="folder for the comparison's run")
     command.set_defaults(run=size)
     command = commands.add_parser("drift", help="write the TIA's schematic with R1 and R2 drifting as the kit's card says, for the drift study")
-    command.add_argument("corner", nargs="+", help="corners of the specification, whose resistor corner each netlist takes")
-    command.add_argument("--limits", default=str(LIMITS), help="the specification that names the corners")
     command.add_argument("--record", default=str(RECORD), help="the sizing record")
     command.add_argument("--output", default=str(Path("build") / "drift"), help="folder for the netlists")
     command.set_defaults(run=drift)

@@ -78,7 +78,7 @@ def reference_deck(device: str, length: float, vgs: float, vds: float, vsb: floa
 
 
 def reference(device: str, length: float, vgs: float, vds: float, vsb: float, folder: Path) -> dict[str, float]:
-    """The seven quantities per um of width from single-device runs: op, .noise with a 1 ohm load, and AC on the gate and then on the drain."""
+    """The eight quantities per um of width from single-device runs: op, .noise with a 1 ohm load, and AC on the gate and then on the drain."""
     instance = f"@m.x0.m{MOS[device].model}"
     omega = 2 * math.pi * FREQUENCY
     point = (device, length, vgs, vds, vsb)
@@ -88,7 +88,7 @@ def reference(device: str, length: float, vgs: float, vds: float, vsb: float, fo
         reference_deck(*point, [f"noise v(drain) Vinput lin 1 {FREQUENCY:g} {FREQUENCY:g} 1", f"print onoise.m.x0.m{MOS[device].model}"], load=LOAD),
         folder / "noise",
     )
-    gate = ngspice.run(reference_deck(*point, ["alter Vgate acmag = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", "print i(vgate)"]), folder / "gate")
+    gate = ngspice.run(reference_deck(*point, ["alter Vgate acmag = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", "print i(vgate) i(vdrain)"]), folder / "gate")
     drain = ngspice.run(reference_deck(*point, ["alter Vdrain acmag = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", "print i(vgate)"]), folder / "drain")
 
     values = {
@@ -100,6 +100,7 @@ def reference(device: str, length: float, vgs: float, vds: float, vsb: float, fo
         # i(vgate) flows out of the gate, so the signs turn
         "cgg": -gate["i(vgate)"].imag / omega,
         "cgd": drain["i(vgate)"].imag / omega,
+        "cdg": -gate["i(vdrain)"].imag / omega,
     }
     return {name: value / REFERENCE_WIDTH for name, value in values.items()}
 
@@ -110,7 +111,7 @@ def test_nfet_point_off_the_grid(nfet, tmp_path):
     assert vgs not in VGS and vds not in VDS and vsb in VSB
     point = nfet.point(length, vgs, vds, vsb)
     direct = reference("nfet_01v8", length, vgs, vds, vsb, tmp_path)
-    for name in ("id", "gm", "gds", "gmb", "noise", "cgg", "cgd"):
+    for name in ("id", "gm", "gds", "gmb", "noise", "cgg", "cgd", "cdg"):
         assert getattr(point, name) == pytest.approx(direct[name], rel=0.02), name
 
 
@@ -119,7 +120,7 @@ def test_pfet_point_off_the_grid(pfet, tmp_path):
     assert vsg not in VGS and vsd not in VDS and vbs in VSB
     point = pfet.point(length, vsg, vsd, vbs)
     direct = reference("pfet_01v8", length, vsg, vsd, vbs, tmp_path)
-    for name in ("id", "gm", "gds", "gmb", "noise", "cgg", "cgd"):
+    for name in ("id", "gm", "gds", "gmb", "noise", "cgg", "cgd", "cdg"):
         assert getattr(point, name) == pytest.approx(direct[name], rel=0.02), name
 
 
@@ -136,6 +137,7 @@ def test_grid_point_is_the_single_device(device, folder, tmp_path):
     assert point.noise == pytest.approx(direct["noise"], rel=1e-3)
     assert point.cgg == pytest.approx(direct["cgg"], rel=1e-3)
     assert point.cgd == pytest.approx(direct["cgd"], rel=1e-3)
+    assert point.cdg == pytest.approx(direct["cdg"], rel=1e-3)
 
 
 def test_grid_point_is_stored_exactly(nfet):

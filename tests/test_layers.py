@@ -19,6 +19,7 @@ ORDER = [
     "mazlay.sizing.rgc.report",
     "mazlay.sizing.ota.record",
     "mazlay.sizing.ota.model",
+    "mazlay.sizing.ota.mirror",
     "mazlay.sizing.ota.search",
     "mazlay.sizing.ota.report",
     "mazlay.blocks.base",

@@ -8,7 +8,7 @@ from mazlay import loop
 from mazlay.blocks import FdOta
 from mazlay.sizing.ota.record import RECORD
 from mazlay.sky130.xhigh_po import string_resistance
-from benches import ROOT, crossing, run_bench, run_deck
+from benches import ROOT, crossing, inline, run_bench, run_deck
 
 CASES = ROOT / "tests" / "cases"
 DIFF = ROOT / "benches" / "ota" / "diff.sp"
@@ -67,8 +67,8 @@ def side_gm(folder: Path, part: str, device: str, fingers: int) -> float:
 # the nulling string's zero sits near the second pole gm2 / CL and lifts the
 # crossover above gm1 / (2 pi Cc). CL is the 5 pF load and the bypass across
 # each sense string, whose tap is quiet for a differential signal. At tt the
-# hand figure reads 13 % high, because it leaves out the devices' own
-# capacitance at the outputs, and the crossover lies 7 % above gm1 / (2 pi Cc).
+# hand figure reads 11 % high, because it leaves out the devices' own
+# capacitance at the outputs, and the crossover lies 11 % above gm1 / (2 pi Cc).
 def test_crossover_is_the_hand_figure_from_the_operating_point(typical, ota):
     sizing = ota.sizing
     gm1 = side_gm(typical, "xpair", "nfet", sizing.pair.units * sizing.pair.fingers)
@@ -88,7 +88,7 @@ def test_crossover_is_the_hand_figure_from_the_operating_point(typical, ota):
 
 
 # the open-loop copy leaves the input gates off the outputs, so at tt it reads
-# the crossover 5 % higher and the margin 1.3 degrees higher than the bench
+# the crossover 4 % higher and the margin 1.6 degrees higher than the bench
 def test_margin_agrees_with_an_open_loop_run(tmp_path, typical, ota):
     run_bench(tmp_path, CASES / "ota_open_loop.sp", ota.schematic(), printing=False)
     columns = loop.read_wrdata(tmp_path / "open.txt")
@@ -101,7 +101,7 @@ def test_margin_agrees_with_an_open_loop_run(tmp_path, typical, ota):
 
 def offset_of(folder: Path, cells: str, bench: Path = DIFF, **options) -> float:
     """The diff bench's vos from its operating point alone; the deck stops before its ac analyses."""
-    text = bench.read_text()
+    text = inline(bench)
     end = 'echo "vos = $&vos"'
     assert end in text
     folder.mkdir(parents=True, exist_ok=True)
@@ -124,7 +124,7 @@ def test_offset_of_the_schematic_moves_with_a_source_in_series_with_inp(tmp_path
     cells = ota.schematic()
     bare = offset_of(tmp_path / "bare", cells)
     shifted_bench = tmp_path / "shifted.sp"
-    text = DIFF.read_text()
+    text = inline(DIFF)
     assert "VPROBEN inp outn dc 0 ac 0" in text
     shifted_bench.write_text(text.replace("VPROBEN inp outn dc 0 ac 0", "VPROBEN inp outn dc 2m ac 0"))
     shifted = offset_of(tmp_path / "shifted", cells, bench=shifted_bench)

@@ -3,19 +3,22 @@ from pathlib import Path
 
 import pytest
 
+from mazlay import loop
 from mazlay.blocks import FdOta
 from mazlay.primitives import DiffPair, MimArray
 from mazlay.sizing.numeric import ModelError
-from mazlay.sizing.ota.model import PREDICTED, HeadroomError, check_headroom, operating_point
+from mazlay.sizing.ota.mirror import sink_currents
+from mazlay.sizing.ota.model import PREDICTED, HeadroomError, Prediction, check_headroom, operating_point
 from mazlay.sizing.ota.record import RECORD, OtaSizing
 from mazlay.sizing.ota.report import REPORT, least_margin, report, report_file
 from mazlay.sizing.gmid import table_source
-from mazlay.sizing.ota.search import BYPASS_RATIO, BYPASS_SIDES, bypass_for, search
+from mazlay.sizing.ota.search import BYPASS_RATIO, BYPASS_SIDES, MARGINS, _margins, bypass_for, search
 from mazlay.sizing.specification import locked_corners, requirements
 from benches import ROOT, run_bench
 
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 DIFF = ROOT / "benches" / "ota" / "diff.sp"
+DIFF_DRIFT = ROOT / "benches" / "ota" / "diff_drift.sp"
 
 
 @pytest.fixture(scope="module")
@@ -34,13 +37,18 @@ def rows():
 
 
 @pytest.fixture(scope="module")
-def found(tables, corners, rows):
-    return search(tables, corners, rows)
+def found(tables, corners, rows, tmp_path_factory):
+    return search(tables, corners, rows, tmp_path_factory.mktemp("sinks"))
 
 
 @pytest.fixture(scope="module")
 def sizing():
     return OtaSizing.load(ROOT / RECORD)
+
+
+@pytest.fixture(scope="module")
+def currents(sizing, corners, tmp_path_factory):
+    return sink_currents([sizing.bias], [sizing.sink], corners, sizing.bias_current, tmp_path_factory.mktemp("committed_sinks"))
 
 
 def test_committed_record_is_the_sizing(found):
@@ -81,11 +89,12 @@ def narrowed(sizing: OtaSizing, part: str, width: float) -> OtaSizing:
     ("pair", "tail_margin", "the input pair's"),
     ("error", "error_tail_margin", "the error amplifier's"),
 ])
-def test_headroom_refuses_a_pair_just_past_the_limit(sizing, corners, tables, part, margin, owner):
+def test_headroom_refuses_a_pair_just_past_the_limit(sizing, corners, tables, currents, part, margin, owner):
     slow_cold = [corner for corner in corners if corner.name == "ss_cold"]
+    sink = currents[("ss_cold", sizing.bias.name, sizing.sink.name)]
 
     def left(width: float) -> float:
-        return getattr(operating_point(narrowed(sizing, part, width), slow_cold[0], tables), margin)
+        return getattr(operating_point(narrowed(sizing, part, width), slow_cold[0], tables, sink), margin)
 
     narrow, wide = 1.0, getattr(sizing, part).w
     assert left(narrow) < 0 < left(wide)
@@ -94,13 +103,13 @@ def test_headroom_refuses_a_pair_just_past_the_limit(sizing, corners, tables, pa
         if middle in (narrow, wide):
             break
         narrow, wide = (middle, wide) if left(middle) < 0 else (narrow, middle)
-    check_headroom(narrowed(sizing, part, round(wide, 1)), slow_cold, tables)
+    check_headroom(narrowed(sizing, part, round(wide, 1)), slow_cold, tables, currents)
     with pytest.raises(HeadroomError, match=f"{owner} at ss_cold"):
-        check_headroom(narrowed(sizing, part, round(narrow, 1)), corners, tables)
+        check_headroom(narrowed(sizing, part, round(narrow, 1)), corners, tables, currents)
 
 
-def test_committed_pair_keeps_the_tail_saturated_everywhere(sizing, corners, tables):
-    margins = check_headroom(sizing, corners, tables)
+def test_committed_pair_keeps_the_tail_saturated_everywhere(sizing, corners, tables, currents):
+    margins = check_headroom(sizing, corners, tables, currents)
     assert set(margins) == {corner.name for corner in corners}
     assert min(margins.values()) > 0.05
 
@@ -113,16 +122,17 @@ def op_value(folder: Path, name: str) -> float:
     raise AssertionError(f"the op has no {name}")
 
 
-# the tables are swept at 2 um fingers, and the sink's 10 um fingers carry
-# about a fifth more at the same VGS, so the second stage reads low
-def test_predicted_bias_agrees_with_ngspice_at_the_typical_corner(tmp_path, sizing, corners, tables):
+# the sinks' current comes from an ngspice run of the bias mirror and the
+# sinks alone, so the supply agrees with the whole OTA's bench
+def test_predicted_bias_agrees_with_ngspice_at_the_typical_corner(tmp_path, sizing, corners, tables, currents):
     run_bench(tmp_path, DIFF, FdOta(sizing).schematic(), printing=False)
-    predicted = operating_point(sizing, next(corner for corner in corners if corner.name == "tt"), tables)
+    sink = currents[("tt", sizing.bias.name, sizing.sink.name)]
+    predicted = operating_point(sizing, next(corner for corner in corners if corner.name == "tt"), tables, sink)
     assert predicted.v_tail == pytest.approx(op_value(tmp_path, "xdut.tail"), abs=0.015)
     assert predicted.v_first == pytest.approx(op_value(tmp_path, "xdut.x1"), abs=0.05)
     assert predicted.v_control == pytest.approx(op_value(tmp_path, "cm"), abs=0.05)
     supply = -op_value(tmp_path, "vdd#branch")
-    assert 0.7 < predicted.supply_current / supply < 0.95
+    assert predicted.supply_current == pytest.approx(supply, rel=0.02)
 
 
 def test_record_refuses_unequal_bypass_terminals(sizing):
@@ -149,3 +159,27 @@ def test_bypass_spans_each_sense_string(sizing):
     assert element.split() == ["XBYPASS", "SENSE", "OUTP", "SENSE", "OUTN", "VSS", sizing.bypass.name]
     sense = [line.split()[1:3] for line in FdOta(sizing).elements() if line.startswith("XSENSE")]
     assert sorted(sense) == [["OUTN", "SENSE"], ["OUTP", "SENSE"]]
+
+
+def prediction(corner, pm: float, drifted_pm: float) -> Prediction:
+    figures = {"diff.dc_gain": 70.0, "diff.ugf": 80.0}
+    return Prediction(corner, None, {**figures, "diff.pm": pm}, {**figures, "diff.pm": drifted_pm}, 30.0)
+
+
+@pytest.mark.parametrize("pm, drifted_pm", [(75.0, 62.0), (62.0, 75.0)])
+def test_margin_takes_the_lower_of_the_plain_and_the_drifted_figure(rows, corners, pm, drifted_pm):
+    margins = _margins([prediction(corners[0], pm, drifted_pm), prediction(corners[1], 80.0, 80.0)], rows)
+    assert margins["pm_diff"] == pytest.approx(62.0 - 60.0 - MARGINS["diff.pm"])
+
+
+# the model reads the margin above ngspice most at ss_cold, which the
+# search's margin covers, and little at ss_hot, where the committed sizing's
+# margin binds
+@pytest.mark.parametrize("name, high", [("ss_cold", MARGINS["diff.pm"]), ("ss_hot", 4.0)])
+def test_predicted_margin_with_the_drift_against_the_drift_bench(tmp_path, found, corners, name, high):
+    corner = next(corner for corner in corners if corner.name == name)
+    cells = FdOta(found.best.sizing).drifted("fd_ota_drift")
+    run_bench(tmp_path, DIFF_DRIFT, cells, process=corner.process, passives=corner.resistor, temperature=corner.temperature, vdd=corner.vdd, printing=False)
+    measured = loop.figures(*loop.read_loop(tmp_path / "voltage.txt", tmp_path / "current.txt")).pm
+    predicted = next(item for item in found.best.predictions if item.corner.name == name).drifted["diff.pm"]
+    assert 0.0 < predicted - measured < high

@@ -281,37 +281,37 @@ XD0 B B B sky130_fd_pr__res_xhigh_po_0p35 L=15
 XD1 B B B sky130_fd_pr__res_xhigh_po_0p35 L=15
 .ends
 
-.subckt rstring_w1p41_l1p3_s1 T0 T1 B
-XR1 T0 T1 B sky130_fd_pr__res_xhigh_po_1p41 L=1.3
-XD0 B B B sky130_fd_pr__res_xhigh_po_1p41 L=1.3
-XD1 B B B sky130_fd_pr__res_xhigh_po_1p41 L=1.3
+.subckt rstring_w1p41_l1p2_s1 T0 T1 B
+XR1 T0 T1 B sky130_fd_pr__res_xhigh_po_1p41 L=1.2
+XD0 B B B sky130_fd_pr__res_xhigh_po_1p41 L=1.2
+XD1 B B B sky130_fd_pr__res_xhigh_po_1p41 L=1.2
 .ends
 
-.subckt mim_w11_l11_r2_c4_u4x4_d1 TOP1 BOT1 TOP2 BOT2 DUMMY
-XC1_1 TOP1 BOT1 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC1_2 TOP1 BOT1 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC1_3 TOP1 BOT1 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC1_4 TOP1 BOT1 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC2_1 TOP2 BOT2 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC2_2 TOP2 BOT2 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC2_3 TOP2 BOT2 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC2_4 TOP2 BOT2 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD1 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD2 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD3 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD4 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD5 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD6 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD7 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD8 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD9 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD10 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD11 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD12 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD13 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD14 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD15 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XD16 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+.subckt mim_w12_l12_r2_c4_u4x4_d1 TOP1 BOT1 TOP2 BOT2 DUMMY
+XC1_1 TOP1 BOT1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XC1_2 TOP1 BOT1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XC1_3 TOP1 BOT1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XC1_4 TOP1 BOT1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XC2_1 TOP2 BOT2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XC2_2 TOP2 BOT2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XC2_3 TOP2 BOT2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XC2_4 TOP2 BOT2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD1 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD2 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD3 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD4 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD5 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD6 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD7 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD8 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD9 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD10 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD11 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD12 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD13 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD14 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD15 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XD16 DUMMY DUMMY sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 .ends
 
 .subckt mim_w10_l10_r2_c2_u2x2_d1 TOP1 BOT1 TOP2 BOT2 DUMMY
@@ -340,9 +340,9 @@ XSTART X1 X2 IBIAS IBIAS TAIL VSS diffpair_nfet_w2_l1_u2_f2_d1
 XLOAD X1 X2 CMI CMI VDD VDD diffpair_pfet_w13p4_l1_u2_f2_d1
 XDRIVE OUTP OUTN X1 X2 VDD VDD diffpair_pfet_w18p2_l0p25_u8_f4_d1
 XSINK OUTP OUTN IBIAS IBIAS VSS VSS diffpair_nfet_w40_l0p5_u12_f4_d1
-XNULLP X1 ZP VSS rstring_w1p41_l1p3_s1
-XNULLN X2 ZN VSS rstring_w1p41_l1p3_s1
-XMILLER ZP OUTP ZN OUTN VSS mim_w11_l11_r2_c4_u4x4_d1
+XNULLP X1 ZP VSS rstring_w1p41_l1p2_s1
+XNULLN X2 ZN VSS rstring_w1p41_l1p2_s1
+XMILLER ZP OUTP ZN OUTN VSS mim_w12_l12_r2_c4_u4x4_d1
 XSENSEP OUTP SENSE VSS rstring_w0p35_l15_s2
 XSENSEN OUTN SENSE VSS rstring_w0p35_l15_s2
 XBYPASS SENSE OUTP SENSE OUTN VSS mim_w10_l10_r2_c2_u2x2_d1

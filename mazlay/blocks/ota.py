@@ -51,8 +51,10 @@ class FdOta(Block):
         ]
 
     def write(self, folder) -> dict[str, Path]:
-        """The schematic under folder/spice; the OTA has no layout yet, so there is no GDS or LEF."""
+        """The schematic under folder/spice, and beside it the drift study's copy; the OTA has no layout yet, so there is no GDS or LEF."""
         path = Path(folder) / "spice" / f"{self.name}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(self.schematic())
-        return {"spice": path}
+        drift = path.with_name(f"{self.name}_drift.spice")
+        drift.write_text(self.drifted(f"{self.name}_drift"))
+        return {"spice": path, "drift": drift}

@@ -20,7 +20,7 @@ DEVICES = tuple(MOS)
 REFERENCE_WIDTH = 2.0  # um, one finger
 FREQUENCY = 5e6
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
-QUANTITIES = ("id", "gm", "gmb", "gds", "cgg", "cgd", "noise")
+QUANTITIES = ("id", "gm", "gmb", "gds", "cgg", "cgd", "cdg", "noise")
 FOLDER = Path("build") / "gmid"
 COMMAND = "make gmid"
 
@@ -74,7 +74,9 @@ def sweep_deck(device: str, process: str, temperature: float, length: float) -> 
     voltage; the CCVS outputs in series make the noise output, so one .noise
     run gives every device's own drain noise current. The gate moves by 1 and
     the drain by j in one AC run, so each gate current's imaginary part over
-    omega is cgg and its real part over omega is cgd.
+    omega is cgg and its real part over omega is cgd. The drain current's
+    imaginary part is omega times cdg, the gate's transcapacitance to the
+    drain, plus gds.
     """
     model = MOS[device].model
     sign = polarity(device)
@@ -101,7 +103,7 @@ def sweep_deck(device: str, process: str, temperature: float, length: float) -> 
 
     operating = " ".join(f"@m.x{index}.m{model}[{name}]" for index in range(len(VSB)) for name in OPERATING)
     noise = " ".join(f"onoise.m.x{index}.m{model}" for index in range(len(VSB)))
-    currents = " ".join(f"i(vgatesense{index})" for index in range(len(VSB)))
+    currents = " ".join(f"i(vgatesense{index}) i(vdrainsense{index})" for index in range(len(VSB)))
     lines += [
         ".control",
         "set num_threads=1",
@@ -182,6 +184,8 @@ def sweep_length(device: str, process: str, temperature: float, length: float, f
         current = series(f"i(vgatesense{index})", complex)
         arrays["cgg"][:, :, index] = current.imag / omega / REFERENCE_WIDTH
         arrays["cgd"][:, :, index] = current.real / omega / REFERENCE_WIDTH
+        drain = series(f"i(vdrainsense{index})", complex)
+        arrays["cdg"][:, :, index] = (drain.imag / REFERENCE_WIDTH - arrays["gds"][:, :, index]) / omega
     for name, values in arrays.items():
         if not np.all(np.isfinite(values)):
             raise ngspice.SimulationError(f"ngspice gave a value of {name} that is not finite in {folder}")
@@ -262,12 +266,17 @@ class Sized:
     gds: float
     cgg: float
     cgd: float
+    cdg: float
     noise: float
 
 
 @dataclass(frozen=True)
 class Point:
-    """One bias point per um of width: A/um, S/um, F/um and A^2/Hz per um; magnitudes for the pfet."""
+    """One bias point per um of width: A/um, S/um, F/um and A^2/Hz per um; magnitudes for the pfet.
+
+    cdg is signed, the same way for both devices, so that gm plus j omega
+    cdg is the drain current that a gate voltage drives into the drain.
+    """
 
     length: float
     vgs: float
@@ -279,6 +288,7 @@ class Point:
     gds: float
     cgg: float
     cgd: float
+    cdg: float
     noise: float
 
     @property

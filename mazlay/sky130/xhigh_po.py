@@ -27,6 +27,8 @@ WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)  # w of sky130_fd_pr__res_xhigh_po_0p35 
 CORNERS = ("low", "nominal", "high")
 SHEET_RESISTANCES = {"low": 1700.0, "nominal": SHEET_RESISTANCE, "high": 2300.0}  # sw_sky130_fd_pr__res_xhigh_po_rs, ohm per square
 HEAD_FACTORS = {"low": 0.875, "nominal": 1.0, "high": 1.125}  # sw_poly_head_res
+SHEET_PARAMETER = "sw_sky130_fd_pr__res_xhigh_po_rs"
+HEAD_PARAMETER = "sw_poly_head_res"
 
 # body drift
 BODY_FIRST_COEFFICIENT = (-1.47e-3, -5e-7)  # tc1 of .model resbody = -1.47e-3 - 5e-7 * sw_sky130_fd_pr__res_xhigh_po_rs, per K

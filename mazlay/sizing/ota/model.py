@@ -33,6 +33,7 @@ class Device:
     gds: float
     cgg: float
     cgd: float
+    cdg: float
 
     @property
     def saturation(self) -> float:
@@ -52,7 +53,7 @@ def _device(table: Table, length: float, width: float, vgs: float, vds: float, v
 
 def _scaled(point: Point, width: float) -> Device:
     sized = point.scaled(width)
-    return Device(sized.id, point.vgs, point.vds, point.vsb, sized.gm, sized.gds, sized.cgg, sized.cgd)
+    return Device(sized.id, point.vgs, point.vds, point.vsb, sized.gm, sized.gds, sized.cgg, sized.cgd, sized.cdg)
 
 
 def _at_current(table: Table, length: float, width: float, current: float, vds: float, vsb: float) -> Device:
@@ -122,7 +123,8 @@ def _tail_and_pair(nfet: Table, sizing: OtaSizing, v_bias: float, tail_units: in
     return v_tail, tail(v_tail), side(v_tail)
 
 
-def operating_point(sizing: OtaSizing, corner: Corner, tables) -> OperatingPoint:
+def operating_point(sizing: OtaSizing, corner: Corner, tables, sink_current: float) -> OperatingPoint:
+    """The bias at the corner, with one sink's current as ngspice gives it for the sinks' own cells."""
     nfet = tables("nfet_01v8", corner.process, corner.temperature)
     pfet = tables("pfet_01v8", corner.process, corner.temperature)
     vdd = corner.vdd
@@ -132,7 +134,7 @@ def operating_point(sizing: OtaSizing, corner: Corner, tables) -> OperatingPoint
     reference = diode(nfet, bias.l, reference_units * bias.w, sizing.bias_current)
     v_bias = reference.vgs
 
-    sink = _device(nfet, sizing.sink.l, _width(sizing.sink), v_bias, COMMON_MODE, 0.0)
+    sink = _at_current(nfet, sizing.sink.l, _width(sizing.sink), sink_current, COMMON_MODE, 0.0)
     drive = _at_current(pfet, sizing.drive.l, _width(sizing.drive), sink.current, vdd - COMMON_MODE, 0.0)
     v_first = vdd - drive.vgs
 
@@ -156,16 +158,21 @@ def passive_corner(corner: Corner) -> str:
     return corner.resistor
 
 
-def loop_gain(sizing: OtaSizing, point: OperatingPoint, frequencies: np.ndarray = FREQUENCIES) -> np.ndarray:
+def loop_gain(sizing: OtaSizing, point: OperatingPoint, frequencies: np.ndarray = FREQUENCIES, drift: bool = False) -> np.ndarray:
     """The differential half circuit's loop gain with unity feedback, broken at the input gate.
 
     X is the first-stage output, Z the node between the nulling string and
     the Miller capacitor, and O the output. The input gate of the other side
-    loads O, and each gate-drain capacitance joins its two nodes.
+    loads O, and each gate-drain capacitance joins its two nodes. Each gate
+    drives its drain through gm and its transcapacitance cdg. The input
+    pair's fT is only a few times the crossover, so the intrinsic part of
+    its cdg makes its current lag there by several degrees. With `drift`
+    the strings drift with temperature as the kit's card says.
     """
     passives = passive_corner(point.corner)
-    nulling = string_resistance(sizing.nulling.width, sizing.nulling.length, sizing.nulling.segments, corner=passives, temperature=point.corner.temperature)
-    sense = string_resistance(sizing.sense.width, sizing.sense.length, sizing.sense.segments, corner=passives, temperature=point.corner.temperature)
+    temperature = point.corner.temperature
+    nulling = string_resistance(sizing.nulling.width, sizing.nulling.length, sizing.nulling.segments, corner=passives, temperature=temperature, drift=drift)
+    sense = string_resistance(sizing.sense.width, sizing.sense.length, sizing.sense.segments, corner=passives, temperature=temperature, drift=drift)
     miller = sizing.miller.capacitance(passives)[0]
     pair, loads, drive, sink = point.pair, point.loads, point.drive, point.sink
 
@@ -180,26 +187,36 @@ def loop_gain(sizing: OtaSizing, point: OperatingPoint, frequencies: np.ndarray 
     matrix = np.stack([
         np.stack([g1 + s * (c1 + drive.cgd + pair.cgd) + conductance, -conductance, -s * drive.cgd], axis=-1),
         np.stack([-conductance, conductance + s * miller, -s * miller], axis=-1),
-        np.stack([drive.gm - s * drive.cgd, -s * miller, g2 + s * (c2 + miller + drive.cgd)], axis=-1),
+        np.stack([drive.gm + s * drive.cdg, -s * miller, g2 + s * (c2 + miller + drive.cgd)], axis=-1),
     ], axis=-2)
-    source = np.stack([-pair.gm + s * pair.cgd, zero, zero], axis=-1)
+    source = np.stack([-pair.gm - s * pair.cdg, zero, zero], axis=-1)
     return np.linalg.solve(matrix, source[..., None])[..., 2, 0]
 
 
 @dataclass(frozen=True)
 class Prediction:
+    """One corner's figures with the strings as ngspice simulates them, and with their drift as the kit's card says."""
+
     corner: Corner
     point: OperatingPoint
     figures: dict[str, float]
+    drifted: dict[str, float]
     sense_ratio: float
 
 
-def biased(sizing: OtaSizing, corners: list[Corner], tables) -> list[OperatingPoint]:
-    """The bias at every corner; a tail of either pair out of saturation at any corner refuses the sizing."""
+def biased(sizing: OtaSizing, corners: list[Corner], tables, sink_currents: dict) -> list[OperatingPoint]:
+    """The bias at every corner; a tail of either pair out of saturation at any corner refuses the sizing.
+
+    `sink_currents` holds one sink's current by corner, bias and sink name,
+    as mirror.sink_currents gives it.
+    """
     points, short = [], []
     for corner in corners:
+        key = (corner.name, sizing.bias.name, sizing.sink.name)
+        if key not in sink_currents:
+            raise ModelError(f"no sink current of {sizing.sink.name} beside {sizing.bias.name} at {corner.name}")
         try:
-            point = operating_point(sizing, corner, tables)
+            point = operating_point(sizing, corner, tables, sink_currents[key])
         except ModelError as error:
             raise HeadroomError(f"{sizing.pair.name} at {corner.name}: {error}") from None
         points.append(point)
@@ -211,6 +228,6 @@ def biased(sizing: OtaSizing, corners: list[Corner], tables) -> list[OperatingPo
     return points
 
 
-def check_headroom(sizing: OtaSizing, corners: list[Corner], tables) -> dict[str, float]:
+def check_headroom(sizing: OtaSizing, corners: list[Corner], tables, sink_currents: dict) -> dict[str, float]:
     """The input pair's tail margin at every corner, refusing the sizing as biased() does."""
-    return {point.corner.name: point.tail_margin for point in biased(sizing, corners, tables)}
+    return {point.corner.name: point.tail_margin for point in biased(sizing, corners, tables, sink_currents)}

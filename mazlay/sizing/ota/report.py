@@ -44,7 +44,11 @@ def report(found: Search, corners: list[Corner], rows: list[Requirement]) -> str
     names = [prediction.corner.name for prediction in chosen.predictions]
     points = {prediction.corner.name: prediction.point for prediction in chosen.predictions}
     typical = next(prediction.point for prediction in chosen.predictions if prediction.corner.process == "tt")
-    lines = [f"fd_ota sized from the gm/ID tables, {found.tried} candidates tried, {len(found.refused)} refused", ""]
+    lines = [
+        f"fd_ota sized from the gm/ID tables, {found.tried} candidates tried, {len(found.refused)} refused",
+        "the sinks' current at every corner from an ngspice operating point of the bias mirror and the sinks alone",
+        "",
+    ]
 
     lines.append("every device at the typical corner, one side of each pair and the whole of each mirror branch")
     lines.append(f"{'part':11} {'cell':36} {'W um':>7} {'L um':>5} {'ID uA':>8} {'gm/ID':>6} {'VGS V':>6} {'VDS V':>6} {'VSB V':>6}")
@@ -95,15 +99,16 @@ def report(found: Search, corners: list[Corner], rows: list[Requirement]) -> str
     lines.append(f"{'error amplifier':27} " + " ".join(f"{error_margins[name]:12.1f}" for name in names) + f"  least at {least_margin(error_margins)}")
     lines.append("")
 
-    lines.append("predicted rows, with unity feedback and 5 pF on each output")
+    lines.append("predicted rows, with unity feedback and 5 pF on each output, and again with the strings' thermal drift")
     lines.append(f"{'row':18} {'limit':>8} " + " ".join(f"{name:>12}" for name in names) + "  worst")
     for row in rows:
         if row.samples:
             lines.append(f"{row.name:18} {_limit(row):>8}  not predicted; the model has no mismatch term")
             continue
-        values = {prediction.corner.name: prediction.figures[row.figure] for prediction in chosen.predictions}
-        marks = " ".join(f"{values[name]:11.2f}{' ' if row.holds(values[name]) else '!'}" for name in names)
-        lines.append(f"{row.name:18} {_limit(row):>8} {marks}  {worst(values, row)}")
+        for label, kind in ((row.name, "figures"), ("  with drift", "drifted")):
+            values = {prediction.corner.name: getattr(prediction, kind)[row.figure] for prediction in chosen.predictions}
+            marks = " ".join(f"{values[name]:11.2f}{' ' if row.holds(values[name]) else '!'}" for name in names)
+            lines.append(f"{label:18} {_limit(row):>8} {marks}  {worst(values, row)}")
     ratios = [prediction.sense_ratio for prediction in chosen.predictions]
     lines.append(f"{'sense / output R':27} " + " ".join(f"{value:12.1f}" for value in ratios))
     lines.append("! marks a value outside its limit")

@@ -6,6 +6,7 @@ from ...sky130.xhigh_po import string_resistance
 from ..gmid import Table
 from ..numeric import ModelError
 from ..specification import Corner, Requirement
+from . import mirror
 from .model import FREQUENCIES, Prediction, biased, diode, loop_gain, passive_corner
 from .record import OtaSizing
 
@@ -29,7 +30,7 @@ START = DiffPair("nfet_01v8", 2.0, 1.0, 2, 2)
 SENSE = ResistorString(0.35, 15.0, 2)
 SENSE_RATIO = 20.0  # the sense strings against the second stage's output resistance
 NULLING_WIDTH = 1.41
-MILLER = MimArray(11.0, 11.0, rows=2, columns=4, units=(4, 4))
+MILLER_ROWS, MILLER_COLUMNS, MILLER_UNITS = 2, 4, (4, 4)
 
 # each sense string is bypassed by a capacitor, so that the error
 # amplifier's gate puts no pole near the common-mode loop's crossover. The
@@ -39,14 +40,20 @@ MILLER = MimArray(11.0, 11.0, rows=2, columns=4, units=(4, 4))
 BYPASS_RATIO = 1.0
 BYPASS_SIDES = tuple(float(side) for side in range(5, 16))
 
-# what the search tries
-TAIL_UNITS = (4, 6, 8)
+# what the search tries. Eight tail units are left out: three sizings with
+# them gave no operating point in 1.5 % to 1.8 % of 2100 mismatch samples,
+# against 1.0 % and 1.1 % for two sizings with six.
+TAIL_UNITS = (4, 6)
 SINK_UNITS = (8, 10, 12, 14, 16)
+MILLER_SIDES = (11.0, 12.0, 13.0, 14.0)
 NULLING_LENGTHS = (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
 
-# the model leaves out the junction capacitances, and read the phase margin
-# 4 to 8 degrees above ngspice on the first sizings, so it is held to 9
-MARGINS = {"diff.dc_gain": 3.0, "diff.ugf": 12.5, "diff.pm": 9.0}
+# the model leaves out the junction capacitances and reads the input pair's
+# 6.8 um fingers from the 2 um tables. On ten sizings it read the phase
+# margin 1.4 to 3.9 degrees above ngspice at six corners and 3.7 to 7.1
+# above at ss_cold, the crossover never above ngspice, and the gain 0.4 dB
+# to 1.1 dB below it.
+MARGINS = {"diff.dc_gain": 3.0, "diff.ugf": 2.5, "diff.pm": 7.0}
 
 
 def _round_width(width: float, fingers: int) -> float:
@@ -77,15 +84,27 @@ class Search:
     refused: tuple[str, ...]
 
 
-def build(tables, tail_units: int, sink_units: int, nulling_length: float) -> OtaSizing:
+def bias_mirror(tables, tail_units: int) -> Mirror:
+    """The reference diode and both tails, whose width is taken from the tables at the typical corner.
+
+    The error amplifier's tail equals the input pair's, and its diodes are
+    the loads' own cell, so that CMO carries the loads' current and keeps
+    its pole well above the common-mode loop's crossover.
+    """
+    nfet = tables("nfet_01v8", "tt", 27.0)
+    bias_width = _round_width(UNIT_CURRENT / _density(nfet, BIAS_LENGTH, BIAS_GM_ID, vds=0.6), 4)
+    return Mirror("nfet_01v8", bias_width, BIAS_LENGTH, (REFERENCE_UNITS, tail_units, tail_units), 4)
+
+
+def sink_pair(sink_units: int) -> DiffPair:
+    return DiffPair("nfet_01v8", SINK_WIDTH, SINK_LENGTH, sink_units, 4)
+
+
+def build(tables, tail_units: int, sink_units: int, nulling_length: float, miller_side: float) -> OtaSizing:
     """The sizing for one point of the search, every width taken from the tables at the typical corner."""
     nfet = tables("nfet_01v8", "tt", 27.0)
     pfet = tables("pfet_01v8", "tt", 27.0)
-    bias_width = _round_width(UNIT_CURRENT / _density(nfet, BIAS_LENGTH, BIAS_GM_ID, vds=0.6), 4)
-    # the error amplifier's tail equals the input pair's, and its diodes are
-    # the loads' own cell, so that CMO carries the loads' current and keeps
-    # its pole well above the common-mode loop's crossover
-    bias = Mirror("nfet_01v8", bias_width, BIAS_LENGTH, (REFERENCE_UNITS, tail_units, tail_units), 4)
+    bias = bias_mirror(tables, tail_units)
     side = tail_units * UNIT_CURRENT / 2
     pair_width = _round_width(side / _density(nfet, PAIR_LENGTH, PAIR_GM_ID, vsb=0.3) / tail_units, 2)
     pair = DiffPair("nfet_01v8", pair_width, PAIR_LENGTH, tail_units, 2)
@@ -93,8 +112,10 @@ def build(tables, tail_units: int, sink_units: int, nulling_length: float) -> Ot
     finger = _round_width(side / 4 / _density(pfet, LOAD_LENGTH, LOAD_GM_ID, vds=0.9), 1)
     loads = DiffPair("pfet_01v8", 2 * finger, LOAD_LENGTH, 2, 2)
 
-    sink = DiffPair("nfet_01v8", SINK_WIDTH, SINK_LENGTH, sink_units, 4)
-    reference = diode(nfet, BIAS_LENGTH, REFERENCE_UNITS * bias_width, BIAS_CURRENT)
+    # the drive is sized for the sinks' current as the tables read it, which
+    # ngspice puts about a fifth higher, so it runs below DRIVE_GM_ID
+    sink = sink_pair(sink_units)
+    reference = diode(nfet, BIAS_LENGTH, REFERENCE_UNITS * bias.w, BIAS_CURRENT)
     sink_current = nfet.point(SINK_LENGTH, reference.vgs, 0.9, 0.0).id * sink_units * SINK_WIDTH
     drive_width = _round_width(sink_current / _density(pfet, DRIVE_LENGTH, DRIVE_GM_ID, vds=0.9) / DRIVE_UNITS, 4)
     return OtaSizing(
@@ -108,7 +129,7 @@ def build(tables, tail_units: int, sink_units: int, nulling_length: float) -> Ot
         error_load=loads,
         sense=SENSE,
         nulling=ResistorString(NULLING_WIDTH, nulling_length, 1),
-        miller=MILLER,
+        miller=MimArray(miller_side, miller_side, rows=MILLER_ROWS, columns=MILLER_COLUMNS, units=MILLER_UNITS),
         bypass=bypass_for(error_gate),
         bias_current=BIAS_CURRENT,
     )
@@ -124,12 +145,12 @@ def bypass_for(gate_capacitance: float) -> MimArray:
 
 
 def _margins(predictions: list[Prediction], rows: list[Requirement]) -> dict[str, float]:
-    """Each row's least distance inside its limit over the corners, less the model's margin, in the row's unit."""
+    """Each row's least distance inside its limit over the corners, with and without the strings' drift, less the model's margin, in the row's unit."""
     found = {}
     for row in rows:
         if row.samples:
             continue
-        values = [prediction.figures[row.figure] for prediction in predictions]
+        values = [figures[row.figure] for prediction in predictions for figures in (prediction.figures, prediction.drifted)]
         if row.minimum is not None:
             found[row.name] = min(values) - row.minimum - MARGINS[row.figure]
         else:
@@ -137,48 +158,55 @@ def _margins(predictions: list[Prediction], rows: list[Requirement]) -> dict[str
     return found
 
 
-def evaluate(sizing: OtaSizing, corners: list[Corner], tables, rows: list[Requirement], points=None) -> Candidate:
+def evaluate(sizing: OtaSizing, corners: list[Corner], tables, rows: list[Requirement], sink_currents: dict, points=None) -> Candidate:
     """Every corner's predicted figures, refusing a tail out of saturation or sense strings too small; `points` reuses the bias."""
     if points is None:
-        points = biased(sizing, corners, tables)
+        points = biased(sizing, corners, tables, sink_currents)
     predictions = []
     for corner, point in zip(corners, points):
-        try:
-            loop = figures(FREQUENCIES, loop_gain(sizing, point))
-        except LoopError as error:
-            raise ModelError(f"the predicted loop at {corner.name}: {error}") from None
+        found = []
+        for drift in (False, True):
+            try:
+                loop = figures(FREQUENCIES, loop_gain(sizing, point, drift=drift))
+            except LoopError as error:
+                raise ModelError(f"the predicted loop at {corner.name}{' with the drift' if drift else ''}: {error}") from None
+            found.append({"diff.dc_gain": loop.dc_gain, "diff.ugf": loop.ugf / 1e6, "diff.pm": loop.pm})
         sense = string_resistance(sizing.sense.width, sizing.sense.length, sizing.sense.segments, corner=passive_corner(corner), temperature=corner.temperature)
         ratio = sense * (point.drive.gds + point.sink.gds)
         if ratio < SENSE_RATIO:
             raise ModelError(f"the sense strings are {ratio:.1f} times the second stage's output resistance at {corner.name}, below {SENSE_RATIO:g}")
-        values = {"diff.dc_gain": loop.dc_gain, "diff.ugf": loop.ugf / 1e6, "diff.pm": loop.pm}
-        predictions.append(Prediction(corner, point, values, ratio))
+        predictions.append(Prediction(corner, point, *found, ratio))
     return Candidate(sizing, tuple(predictions), _margins(predictions, rows))
 
 
-def search(tables, corners: list[Corner], rows: list[Requirement]) -> Search:
+def search(tables, corners: list[Corner], rows: list[Requirement], folder) -> Search:
     """The candidate of least supply current whose every predicted row holds with the model's margin at every corner.
 
-    The nulling string carries no bias current, so each tail and sink pair
-    is biased once and only its loop is solved again for each length.
+    The sinks' currents come from ngspice runs in `folder`, one a corner.
+    The Miller capacitor and the nulling string carry no bias current, so
+    each tail and sink pair is biased once and only its loop is solved again
+    for each of them.
     """
+    biases = [bias_mirror(tables, units) for units in TAIL_UNITS]
+    sink_currents = mirror.sink_currents(biases, [sink_pair(units) for units in SINK_UNITS], corners, BIAS_CURRENT, folder)
     tried, refused, passing = 0, [], []
     for tail_units in TAIL_UNITS:
         for sink_units in SINK_UNITS:
             points = None
-            for length in NULLING_LENGTHS:
-                tried += 1
-                label = f"tail {tail_units}, sink {sink_units}, nulling {length:g} um"
-                try:
-                    sizing = build(tables, tail_units, sink_units, length)
-                    if points is None:
-                        points = biased(sizing, corners, tables)
-                    candidate = evaluate(sizing, corners, tables, rows, points)
-                except (ModelError, ValueError) as error:
-                    refused.append(f"{label}: {error}")
-                    continue
-                if all(margin >= 0 for margin in candidate.margins.values()):
-                    passing.append(candidate)
+            for side in MILLER_SIDES:
+                for length in NULLING_LENGTHS:
+                    tried += 1
+                    label = f"tail {tail_units}, sink {sink_units}, Miller {side:g} um, nulling {length:g} um"
+                    try:
+                        sizing = build(tables, tail_units, sink_units, length, side)
+                        if points is None:
+                            points = biased(sizing, corners, tables, sink_currents)
+                        candidate = evaluate(sizing, corners, tables, rows, sink_currents, points)
+                    except (ModelError, ValueError) as error:
+                        refused.append(f"{label}: {error}")
+                        continue
+                    if all(margin >= 0 for margin in candidate.margins.values()):
+                        passing.append(candidate)
     if not passing:
         raise ModelError(f"none of {tried} candidates holds every row with the model's margin; {len(refused)} refused")
     best = min(passing, key=lambda candidate: (round(candidate.supply_current * 1e6), -min(candidate.margins.values())))
