@@ -119,7 +119,7 @@ $(CROSSING_RUNS): crossings-%: views
 # the drift netlists' plain resistors carry their own thermal noise, so the
 # noise bench's pairs are set to restore next to nothing
 DRIFT_PAIRS := --at r1_fraction=1e-9 --at r2_fraction=1e-9
-DRIFT_RUNS := drift-ss_cold drift-ss_hot drift-ota
+DRIFT_RUNS := drift-tia drift-ota
 
 .PHONY: drift $(DRIFT_RUNS)
 
@@ -128,9 +128,9 @@ drift: $(DRIFT_RUNS)
 build/drift/rgc_tia.drift.spice: views
 	$(PYTHON) -m mazlay drift --output build/drift
 
-drift-ss_cold drift-ss_hot: drift-%: build/drift/rgc_tia.drift.spice
-	signoff sim signoff/tia.toml ac supply --schematic --samples 0 --corner $* -D netlist=build/drift/rgc_tia.drift.spice --out build/drift/$*
-	signoff sim signoff/tia.toml noise --schematic --samples 0 --corner $* -D netlist=build/drift/rgc_tia.drift.spice $(DRIFT_PAIRS) --out build/drift/$*_noise
+drift-tia: build/drift/rgc_tia.drift.spice
+	signoff sim signoff/tia.toml ac supply tran --schematic --samples 0 --corner $(MC_CORNERS_tia) -D netlist=build/drift/rgc_tia.drift.spice --out build/drift/tia $(if $(JOBS),-j $(JOBS))
+	signoff sim signoff/tia.toml noise --schematic --samples 0 --corner $(MC_CORNERS_tia) -D netlist=build/drift/rgc_tia.drift.spice $(DRIFT_PAIRS) --out build/drift/tia_noise $(if $(JOBS),-j $(JOBS))
 
 # the OTA's drift copy is a cell of its configuration, built with the views
 drift-ota: views

@@ -54,7 +54,8 @@ Findings
        signoff/tia.toml`` of 2026-12-23 the supply bench reads 48.4 µA to
        77.5 µA over the six corners, at most 61.3 µA over 20 samples at the
        typical corner and at most 79.0 µA over 20 samples at
-       ``ff_hot_high``, and the drift study reads 82.7 µA at ``ss_hot``.
+       ``ff_hot_high``, and the drift study reads at most 90.1 µA, at
+       ``ff_hot_high``.
        After extraction, ``signoff run signoff/tia.toml`` of 2026-12-23 at
        02:30 UTC reads 48.1 µA to 76.8 µA over the six corners, and the rows
        hold. See the TIA's datasheet, sections Results and Drift study.

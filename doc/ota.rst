@@ -378,6 +378,10 @@ The table gives each figure from the sign-off run that ended at 17:37 UTC
 on 2026-12-24 with the sizing's prediction beside it. The stretch rows
 hold at every corner.
 
+The figures leave out the thermal drift of the ``res_xhigh_po`` strings,
+which ngspice drops, and the crossover and the margin at the cold and hot
+corners move with it, as the section Thermal drift of the strings gives.
+
 ==============  ===========  ===========  ===========  ============  ============
 Corner          dc_gain dB   ugf MHz      pm °         supply µA     power-up mV
                 sim / pred   sim / pred   sim / pred   sim / pred

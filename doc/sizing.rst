@@ -231,8 +231,7 @@ The design target for the input pole at ``ss_cold`` is at least 30 MHz,
 which keeps the drifted window open with margin. The sizing reaches 18.0 MHz
 there, because M2 carries only 10.4 µA at 1.62 V and −40 °C. The window that
 the target protects is open in the model all the same, by 0.76 kΩ, so the
-sizing keeps it. The target stays open in ``signoff/pending`` until the drift
-study of the TIA's benches has run.
+sizing keeps it. The target stays open in ``signoff/pending``.
 
 
 Comparison with ngspice

@@ -67,7 +67,7 @@ make gmid
 | `make mc` | runs the mismatch rows of the TIA and of the OTA on the schematic with 200 samples each, outside CI, into `build/mc/NAME`, and prints the spread of each figure, for the OTA read from its runs with the void samples named; `N=50` sets the samples and `JOBS=4` the cores |
 | `make mc-corners` | runs the same mismatch rows with `N` samples at every locked corner, outside CI, into `build/mc-corners/NAME`; the TIA's on the schematic and on the R+C netlist, failing on a sample that gave no figure, and the OTA's on the schematic, naming the void samples |
 | `make crossings` | runs the TIA's ac, noise and supply benches and the OTA's diff, cm and power_up benches at each process and passive corner at both ends of the supply and temperature ranges, outside CI, into `build/crossings/NAME` |
-| `make drift` | runs the TIA's ac, supply and noise benches at `ss_cold` and `ss_hot` and the OTA's diff bench at every locked corner on study netlists whose strings drift with temperature as the kit's card says, into `build/drift` |
+| `make drift` | runs the TIA's ac, supply, transient and noise benches and the OTA's diff bench at every locked corner on study netlists whose strings drift with temperature as the kit's card says, into `build/drift` |
 | `make capacitance` | runs the TIA's ac, noise and supply benches at every corner on a netlist extracted with capacitance only, outside CI, into `build/capacitance/tia` |
 | `make figures` | draws the datasheet's layout image `doc/figures/rgc_tia.png` from the built GDS |
 | `make bench` | prints the build time of each cell and of the whole grid, and the time of 10,000 table lookups against one ngspice operating point |
