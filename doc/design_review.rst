@@ -14,8 +14,10 @@ Row 23 came from a mismatch draw of the signed-off TIA at every corner,
 row P1 from one of the primitives' mirrors, rows 24 to 28 from the
 plan's review of the OTA's common-mode loop, and row 36 from running the
 OTA with its strings' thermal drift.
-Rows 18 to 22 of the plan's review belong to the revision of the TIA for
-the resistors' drift and are not in this table yet. A row marked pending
+Rows 18 to 22 and 29 to 32 of the plan's review belong to the TIA's
+revisions for the resistors' drift and for the slew, and rows 33 to 35 to
+the OTA's mismatch draws. None of them is in this table yet, and
+``signoff/pending`` lists what each leaves to build. A row marked pending
 is not built yet and keeps the fix and the coverage that the plan gives.
 The findings of rows 1 to 11 and R2-1 quote the plan's review, which
 simulated nothing. Every other figure names the run that made it, or the
